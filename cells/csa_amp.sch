@@ -58,14 +58,6 @@ C {lab_pin.sym} 2520 30 0 0 {name=p27 lab=vss}
 C {lab_pin.sym} 2480 0 0 0 {name=p28 lab=vbnf}
 C {lab_pin.sym} 2520 0 0 0 {name=p29 lab=vss}
 T {Output sink, 23 to 44 uA over corners. It is the only pull-down of out, so its current at ss_1v08_m40 sets how fast the reset loop returns in after the shaper recharges C1.} 2560 -20 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 250 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 220 0 0 {name=p30 lab=in}
-C {lab_pin.sym} 0 280 0 0 {name=p31 lab=vss}
-T {wire load estimate} 40 230 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 250 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 500 220 0 0 {name=p32 lab=out}
-C {lab_pin.sym} 500 280 0 0 {name=p33 lab=vss}
-T {wire load estimate} 540 230 0 0 0 0.2 0.2 {}
 T {BIAS} -400 420 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M7 l=0.3u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

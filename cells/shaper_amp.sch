@@ -98,7 +98,3 @@ C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=C1 model=cap_cmim w=1.9e-05 l=1.9e
 C {lab_pin.sym} 2000 270 0 0 {name=p49 lab=zero}
 C {lab_pin.sym} 2000 330 0 0 {name=p50 lab=out}
 T {Miller capacitor} 2040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=p51 lab=ib}
-C {lab_pin.sym} 0 630 0 0 {name=p52 lab=vss}
-T {wire load estimate} 40 540 0 0 0.2 0.2 {}

@@ -202,11 +202,3 @@ C {lab_pin.sym} 780 1800 0 0 {name=p100 lab=switch_gate}
 C {lab_pin.sym} 820 1830 0 0 {name=p101 lab=dummy_gate}
 C {lab_pin.sym} 820 1800 0 0 {name=p102 lab=vdd}
 T {dummy driver} 860 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1800 0 0 {name=C16 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 1770 0 0 {name=p103 lab=sum}
-C {lab_pin.sym} 1200 1830 0 0 {name=p104 lab=vss}
-T {wire load estimate} 1240 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1800 0 0 {name=C17 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1600 1770 0 0 {name=p105 lab=out}
-C {lab_pin.sym} 1600 1830 0 0 {name=p106 lab=vss}
-T {wire load estimate} 1640 1740 0 0 0.2 0.2 {}
