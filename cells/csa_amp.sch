@@ -33,7 +33,7 @@ C {lab_pin.sym} 1020 -30 0 0 {name=p14 lab=vdd}
 C {lab_pin.sym} 1020 30 0 0 {name=p15 lab=fold}
 C {lab_pin.sym} 980 0 0 0 {name=p16 lab=vbpf}
 C {lab_pin.sym} 1020 0 0 0 {name=p17 lab=vdd}
-T {folding source, 54x the diode} 1060 -20 0 0 0 0.2 0.2 {}
+T {folding source, 75x the diode} 1060 -20 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M4 l=0.4u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=18.2p ad=15.2p ps=103.6u pd=83.04u}
@@ -59,14 +59,14 @@ C {lab_pin.sym} 2480 0 0 0 {name=p28 lab=vbnf}
 C {lab_pin.sym} 2520 0 0 0 {name=p29 lab=vss}
 T {Output sink, 23 to 44 uA over corners. It is the only pull-down of out, so its current at ss_1v08_m40 sets how fast the reset loop returns in after the shaper recharges C1.} 2560 -20 0 0 0 0.2 0.2 {}
 T {BIAS} -400 420 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M7 l=0.3u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M7 l=0.3u w=3.2e-06 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.496p ad=1.496p ps=9.48u pd=9.48u}
+as=1.088e-12 ad=1.088e-12 ps=7.08e-06 pd=7.08e-06}
 C {lab_pin.sym} 20 470 0 0 {name=p34 lab=vdd}
 C {lab_pin.sym} 20 530 0 0 {name=p35 lab=ib}
 C {lab_pin.sym} -20 500 0 0 {name=p36 lab=ib}
 C {lab_pin.sym} 20 500 0 0 {name=p37 lab=vdd}
-T {receives the 10 uA sink} 60 480 0 0 0 0.2 0.2 {}
+T {Receives the 10 uA sink. 3.2 um sets the folding source at 75 times, 0.7 mA at tt, to cut the CSA share of the peaking time} 60 480 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 500 0 0 {name=M8 l=0.3u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.496p ad=1.496p ps=9.48u pd=9.48u}

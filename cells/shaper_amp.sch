@@ -34,39 +34,39 @@ C {lab_pin.sym} 780 0 0 0 {name=p16 lab=bn}
 C {lab_pin.sym} 820 30 0 0 {name=p17 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=p18 lab=vss}
 T {nmos bias diode} 860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=2e-06 w=4e-05 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=2e-06 w=6e-05 ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05}
+as=1.44e-11 ad=1.14e-11 ps=8.288e-05 pd=6.228e-05}
 C {lab_pin.sym} 1220 -30 0 0 {name=p19 lab=tail}
 C {lab_pin.sym} 1180 0 0 0 {name=p20 lab=bn}
 C {lab_pin.sym} 1220 30 0 0 {name=p21 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=p22 lab=vss}
-T {tail 40 uA} 1260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 l=1e-06 w=0.000108 ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+T {Tail 60 uA, 1.5 times the first cut for the Miller slope} 1260 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 l=1e-06 w=3.6e-05 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.322e-11 ad=2.052e-11 ps=0.0001312 pd=0.0001126}
+as=9.54e-12 ad=6.84e-12 ps=5.612e-05 pd=3.752e-05}
 C {lab_pin.sym} 1620 -30 0 0 {name=p23 lab=first}
 C {lab_pin.sym} 1580 0 0 0 {name=p24 lab=inn}
 C {lab_pin.sym} 1620 30 0 0 {name=p25 lab=tail}
 C {lab_pin.sym} 1620 0 0 0 {name=p26 lab=vss}
-T {Wide pair in weak inversion for gm, 108 um2 each for offset} 1660 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M2 l=1e-06 w=0.000108 ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+T {36 um2 each: small gate load on sum for a high feedback factor, sets most of the 0.7 mV offset. Vgs leaves the pair saturated at ss_1v08_125} 1660 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M2 l=1e-06 w=3.6e-05 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.322e-11 ad=2.052e-11 ps=0.0001312 pd=0.0001126}
+as=9.54e-12 ad=6.84e-12 ps=5.612e-05 pd=3.752e-05}
 C {lab_pin.sym} 2020 -30 0 0 {name=p27 lab=second}
 C {lab_pin.sym} 1980 0 0 0 {name=p28 lab=inp}
 C {lab_pin.sym} 2020 30 0 0 {name=p29 lab=tail}
 C {lab_pin.sym} 2020 0 0 0 {name=p30 lab=vss}
-T {Wide pair in weak inversion for gm, 108 um2 each for offset} 2060 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M3 l=1e-06 w=3.2e-05 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {matched to M1} 2060 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M3 l=5e-07 w=3.2e-05 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05}
 C {lab_pin.sym} 20 270 0 0 {name=p31 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=p32 lab=first}
 C {lab_pin.sym} 20 330 0 0 {name=p33 lab=first}
 C {lab_pin.sym} 20 300 0 0 {name=p34 lab=vdd}
-T {mirror load} 60 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M4 l=1e-06 w=3.2e-05 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {Short and wide, so that Vsg stays low and the pair keeps Vds at 1.08 V} 60 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M4 l=5e-07 w=3.2e-05 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05}
 C {lab_pin.sym} 420 270 0 0 {name=p35 lab=vdd}
@@ -74,27 +74,27 @@ C {lab_pin.sym} 380 300 0 0 {name=p36 lab=first}
 C {lab_pin.sym} 420 330 0 0 {name=p37 lab=second}
 C {lab_pin.sym} 420 300 0 0 {name=p38 lab=vdd}
 T {mirror load} 460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M6 l=5e-07 w=8.5e-05 ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M6 l=5e-07 w=0.00014 ng=14 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.87e-11 ad=1.615e-11 ps=0.0001064 pd=8.88e-05}
+as=2.96e-11 ad=2.66e-11 ps=0.0001659 pd=0.0001453}
 C {lab_pin.sym} 820 270 0 0 {name=p39 lab=vdd}
 C {lab_pin.sym} 780 300 0 0 {name=p40 lab=second}
 C {lab_pin.sym} 820 330 0 0 {name=p41 lab=out}
 C {lab_pin.sym} 820 300 0 0 {name=p42 lab=vdd}
-T {Shorter than the load for speed, width trimmed for zero offset at tt} 860 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M7 l=2e-06 w=8e-05 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+T {4.4 times the load W/L at 4.4 times its current, for zero systematic offset} 860 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M7 l=2e-06 w=0.00012 ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05}
+as=2.58e-11 ad=2.28e-11 ps=0.0001452 pd=0.0001246}
 C {lab_pin.sym} 1220 270 0 0 {name=p43 lab=out}
 C {lab_pin.sym} 1180 300 0 0 {name=p44 lab=bn}
 C {lab_pin.sym} 1220 330 0 0 {name=p45 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=p46 lab=vss}
-T {output sink 100 uA} 1260 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=R1 w=5e-07 l=1e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {output sink 150 uA} 1260 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=R1 w=5e-07 l=5e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 270 0 0 {name=p47 lab=second}
 C {lab_pin.sym} 1600 330 0 0 {name=p48 lab=zero}
 T {nulling resistor} 1640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=C1 model=cap_cmim w=1.9e-05 l=1.9e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=C1 model=cap_cmim w=1.55e-05 l=1.55e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 0 {name=p49 lab=zero}
 C {lab_pin.sym} 2000 330 0 0 {name=p50 lab=out}
-T {Miller capacitor} 2040 240 0 0 0.2 0.2 {}
+T {Miller capacitor 0.36 pF, open and reset margins above 35 degrees at every corner} 2040 240 0 0 0.2 0.2 {}
