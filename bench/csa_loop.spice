@@ -1,54 +1,67 @@
-* CSA loop gain with the reset switch open and closed
-.include $ROOT/build/cells/csa_amp.spice
-.include $ROOT/build/cells/csa_feedback.spice
-.options sparse method=gear reltol=1e-4
+Begrise CSA loop gain, biased from the bias cell, with the reset switches open and closed
 
-vdd vdd 0 {vdd}
+* SUPPLY, REFERENCE AND DETECTOR
+vsupply vdd 0 {vdd}
+vreference vref_source 0 0.8
+rreference vref_source vref 50
+cdetector in 0 10p
+xinject in inject cap_cmim w=10u l=10u
+rinject inject 0 50
 
-* BIAS STAND-IN
-iref ib 0 10u
+* LEAVES AS IN THE CHANNEL
+* The CSA takes its current through vbias so that the operating current is printed.
+xbias vdd 0 ib_csa ib_shaper ib_lower ib_upper bias
+vbias ib_amp ib_csa 0
+xladder vref 0 vbl vtl vth ladder
+xamp vdd 0 in amp_out ib_amp csa_amp
+xfeedback vdd 0 in csa rst_amp csa_feedback
+xnetwork vdd 0 csa sum shaper rst_shaper shaper_network
+xopamp vdd 0 vbl sum shaper ib_shaper shaper_amp
+xlower vdd 0 shaper vtl ib_lower mask cmp_lower cmp_lower hit_lower discriminator
+xupper vdd 0 shaper vth ib_upper mask cmp_lower cmp_upper hit_upper discriminator
+xwire_in in 0 cparasitic c=50f
+xwire_csa csa 0 cparasitic c=50f
+xwire_sum sum 0 cparasitic c=10f
+xwire_shaper shaper 0 cparasitic c=60f
+xwire_ib_shaper ib_shaper 0 cparasitic c=20f
+xwire_vbl vbl 0 cparasitic c=20f
+xwire_vtl vtl 0 cparasitic c=20f
+xwire_vth vth 0 cparasitic c=20f
+xwire_cmp cmp_lower 0 cparasitic c=10f
+chit_lower hit_lower 0 10f
+chit_upper hit_upper 0 10f
+ccmp_upper cmp_upper 0 5f
+vmask mask 0 0
 
 * LOOP PROBE
 * Tian's double injection at the amplifier output. The series source sits between the
 * amplifier and every other load on the output node.
-xamp vdd 0 in amp_out ib csa_amp
-vprobe out amp_out dc 0 ac 1
-iprobe 0 out dc 0 ac 0
-xfeedback vdd 0 in out rst_amp csa_feedback
-
-* DETECTOR AND INJECTION CAPACITOR
-xdet1 in 0 cap_cmim w=40.8e-6 l=40.8e-6
-xdet2 in 0 cap_cmim w=40.8e-6 l=40.8e-6
-xdet3 in 0 cap_cmim w=40.8e-6 l=40.8e-6
-xdet4 in 0 cap_cmim w=40.8e-6 l=40.8e-6
-xinj in inj cap_cmim w=8.15e-6 l=8.15e-6
-rinj inj 0 50
-
-* SHAPER INPUT STAND-IN
-xc1 out shaper_r cap_cmim w=29.4e-6 l=29.4e-6
-xr1 shaper_r vbl 0 rppd w=0.5e-6 l=75.5e-6 m=1 b=0
-vbl vbl 0 0.8
+vprobe csa amp_out dc 0 ac 1
+iprobe 0 csa dc 0 ac 0
 
 * RESET
-* Gain 0 holds S1 open, gain 1 closes it. S2 of the shaper closes with S1, as in the
-* channel, so the reset loop sees C1 without R1. A resistor stands in for S2 because
-* the switch element keeps its initial state in the operating point before an AC run.
-erst rst_amp 0 vdd 0 0
-rs2 shaper_r vbl 1e12
+* Gain 0 holds the switches open and gain 1 closes them. S2 and S3 close with S1, as
+* in the channel, so the reset loop sees C1 on the op-amp's summing node.
+erst_amp rst_amp 0 vdd 0 0
+erst_shaper rst_shaper 0 vdd 0 0
 
 .control
 set num_threads=1
-save v(out) v(amp_out) i(vprobe) v(in) v(xfeedback.gate)
+set sweep = ( dec 40 10 10g )
+save v(csa) v(amp_out) i(vprobe) i(vbias) v(in) v(xfeedback.gate)
 
-* SWITCH OPEN
-ac dec 40 10 10g
+* SWITCHES OPEN
+op
+let bias_ua = i(vbias)*1e6
+echo "bias_ua = $&bias_ua"
+ac $sweep
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 40 10 10g
+ac $sweep
 
-* SWITCH CLOSED
-alter @erst[gain] = 1
-alter rs2 = 850
+* SWITCHES CLOSED
+alter @erst_amp[gain] = 1
+alter @erst_shaper[gain] = 1
 * The operating point cannot charge the boost capacitor, so S1 is weaker here than in a
 * transient. The gate drive that the AC runs see is printed.
 op
@@ -56,14 +69,14 @@ let reset_switch_vgs_op = v(xfeedback.gate) - v(in)
 echo "reset_switch_vgs_op = $&reset_switch_vgs_op"
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
-ac dec 40 10 10g
+ac $sweep
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 40 10 10g
+ac $sweep
 
 * TIAN LOOP GAIN
 setplot ac1
-let tv = -ac1.v(amp_out)/ac1.v(out)
+let tv = -ac1.v(amp_out)/ac1.v(csa)
 let ip = -ac2.i(vprobe)
 let ti = -ip/(ip + 1)
 let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -75,7 +88,7 @@ let phase_margin_deg = 180 + phase_unity
 let unity_gain_mhz = unity/1e6
 
 setplot ac3
-let tv = -ac3.v(amp_out)/ac3.v(out)
+let tv = -ac3.v(amp_out)/ac3.v(csa)
 let ip = -ac4.i(vprobe)
 let ti = -ip/(ip + 1)
 let loop = (tv*ti - 1)/(tv + ti + 2)

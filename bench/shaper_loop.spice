@@ -1,67 +1,98 @@
-Shaper op-amp loop gain, reset open and closed
+Begrise shaper op-amp loop gain, biased from the bias cell, with the reset switches open and closed
 
-.include $ROOT/build/cells/shaper_amp.spice
-.include $ROOT/build/cells/shaper_network.spice
+* SUPPLY, REFERENCE AND DETECTOR
+vsupply vdd 0 {vdd}
+vreference vref_source 0 0.8
+rreference vref_source vref 50
+cdetector in 0 10p
+xinject in inject cap_cmim w=10u l=10u
+rinject inject 0 50
 
-* LANE: loop broken between the op-amp output and the network output
-* The probe follows Tian: vprobe carries the voltage injection, iprobe the current injection.
-* The csa source is a stand-in for the CSA output (0.45 V through 100 ohm).
-* The 10 uA sink on ib is a stand-in for the bias cell.
-.subckt lane vdd vbl rst
-rvbl vbl inp 100
-ibias ib 0 10u
-vcsa step 0 0.45
-rcsa step csa 100
-xamp vdd 0 inp sum drive ib shaper_amp
-vprobe drive out dc 0 ac 1
+* LEAVES AS IN THE CHANNEL
+* The op-amp takes its current through vbias so that the operating current is printed.
+xbias vdd 0 ib_csa ib_shaper ib_lower ib_upper bias
+vbias ib_opamp ib_shaper 0
+xladder vref 0 vbl vtl vth ladder
+xamp vdd 0 in csa ib_csa csa_amp
+xfeedback vdd 0 in csa rst_amp csa_feedback
+xnetwork vdd 0 csa sum shaper rst_shaper shaper_network
+xopamp vdd 0 vbl sum drive ib_opamp shaper_amp
+xlower vdd 0 shaper vtl ib_lower mask cmp_lower cmp_lower hit_lower discriminator
+xupper vdd 0 shaper vth ib_upper mask cmp_lower cmp_upper hit_upper discriminator
+xwire_in in 0 cparasitic c=50f
+xwire_csa csa 0 cparasitic c=50f
+xwire_sum sum 0 cparasitic c=10f
+xwire_shaper shaper 0 cparasitic c=60f
+xwire_ib_shaper ib_shaper 0 cparasitic c=20f
+xwire_vbl vbl 0 cparasitic c=20f
+xwire_vtl vtl 0 cparasitic c=20f
+xwire_vth vth 0 cparasitic c=20f
+xwire_cmp cmp_lower 0 cparasitic c=10f
+chit_lower hit_lower 0 10f
+chit_upper hit_upper 0 10f
+ccmp_upper cmp_upper 0 5f
+vmask mask 0 0
+
+* LOOP PROBE
+* Tian's double injection between the op-amp output and the network and discriminators.
+* vprobe carries the voltage injection, iprobe the current injection.
+vprobe drive shaper dc 0 ac 1
 iprobe 0 drive dc 0 ac 0
-xnet vdd 0 csa sum out rst shaper_network
-cdisc1 out 0 30f
-cdisc2 out 0 30f
-.ends
 
-vdd vdd 0 {vdd}
-vbl vbl 0 0.8
-vhigh high 0 {vdd}
-vlow low 0 0
-
-xopen vdd vbl low lane
-xreset vdd vbl high lane
+* RESET
+* Gain 0 holds the switches open and gain 1 closes them. S1 closes with S2 and S3, as
+* in the channel, so the CSA drives C1 through its own reset loop.
+erst_amp rst_amp 0 vdd 0 0
+erst_shaper rst_shaper 0 vdd 0 0
 
 .control
 set num_threads=1
-save v(xopen.drive) v(xreset.drive) v.xopen.vprobe#branch v.xreset.vprobe#branch
-ac dec 40 1k 2g
-let a_open = i(v.xopen.vprobe)
-let b_open = v(xopen.drive)
-let a_reset = i(v.xreset.vprobe)
-let b_reset = v(xreset.drive)
-alter v.xopen.vprobe acmag=0
-alter i.xopen.iprobe acmag=1
-alter v.xreset.vprobe acmag=0
-alter i.xreset.iprobe acmag=1
-ac dec 40 1k 2g
-let c_open = i(v.xopen.vprobe)
-let d_open = v(xopen.drive)
-let c_reset = i(v.xreset.vprobe)
-let d_reset = v(xreset.drive)
+set sweep = ( dec 40 1k 2g )
+save v(drive) i(vprobe) i(vbias)
 
-* LOOP GAIN
-let t_open = -1/(1 - 1/(2*(ac1.a_open*d_open - ac1.b_open*c_open) + ac1.b_open + c_open))
-let t_reset = -1/(1 - 1/(2*(ac1.a_reset*d_reset - ac1.b_reset*c_reset) + ac1.b_reset + c_reset))
-let gain_open_db = db(t_open)
-let gain_reset_db = db(t_reset)
-let phase_open = 180/pi*unwrap(ph(t_open))
-let phase_reset = 180/pi*unwrap(ph(t_reset))
-meas ac fu_open when gain_open_db=0 fall=last
-meas ac fu_reset when gain_reset_db=0 fall=last
-meas ac ph_open find phase_open at=fu_open
-meas ac ph_reset find phase_reset at=fu_reset
-let phase_margin_deg = 180 + ph_open
-let phase_margin_reset_deg = 180 + ph_reset
-let unity_gain_mhz = fu_open/1e6
-let unity_gain_reset_mhz = fu_reset/1e6
-let dc_gain_db = gain_open_db[0]
-print phase_margin_deg unity_gain_mhz phase_margin_reset_deg unity_gain_reset_mhz dc_gain_db
+* SWITCHES OPEN
+op
+let bias_ua = i(vbias)*1e6
+echo "bias_ua = $&bias_ua"
+ac $sweep
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac $sweep
+
+* SWITCHES CLOSED
+alter @erst_amp[gain] = 1
+alter @erst_shaper[gain] = 1
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+ac $sweep
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac $sweep
+
+* TIAN LOOP GAIN
+setplot ac1
+let loop = -1/(1 - 1/(2*(ac1.i(vprobe)*ac2.v(drive) - ac1.v(drive)*ac2.i(vprobe)) + ac1.v(drive) + ac2.i(vprobe)))
+let loop_db = db(loop)
+let loop_phase = 180/pi*unwrap(ph(loop))
+meas ac unity when loop_db=0 fall=last
+meas ac phase_unity find loop_phase at=unity
+let phase_margin_deg = 180 + phase_unity
+let unity_gain_mhz = unity/1e6
+let dc_gain_db = loop_db[0]
+
+setplot ac3
+let loop = -1/(1 - 1/(2*(ac3.i(vprobe)*ac4.v(drive) - ac3.v(drive)*ac4.i(vprobe)) + ac3.v(drive) + ac4.i(vprobe)))
+let loop_db = db(loop)
+let loop_phase = 180/pi*unwrap(ph(loop))
+meas ac unity_reset when loop_db=0 fall=last
+meas ac phase_reset find loop_phase at=unity_reset
+let phase_margin_reset_deg = 180 + phase_reset
+let unity_gain_reset_mhz = unity_reset/1e6
+
+echo "phase_margin_deg = $&ac1.phase_margin_deg"
+echo "unity_gain_mhz = $&ac1.unity_gain_mhz"
+echo "dc_gain_db = $&ac1.dc_gain_db"
+echo "phase_margin_reset_deg = $&ac3.phase_margin_reset_deg"
+echo "unity_gain_reset_mhz = $&ac3.unity_gain_reset_mhz"
 .endc
 .end

@@ -107,7 +107,8 @@ proc channel::peak {table arrival} {
 }
 
 # Last of: the shaper leaving the band of 1% of the 100 fC peak, an edge of either
-# discriminator, the mask falling. Counted from the charge arrival.
+# discriminator, the mask falling. Counted from the charge arrival. A logic signal
+# still high at the end gives the whole run, as the band does.
 proc channel::recovery {table arrival peak100} {
     set times [wave::column $table time]
     set base [baseline $table $arrival]
@@ -118,12 +119,32 @@ proc channel::recovery {table arrival peak100} {
         puts "note: the shaper is still outside the 1% band at the end of the run"
     }
     foreach name {cmp_lower cmp_upper hit_lower hit_upper mask} {
-        set edges [wave::edges_between $times [wave::column $table $name] [threshold $table] $arrival inf]
+        set values [wave::column $table $name]
+        set edges [wave::edges_between $times $values [threshold $table] $arrival inf]
         if {[llength $edges]} {
             set last [expr {max($last, [lindex $edges end])}]
         }
+        if {[lindex $values end] > [threshold $table]} {
+            puts "note: $name is still high at the end of the run"
+            set last [lindex $times end]
+        }
     }
     return [expr {$last - $arrival}]
+}
+
+# Depth of the upper tap below the shaper baseline, in percent of the event's peak depth
+proc channel::upper_tap {table arrival} {
+    set times [wave::column $table time]
+    set base [baseline $table $arrival]
+    set tap [wave::mean $times [wave::column $table vth] [expr {$arrival - 10e-9}] [expr {$arrival - 1e-9}]]
+    set depth [lindex [peak $table $arrival] 1]
+    if {$base - $tap <= 0} {
+        error "the upper tap is not below the shaper baseline"
+    }
+    if {$depth <= 0} {
+        error "the shaper never goes below its baseline"
+    }
+    return [expr {100.0 * ($base - $tap) / $depth}]
 }
 
 # Shaper shift toward the thresholds when the mask falls, against the baseline
@@ -142,6 +163,17 @@ proc channel::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# The larger in magnitude, sign kept
+proc channel::largest_magnitude {values} {
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
 # Depth of the 100 fC reference event that a deck writes to peak.dat
 proc channel::reference_peak {directory} {
     set reference [load [file join $directory peak.dat]]
@@ -158,16 +190,52 @@ proc channel::two_events {directory run} {
     return [list $table $events]
 }
 
-proc channel::event_figures {directory} {
+# Table of a run with one event, and its arrival time
+proc channel::one_event {directory run} {
+    set table [load [file join $directory $run.dat]]
+    set events [arrivals $table]
+    if {[llength $events] != 1} {
+        error "the $run run has [llength $events] events"
+    }
+    return [list $table [lindex $events 0]]
+}
+
+# One event at each arrival phase, event_1.dat to event_N.dat. The worst phase sets
+# recovery_ns and release_step_mv. A phase whose mask never falls leaves
+# release_step_mv out, so that its row fails as unmeasured, while recovery_ns
+# still counts the whole run and fails on its own.
+proc channel::event_figures {directory {phases 1}} {
+    if {![string is integer -strict $phases] || $phases < 1} {
+        error "phases must be a whole number of at least 1, not '$phases'"
+    }
     set peak100 [reference_peak $directory]
-    set table [load [file join $directory event.dat]]
-    set arrival [lindex [arrivals $table] 0]
+    set recoveries {}
+    set steps {}
+    set missing 0
+    for {set phase 1} {$phase <= $phases} {incr phase} {
+        lassign [one_event $directory event_$phase] table arrival
+        lappend recoveries [recovery $table $arrival $peak100]
+        if {[catch {release_step $table $arrival} step]} {
+            puts "note: event_$phase: $step"
+            set step {}
+            incr missing
+        }
+        lappend steps $step
+    }
     figure peak100_mv [expr {$peak100 * 1e3}]
-    figure recovery_ns [expr {[recovery $table $arrival $peak100] * 1e9}]
-    if {[catch {release_step $table $arrival} step]} {
-        puts "note: no release step: $step"
-    } else {
-        figure release_step_mv [expr {$step * 1e3}]
+    if {$phases > 1} {
+        set phase 0
+        foreach recovery $recoveries step $steps {
+            incr phase
+            figure recovery_phase${phase}_ns [expr {$recovery * 1e9}]
+            if {$step ne ""} {
+                figure release_step_phase${phase}_mv [expr {$step * 1e3}]
+            }
+        }
+    }
+    figure recovery_ns [expr {[tcl::mathfunc::max {*}$recoveries] * 1e9}]
+    if {!$missing} {
+        figure release_step_mv [expr {[largest_magnitude $steps] * 1e3}]
     }
 }
 
@@ -199,8 +267,7 @@ proc channel::widths_figures {directory} {
     set widths {}
     set encoded 0
     foreach charge $charges {
-        set table [load [file join $directory widths_$charge.dat]]
-        set arrival [lindex [arrivals $table] 0]
+        lassign [one_event $directory widths_$charge] table arrival
         incr encoded [encoded $table $arrival]
         if {[catch {width $table $arrival} width]} {
             set width {}
@@ -223,6 +290,10 @@ proc channel::widths_figures {directory} {
     figure encoded $encoded
     figure falling_steps $falling
     figure falling_steps_to_100 $falling_to_100
+    lassign [one_event $directory peak_5] table arrival
+    set tap [upper_tap $table $arrival]
+    figure upper_tap_pct $tap
+    figure upper_clearance_pct [expr {100.0 - $tap}]
 }
 
 proc channel::peaking_figures {directory} {
@@ -234,15 +305,21 @@ proc channel::peaking_figures {directory} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv bench directory
+    set arguments [lassign $argv bench]
+    set options {}
+    if {$bench eq "event" && [lindex $arguments 0] eq "-phases"} {
+        set arguments [lassign $arguments flag phases]
+        lappend options $phases
+    }
+    lassign $arguments directory
     if {$directory eq ""} {
         set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
     }
-    if {$bench ni {event pair widths peaking late}} {
-        puts stderr "usage: channel.tcl event|pair|widths|peaking|late ?DIRECTORY?"
+    if {$bench ni {event pair widths peaking late} || [llength $arguments] > 1} {
+        puts stderr "usage: channel.tcl event ?-phases N?|pair|widths|peaking|late ?DIRECTORY?"
         exit 2
     }
-    if {[catch {channel::${bench}_figures $directory} message]} {
+    if {[catch {channel::${bench}_figures $directory {*}$options} message]} {
         puts stderr "channel.tcl $bench: $message"
         exit 1
     }

@@ -11,12 +11,12 @@ proc crrc {t tau} {
 }
 
 # A channel table with one event of depth 'depth' arriving at 'arrival', ideal discriminators at
-# 30% and 70% of 'reference', and a mask that falls at 'maskFall' (0: never raised).
+# 30% and 70% of 'reference' (the upper tap in vth), and a mask that falls at 'maskFall' (0: never raised).
 proc event_table {args} {
     array set option {tau 50e-9 arrival 20e-9 depth 0.027 reference 0.027 stop 600e-9 maskFall 0 extraEdge 0}
     array set option $args
     set table [dict create]
-    foreach name {time step vdd shaper cmp_lower cmp_upper hit_lower hit_upper mask} {
+    foreach name {time step vdd shaper vth cmp_lower cmp_upper hit_lower hit_upper mask} {
         dict set table $name {}
     }
     set lowerArmed 1
@@ -37,6 +37,7 @@ proc event_table {args} {
         dict lappend table step $step
         dict lappend table vdd 1.2
         dict lappend table shaper [expr {0.8 - $pulse}]
+        dict lappend table vth [expr {0.8 - 0.7 * $option(reference)}]
         dict lappend table cmp_lower $lower
         dict lappend table cmp_upper $upper
         dict lappend table hit_lower $lower
@@ -60,6 +61,38 @@ proc write_table {path table} {
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
+}
+
+proc run_measure {args} {
+    exec [info nameofexecutable] [file join [file dirname [info script]] .. measure channel.tcl] {*}$args
+}
+
+# Figures printed as 'name = value', as a dict
+proc figures {output} {
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# Release step of an ideal event: the pulse left when the mask falls
+proc pulse_at {time arrival depth} {
+    expr {$depth * [crrc [expr {$time - $arrival}] 50e-9]}
+}
+
+# An event deck's output folder: the 100 fC reference and one table per phase
+proc event_directory {name phases} {
+    set directory [makeDirectory $name]
+    write_table [file join $directory peak.dat] [event_table depth 0.54 stop 150e-9]
+    set phase 0
+    foreach setting $phases {
+        incr phase
+        write_table [file join $directory event_$phase.dat] [event_table stop 400e-9 {*}$setting]
+    }
+    return $directory
 }
 
 # KNOWN ANSWERS
@@ -96,6 +129,19 @@ test recovery-band-only {with no mask the 1% band of the 100 fC peak sets recove
     # 1% of 20 times the 5 fC peak is 20% of the 5 fC peak, reached at 3.99 time constants
     near [channel::recovery [event_table] 20e-9 [expr {20 * 0.027}]] 199.6e-9 0.3e-9
 } -result 1
+
+test upper-tap {the upper tap at 70% of the 5 fC reference reads 70%} -body {
+    near [channel::upper_tap [event_table] 20e-9] 70.0 0.01
+} -result 1
+
+test upper-tap-larger-peak {a peak twice the reference puts the same tap at 35%} -body {
+    near [channel::upper_tap [event_table depth 0.054] 20e-9] 35.0 0.01
+} -result 1
+
+test release-step {the step is the pulse left below the baseline when the mask falls} -body {
+    set expected [pulse_at 260e-9 20e-9 0.027]
+    list [near [channel::release_step [event_table maskFall 260e-9] 20e-9] $expected 5e-6] [expr {$expected > 1e-3}]
+} -result {1 1}
 
 # WORST OF SEVERAL
 test recovery-mask-last {the mask falling last sets recovery} -body {
@@ -136,6 +182,49 @@ test pair-error-both-orders {the width error is positive whichever event is wide
 } -cleanup {
     removeDirectory pair
 } -result {1 1}
+
+test largest-magnitude-both-orders {the larger step in magnitude is picked, with its sign, in either order} -body {
+    list [channel::largest_magnitude {1.5 -3.0}] [channel::largest_magnitude {-3.0 1.5}] \
+        [channel::largest_magnitude {3.0 -1.5}] [channel::largest_magnitude {-1.5 3.0}]
+} -result {-3.0 -3.0 3.0 3.0}
+
+test phases-both-orders {the worse phase sets recovery and the larger step, whichever phase it is} -setup {
+    set early [event_directory early {{maskFall 300e-9} {arrival 22.5e-9 maskFall 250e-9}}]
+    set late [event_directory late {{maskFall 250e-9} {arrival 22.5e-9 maskFall 300e-9}}]
+} -body {
+    set one [figures [run_measure event -phases 2 $early]]
+    set two [figures [run_measure event -phases 2 $late]]
+    list [near [dict get $one recovery_phase1_ns] 280.0 0.2] [near [dict get $one recovery_phase2_ns] 227.5 0.2] \
+        [near [dict get $one recovery_ns] 280.0 0.2] [near [dict get $two recovery_ns] 277.5 0.2] \
+        [near [dict get $one release_step_mv] [expr {1e3 * [pulse_at 250e-9 22.5e-9 0.027]}] 0.01] \
+        [near [dict get $two release_step_mv] [expr {1e3 * [pulse_at 250e-9 20e-9 0.027]}] 0.01]
+} -cleanup {
+    removeDirectory early
+    removeDirectory late
+} -result {1 1 1 1 1 1}
+
+test single-phase {an event deck with one phase prints no per-phase figures} -setup {
+    set directory [event_directory single {{maskFall 260e-9}}]
+} -body {
+    set result [figures [run_measure event $directory]]
+    list [lsort [dict keys $result]] [near [dict get $result recovery_ns] 240.0 0.2]
+} -cleanup {
+    removeDirectory single
+} -result {{peak100_mv recovery_ns release_step_mv} 1}
+
+test widths-upper-tap {the widths bench prints the tap and the clearance from the 5 fC peak} -setup {
+    set directory [makeDirectory widths]
+    write_table [file join $directory peak_5.dat] [event_table stop 150e-9]
+    foreach charge {5 10 20 50 100} {
+        write_table [file join $directory widths_$charge.dat] [event_table depth [expr {0.027 * $charge / 5}] stop 180e-9]
+    }
+} -body {
+    set result [figures [run_measure widths $directory]]
+    list [near [dict get $result upper_tap_pct] 70.0 0.01] [near [dict get $result upper_clearance_pct] 30.0 0.01] \
+        [dict get $result encoded]
+} -cleanup {
+    removeDirectory widths
+} -result {1 1 5}
 
 # BAD INPUT
 test missing-file {a missing waveform file fails} -body {
@@ -195,6 +284,60 @@ test late-single-event {a late-event run without its second event fails} -setup 
 } -cleanup {
     removeDirectory late
 } -returnCodes error -match glob -result {*late run has 1 events*}
+
+test mask-never-falls {a mask that rises and never falls gives no step and the whole run as recovery} -setup {
+    set directory [event_directory stuck {{maskFall 260e-9} {maskFall 700e-9}}]
+} -body {
+    set output [run_measure event -phases 2 $directory]
+    set result [figures $output]
+    list [dict exists $result release_step_mv] [dict exists $result release_step_phase1_mv] \
+        [string match "*event_2: the mask never falls*" $output] [near [dict get $result recovery_ns] 380.0 0.2]
+} -cleanup {
+    removeDirectory stuck
+} -result {0 1 1 1}
+
+test mask-still-high {a mask still high at the end of the run gives the whole run as recovery} -body {
+    near [channel::recovery [event_table maskFall 700e-9 stop 500e-9] 20e-9 [expr {20 * 0.027}]] 480e-9 0.2e-9
+} -result 1
+
+test missing-phase {a two-phase bench with one phase table fails} -setup {
+    set directory [event_directory short {{maskFall 260e-9}}]
+} -body {
+    run_measure event -phases 2 $directory
+} -cleanup {
+    removeDirectory short
+} -returnCodes error -match glob -result {*event_2.dat is missing*}
+
+test bad-phases {a phase count that is not a whole number fails} -setup {
+    set directory [event_directory count {{maskFall 260e-9}}]
+} -body {
+    channel::event_figures $directory 1.5
+} -cleanup {
+    removeDirectory count
+} -returnCodes error -match glob -result {*whole number*}
+
+test tap-above-baseline {an upper tap above the baseline fails} -body {
+    set table [event_table]
+    dict set table vth [lmap value [dict get $table vth] {expr {$value + 0.05}}]
+    channel::upper_tap $table 20e-9
+} -returnCodes error -match glob -result {*not below the shaper baseline*}
+
+test missing-tap {a table without the upper tap fails} -body {
+    set table [event_table]
+    dict unset table vth
+    channel::upper_tap $table 20e-9
+} -returnCodes error -match glob -result {*vth is not in the table*}
+
+test missing-peak-run {a widths folder without the 5 fC peak run fails} -setup {
+    set directory [makeDirectory nopeak]
+    foreach charge {5 10 20 50 100} {
+        write_table [file join $directory widths_$charge.dat] [event_table depth [expr {0.027 * $charge / 5}] stop 180e-9]
+    }
+} -body {
+    run_measure widths $directory
+} -cleanup {
+    removeDirectory nopeak
+} -returnCodes error -match glob -result {*peak_5.dat is missing*}
 
 test bench-usage {an unknown bench name fails} -body {
     exec [info nameofexecutable] [file join [file dirname [info script]] .. measure channel.tcl] rate .

@@ -1,0 +1,32 @@
+# Benches
+
+Every deck here is plain ngspice and gets its models, corner, supply and cells from `signoff`. The channel decks instantiate `channel` from `netlist/channel.spice` through the fixture files, and the block decks wire the leaves from `cells/` themselves. Decks marked CI are benches of `signoff/channel.toml` or `signoff/core.toml` and run on every landing. Design-time decks are run by hand while a block is being sized, and no row depends on them.
+
+| File | What it measures | Run |
+|---|---|---|
+| `event_5fc.spice` | 5 fC event with the reset at two arrival phases 2.5 ns apart against the clock, recovery of each phase and the worse one, and the shaper step at the mask release | CI, `channel.toml` |
+| `event_100fc.spice` | 100 fC event with the reset, recovery and the shaper step at the mask release | CI, `channel.toml` |
+| `release_mismatch.spice` | 5 fC event with the reset under 10 fixed-seed mismatch samples at tt, recovery of each sample | CI, `channel.toml` |
+| `pair_20fc.spice` | Two 20 fC events 200 ns apart, width error of the second against the first | CI, `channel.toml` |
+| `widths.spice` | Rising-edge widths at 5, 10, 20, 50 and 100 fC, encoded events, falling steps, and the upper tap's depth against the 5 fC peak (`upper_clearance_pct`) | CI, `channel.toml` |
+| `peaking.spice` | Peaking time of a 20 fC event with the reset disabled | CI, `channel.toml` |
+| `late_events.spice` | A 100 fC event placed just before S2 and S3 open, and a 10 fC event straddling the mask release | CI, `channel.toml` |
+| `noise.spice` | Noise charge from `.noise` at the quiescent point of the whole channel | CI, `channel.toml` |
+| `core_noise.spice` | Noise charge of the core with both discriminators as load | CI, `core.toml` |
+| `thresholds.spice` | Both thresholds against 1.5 and 3.5 fC from a slow current ramp into the summing node, 30 mismatch samples | CI, `channel.toml` |
+| `power.spice` | Supply power over 1 us with one 20 fC event | CI, `channel.toml` |
+| `csa_loop.spice` | CSA loop phase margin (Tian probe), open and in reset, biased from the bias cell | CI, `channel.toml` |
+| `shaper_loop.spice` | Shaper op-amp loop phase margin (Tian probe), open and in reset, biased from the bias cell | CI, `channel.toml` |
+| `bias_startup.spice` | Bias settling after a 10 us supply ramp, with a diode load on every output | CI, `channel.toml` |
+| `csa_step.spice` | CSA step response, Rf*Cf decay and the charge left at `in` by the S1 release | Design time, by hand |
+| `shaper_step.spice` | Shaper step response and release step from a stand-in CSA source | Design time, by hand |
+| `disc_trip.spice` | Discriminator trip points, delays at small overdrive and the mask latch | Design time, by hand |
+| `crossings.tcl` | Runs the shortest bench of each block at the crossings of the supply, temperature and passive corners (`make crossings`) | By hand, before the corners are closed |
+
+The files `fixture.spice`, `fixture_channel.spice`, `fixture_sequencer.spice` and `event_runs.spice` are included by the channel decks and are not run alone. The fixture injects the test charge through a cap_cmim from a step with a 1 ns edge, scaled by the corner's MIM capacitance so that the charge is exact, and co-simulates the sequencer through d_cosim with a 200 MHz clock whose first edge is at 2 ns.
+
+## Notes
+
+- Recovery moves in 5 ns steps with the clock edge that first sees `cmp_upper`, so the two phases of `event_5fc` bound the worst phase to within 2.5 ns.
+- The loop benches take the operating point with S1's boost capacitor uncharged, so the reset margin of `csa_loop` is taken with a weaker S1 than in a transient. Each run prints the gate drive (`reset_switch_vgs_op`) and the bias current (`bias_ua`) that it used.
+- `widths` takes the 5 fC peak from a run with the reset disabled, because closing S2 and S3 can cut the peak short or dip below it.
