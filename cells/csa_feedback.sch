@@ -31,10 +31,10 @@ C {lab_pin.sym} 20 280 0 0 {name=p13 lab=sw}
 C {lab_pin.sym} -20 250 0 0 {name=p14 lab=gate}
 C {lab_pin.sym} 20 250 0 0 {name=p15 lab=vss}
 T {S1, bootstrapped} 60 230 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 250 0 0 {name=R3 w=1e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 250 0 0 {name=R3 w=1.25e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 220 0 0 {name=p16 lab=sw}
 C {lab_pin.sym} 500 280 0 0 {name=p17 lab=out}
-T {Series rppd of 0.4 square. More resistance slows the reset loop, which must bring in back within 0.1 mV.} 540 230 0 0 0 0.2 0.2 {}
+T {Series rppd of 0.4 square, 0.5 um long for the minimum rppd length. More resistance slows the reset loop, which must bring in back within 0.1 mV.} 540 230 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=M2 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.952p ad=0.952p ps=6.28u pd=6.28u}

@@ -22,12 +22,12 @@ xupper vdd vss shaper vth ib_upper mask cmp_lower cmp_upper hit_upper discrimina
 
 * WIRE LOAD ESTIMATES
 * Routes between the blocks of one channel, about 200 um each at 0.1 fF/um.
-* The drawn core carries its own wiring, so in, csa, sum, shaper and the
-* op-amp bias line also get the estimates that its cells had inside.
-xwire_in in vss cparasitic c=50f
-xwire_csa csa vss cparasitic c=50f
+* The drawn core carries its own wiring, so these are only the routes between
+* its cells and to the blocks that are not drawn yet.
+xwire_in in vss cparasitic c=20f
+xwire_csa csa vss cparasitic c=20f
 xwire_sum sum vss cparasitic c=10f
-xwire_shaper shaper vss cparasitic c=60f
+xwire_shaper shaper vss cparasitic c=30f
 xwire_ib_shaper ib_shaper vss cparasitic c=20f
 xwire_vbl vbl vss cparasitic c=20f
 xwire_vtl vtl vss cparasitic c=20f
