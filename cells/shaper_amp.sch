@@ -42,33 +42,33 @@ C {lab_pin.sym} 1180 0 0 0 {name=p20 lab=bn}
 C {lab_pin.sym} 1220 30 0 0 {name=p21 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=p22 lab=vss}
 T {Tail 60 uA, 1.5 times the first cut for the Miller slope} 1260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 l=1e-06 w=3.6e-05 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 l=1e-06 w=5.4e-05 ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.54e-12 ad=6.84e-12 ps=5.612e-05 pd=3.752e-05}
+as=1.296e-11 ad=1.026e-11 ps=7.488e-05 pd=5.628e-05}
 C {lab_pin.sym} 1620 -30 0 0 {name=p23 lab=first}
 C {lab_pin.sym} 1580 0 0 0 {name=p24 lab=inn}
 C {lab_pin.sym} 1620 30 0 0 {name=p25 lab=tail}
 C {lab_pin.sym} 1620 0 0 0 {name=p26 lab=vss}
-T {36 um2 each: small gate load on sum for a high feedback factor, sets most of the 0.7 mV offset. Vgs leaves the pair saturated at ss_1v08_125} 1660 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M2 l=1e-06 w=3.6e-05 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+T {54 um2 each: a third less gate load on sum than the first cut, for the feedback factor, and an offset of 0.6 mV. Vgs leaves the pair saturated at ss_1v08_125} 1660 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M2 l=1e-06 w=5.4e-05 ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.54e-12 ad=6.84e-12 ps=5.612e-05 pd=3.752e-05}
+as=1.296e-11 ad=1.026e-11 ps=7.488e-05 pd=5.628e-05}
 C {lab_pin.sym} 2020 -30 0 0 {name=p27 lab=second}
 C {lab_pin.sym} 1980 0 0 0 {name=p28 lab=inp}
 C {lab_pin.sym} 2020 30 0 0 {name=p29 lab=tail}
 C {lab_pin.sym} 2020 0 0 0 {name=p30 lab=vss}
 T {matched to M1} 2060 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M3 l=5e-07 w=3.2e-05 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M3 l=7.5e-07 w=4.8e-05 ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05}
+as=1.152e-11 ad=9.12e-12 ps=6.688e-05 pd=5.028e-05}
 C {lab_pin.sym} 20 270 0 0 {name=p31 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=p32 lab=first}
 C {lab_pin.sym} 20 330 0 0 {name=p33 lab=first}
 C {lab_pin.sym} 20 300 0 0 {name=p34 lab=vdd}
-T {Short and wide, so that Vsg stays low and the pair keeps Vds at 1.08 V} 60 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M4 l=5e-07 w=3.2e-05 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {W/L of 64, so that Vsg stays low and the pair keeps Vds at 1.08 V. 36 um2, because the loads reach the offset at nearly the pair's gm} 60 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M4 l=7.5e-07 w=4.8e-05 ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.48e-12 ad=6.08e-12 ps=5.012e-05 pd=3.352e-05}
+as=1.152e-11 ad=9.12e-12 ps=6.688e-05 pd=5.028e-05}
 C {lab_pin.sym} 420 270 0 0 {name=p35 lab=vdd}
 C {lab_pin.sym} 380 300 0 0 {name=p36 lab=first}
 C {lab_pin.sym} 420 330 0 0 {name=p37 lab=second}

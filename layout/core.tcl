@@ -70,15 +70,15 @@ set sizes(shaper_network) {
 }
 
 set sizes(shaper_amp) {
-    {pair M1 M2 nmos first inn second inp tail vss 36 1 4}
+    {pair M1 M2 nmos first inn second inp tail vss 54 1 6}
     {mos M5  nmos tail bn vss vss 60 2 6}
     {mos M8  nmos bn bn vss vss 10 2 1}
     {mos M7  nmos out bn vss vss 120 2 12}
     {res R1  rppd 0.5 5 0 {second zero 1}}
     {mos M9  pmos ib ib vdd vdd 12 1 2}
     {mos M10 pmos bn ib vdd vdd 12 1 2}
-    {mos M3  pmos first first vdd vdd 32 0.5 4}
-    {mos M4  pmos second first vdd vdd 32 0.5 4}
+    {mos M3  pmos first first vdd vdd 48 0.75 6}
+    {mos M4  pmos second first vdd vdd 48 0.75 6}
     {mos M6  pmos out second vdd vdd 140 0.5 14}
     {cap C1  15.5 1 {zero out 1}}
 }
