@@ -8,10 +8,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 COSIM := build/cosim/sequencer_cosim.so
+CORE_CELLS := csa_feedback csa_amp shaper_network shaper_amp
+LAYOUTS := $(CORE_CELLS:%=build/layout/fixed/%.gds)
 
-.PHONY: all channel test tcltest rtltest signoff clean core model rate logic datasheet
+.PHONY: all channel test tcltest rtltest signoff clean core model rate logic datasheet crossings
 
-all: $(NETLISTS) $(COSIM)
+all: $(NETLISTS) $(COSIM) $(LAYOUTS)
 
 # LEAF NETLISTS
 # xschem wants its own folder under HOME, and starts cleanly in parallel only
@@ -36,9 +38,7 @@ $(COSIM): rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 # MAIN JOB
 channel: all
-	@for bench in $(CHANNEL_BENCHES); do \
-	  signoff sim signoff/channel.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
-	done
+	signoff sim signoff/channel.toml $(CHANNEL_BENCHES) --corner $(CORNER) --samples 0
 
 # TESTS
 test: tcltest rtltest signoff
@@ -59,7 +59,22 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-core model rate logic datasheet:
+# CROSSINGS
+# Run by hand before the corners are closed, never in CI.
+crossings: all
+	tclsh bench/crossings.tcl
+
+# DRAWN CORE
+# One Magic run draws all four cells, then the resistor layers are added.
+$(LAYOUTS) &: layout/core.tcl layout/fix_gds.py layout/draw.sh
+	sh layout/draw.sh
+
+core: all
+	$(PYTHON_EXE) layout/plot.py doc/core_layout.png $(LAYOUTS)
+	signoff run signoff/core.toml
+	signoff sim signoff/channel.toml event_5fc event_100fc --corner $(CORNER)
+
+model rate logic datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
