@@ -4,7 +4,7 @@
 #       pair first second type drain1 gate1 drain2 gate2 source bulk w l nf
 # res: name type w segment_length dummies {from to segments}...
 # cap: name side rows {top bottom columns}... (a unit is side by side um;
-#      a second group of columns sits in the middle of the first)
+#      a second group of columns is split between the ends of the first)
 set sizes(csa_feedback) {
     {mos M1  nmos in gate sw vss 4 0.13 2}
     {mos M2  nmos in rst_b in vss 2.8 0.13 1}
@@ -20,13 +20,13 @@ set sizes(csa_feedback) {
     {mos M16 nmos rst_late rst_buf vss vss 1 0.13 1}
     {res R3  rppd 1.25 0.5 0 {sw out 1}}
     {res Rf  rhigh 0.5 33 0 {out rf1 22} {rf1 in 22}}
+    {cap C1  16.3 1 {out in 1}}                 ;# beside the in end of Rf
     {mos M3  pmos top gate vdd top 1 0.13 1}
     {mos M4  pmos gate hold top top 2 0.13 1}
     {mos M7  pmos hold rst_buf vdd vdd 0.5 0.13 1}
     {mos M11 pmos rst_b rst_amp vdd vdd 2 0.13 1}
     {mos M13 pmos rst_buf rst_b vdd vdd 2 0.13 1}
     {mos M15 pmos rst_late rst_buf vdd vdd 2 0.13 1}
-    {cap C1  16.3 1 {out in 1}}
     {cap C2  10 1 {top bottom 1}}
 }
 
@@ -89,9 +89,14 @@ set ports(shaper_network) {vdd vss csa sum out rst_shaper}
 set ports(shaper_amp) {vdd vss inp inn out ib}
 
 # Track order from the bottom of the channel up. The reset gates run as a
-# pair at the top, behind a vss shield from sum and inner.
-set order(shaper_network) {vdd vss csa out rst_shaper inner sum shield switch_gate dummy_gate}
+# matched pair at the top, above a vss shield track.
+set order(shaper_network) {vdd vss csa out rst_shaper shield switch_gate dummy_gate}
 set shielded(shaper_network) {switch_gate dummy_gate}
+
+# High-impedance nets drop to a channel of their own below the rails, so
+# that no switching drop or track crosses or runs beside them.
+set lower(csa_feedback) {in rf1}
+set lower(shaper_network) {sum inner}
 
 # GRID AND LAYERS
 set pitch 1.0        ;# channel track pitch
@@ -186,9 +191,9 @@ proc label_of {found names} {
     error "none of the labels $names found"
 }
 
-# ROUTING CHANNEL
-# Every terminal ends on a metal4 drop that rises to its net's metal5
-# track in the channel above the row.
+# ROUTING CHANNELS
+# Every terminal ends on a metal4 drop to its net's metal5 track, in the
+# channel above the row or, for the nets listed in lower, below the rails.
 proc drop {net x y} {
     global drops
     lappend drops [list $net $x $y]
@@ -202,16 +207,24 @@ proc track_of {net} {
     return [dict get $tracks $net]
 }
 
-proc route_channel {base} {
-    global drops pitch
+proc track_y {net} {
+    global pitch base floor below
+    if {[dict exists $below $net]} {
+        return [expr {$floor - [dict get $below $net] * $pitch}]
+    }
+    return [expr {$base + [track_of $net] * $pitch}]
+}
+
+proc route_channel {} {
+    global drops below
     foreach entry $drops {
         lassign $entry net x y
-        track_of $net
+        if {![dict exists $below $net]} {track_of $net}
     }
     set spans [dict create]
     foreach entry $drops {
         lassign $entry net x y
-        set ytrack [expr {$base + [track_of $net] * $pitch}]
+        set ytrack [track_y $net]
         vwire metal4 $x $y $ytrack 0.3
         via 4 $x $ytrack
         if {[dict exists $spans $net]} {
@@ -223,7 +236,7 @@ proc route_channel {base} {
     }
     dict for {net span} $spans {
         lassign $span low high
-        hwire metal5 [expr {$low - 0.3}] [expr {$high + 0.3}] [expr {$base + [track_of $net] * $pitch}] 0.4
+        hwire metal5 [expr {$low - 0.3}] [expr {$high + 0.3}] [track_y $net] 0.4
     }
     return $spans
 }
@@ -372,13 +385,12 @@ proc cap_columns {groups} {
     lassign [lindex $groups 0] top1 bottom1 count1
     lassign [lindex $groups 1] top2 bottom2 count2
     set total [expr {$count1 + $count2}]
-    set middle [expr {($total - 1) / 2.0}]
+    # The second group is split between the two ends of the row rather than
+    # set in the middle, so that each of its top plates faces only one plate
+    # of the first group (csa against sum in the shaper network).
     set picks {}
-    if {$count2 % 2 == 1} {lappend picks [expr {int(floor($middle))}]}
-    set offset [expr {$total % 2 == 1 ? 3.0 : 2.5}]
-    while {[llength $picks] < $count2} {
-        lappend picks [expr {int(round($middle - $offset))}] [expr {int(round($middle + $offset))}]
-        set offset [expr {$offset + 3.0}]
+    for {set k 0} {$k < $count2} {incr k} {
+        lappend picks [expr {$k % 2 == 0 ? $k / 2 : $total - 1 - $k / 2}]
     }
     for {set i 0} {$i < $total} {incr i} {
         if {$i in $picks} {
@@ -417,9 +429,9 @@ proc draw_cap {name side ny groups x y} {
 # SHIELD
 # Each drop of a shielded net gets a vss metal4 line on both sides up to the
 # shield track, and the shield track is tied to the vss track at its left end.
-proc shield_gates {nets base} {
-    global drops pitch
-    set yshield [expr {$base + [track_of shield] * $pitch}]
+proc shield_gates {nets} {
+    global drops
+    set yshield [track_y shield]
     set leftmost 1e9
     set extra {}
     foreach entry $drops {
@@ -439,15 +451,21 @@ proc shield_gates {nets base} {
 
 # CELL
 proc build {cell outdir} {
-    global sizes ports order shielded parent drops tracks pending_vias rail_links dummy_links gap pitch
+    global sizes ports order shielded lower parent drops tracks below base floor pending_vias rail_links dummy_links gap pitch
     set parent $cell
     set drops {}
     set tracks [dict create]
+    set below [dict create]
+    if {[info exists lower($cell)]} {
+        foreach net $lower($cell) {dict set below $net [dict size $below]}
+    }
     set pending_vias {}
     set rail_links {}
     set dummy_links {}
     load $cell
-    foreach net $ports($cell) {track_of $net}
+    foreach net $ports($cell) {
+        if {![dict exists $below $net]} {track_of $net}
+    }
     if {[info exists order($cell)]} {
         set tracks [dict create]
         foreach net $order($cell) {track_of $net}
@@ -529,16 +547,17 @@ proc build {cell outdir} {
         set highest [expr {max($highest, [lindex $entry 2])}]
     }
     set base [expr {$highest + 2.0}]
+    set floor [expr {$rail_y - 2.0}]
     if {[info exists shielded($cell)]} {
-        shield_gates $shielded($cell) $base
+        shield_gates $shielded($cell)
     }
-    set spans [route_channel $base]
+    set spans [route_channel]
     paint_vias
 
     # PORTS
     foreach net $ports($cell) {
         lassign [dict get $spans $net] low high
-        set y [expr {$base + [track_of $net] * $pitch}]
+        set y [track_y $net]
         box [snap [expr {$low - 0.3}]]um [snap [expr {$y - 0.2}]]um [snap [expr {$low + 0.1}]]um [snap [expr {$y + 0.2}]]um
         label $net c metal5
         port make
