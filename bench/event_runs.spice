@@ -1,5 +1,5 @@
 * Runs of the event decks: the 100 fC peak with the reset disabled, then the deck's event with the reset at each arrival phase
-.param qa=100f ta=20n qb=0 tb=1u width=0 delay=1
+.param qa=100f ta=20n qb=0 tb=1u width=0
 .csparam first_arrival={ta}
 
 .control
@@ -18,7 +18,7 @@ wrdata peak.dat v(step) v(xdut.shaper)
 * vectors are kept in the const plot because every tran opens a new plot, and
 * the first arrival is copied because reset evaluates .csparam again.
 alterparam qa=$&event_charge
-alterparam width=7
+alterparam width=$&reset_cycles
 setplot const
 let start = first_arrival
 let phase = 1

@@ -1,5 +1,14 @@
 * Clock and reset sequencer for the fixture, co-simulated through d_cosim
 
+* RESET PINS
+* Delay 0 starts the reset on the synchronised edge, five cycles earlier than
+* the plan's one cycle of delay. Width 6 still settled at both ss corners after
+* 100 fC, so 7 keeps one cycle of margin. A deck that runs without the reset
+* sets its own width of 0.
+.param delay=0
+.param reset_width=7
+.csparam reset_cycles={reset_width}
+
 * CLOCK AND SEQUENCER PINS
 vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p 2.4n 5n)
 rclock clock_source clock 50

@@ -2,7 +2,7 @@ Begrise channel, events that arrive while the reset is being released
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/fixture_channel.spice
 .include $ROOT/bench/fixture_sequencer.spice
-.param qa=100f ta=20n qb=0 tb=1u width=0 delay=1
+.param qa=100f ta=20n qb=0 tb=1u width=0
 
 .control
 set num_threads=1
@@ -17,16 +17,16 @@ wrdata peak.dat v(step) v(xdut.shaper)
 
 * A 100 fC event, then a second 100 fC event 3 ns before S2 and S3 open:
 * still above the upper threshold when the mask is due to fall.
-alterparam width=7
+alterparam width=$&reset_cycles
 alterparam qb=100f
-alterparam tb=104n
+alterparam tb=99n
 reset
 tran 50p 450n 0 100p
 wrdata late.dat v(step) v(xdut.shaper) v(vdd) v(xdut.cmp_lower) v(cmp_upper) v(hit_lower) v(hit_upper) v(mask) v(rst_shaper)
 
 * A 10 fC event that straddles the mask release
 alterparam qb=10f
-alterparam tb=106n
+alterparam tb=101n
 reset
 tran 50p 450n 0 100p
 wrdata straddle.dat v(step) v(xdut.shaper) v(vdd) v(xdut.cmp_lower) v(cmp_upper) v(hit_lower) v(hit_upper) v(mask) v(rst_shaper)

@@ -2,7 +2,7 @@ Begrise channel, two 20 fC events 200 ns apart with the reset
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/fixture_channel.spice
 .include $ROOT/bench/fixture_sequencer.spice
-.param qa=20f ta=20n qb=20f tb=220n width=7 delay=1
+.param qa=20f ta=20n qb=20f tb=220n width={reset_width}
 
 .control
 set num_threads=1

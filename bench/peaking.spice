@@ -2,7 +2,7 @@ Begrise channel, peaking time of a 20 fC event with the reset disabled
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/fixture_channel.spice
 .include $ROOT/bench/fixture_sequencer.spice
-.param qa=20f ta=20n qb=0 tb=1u width=0 delay=1
+.param qa=20f ta=20n qb=0 tb=1u width=0
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ Begrise channel, supply power over 1 us with one 20 fC event
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/fixture_channel.spice
 .include $ROOT/bench/fixture_sequencer.spice
-.param qa=20f ta=100n qb=0 tb=2u width=7 delay=1
+.param qa=20f ta=100n qb=0 tb=2u width={reset_width}
 
 .control
 set num_threads=1

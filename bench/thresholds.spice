@@ -33,7 +33,7 @@ vmask mask 0 0
 * Current ramp into the summing node, and half the supply as logic threshold.
 * A DC sweep stalls at the comparators' switching point under mismatch, so the
 * ramp is a transient, 75 nA/us (15 mV/us at the shaper output) against the
-* shaper's 41 ns time constant and the comparators' few ns of delay.
+* shaper's 39 ns time constant and the comparators' few ns of delay.
 isum 0 sum pwl(0 0 1u 0 3u 150n)
 rhalf_top vdd half 1meg
 rhalf_bottom half 0 1meg

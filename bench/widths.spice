@@ -2,7 +2,7 @@ Begrise channel, rising-edge widths from 5 to 100 fC with the reset, and the upp
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/fixture_channel.spice
 .include $ROOT/bench/fixture_sequencer.spice
-.param qa=5f ta=20n qb=0 tb=1u width=0 delay=1
+.param qa=5f ta=20n qb=0 tb=1u width=0
 
 .control
 set num_threads=1
@@ -18,7 +18,7 @@ tran 50p 150n 0 100p
 wrdata peak_5.dat v(step) v(xdut.shaper) v(xdut.vth)
 
 * WIDTHS
-alterparam width=7
+alterparam width=$&reset_cycles
 foreach charge 5 10 20 50 100
   alterparam qa={$charge}e-15
   reset

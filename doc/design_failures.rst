@@ -80,16 +80,60 @@ Bias current spreads by a factor of three over corners
 ------------------------------------------------------
 
 ``bias_startup`` gives a 20.1 uA reference at tt_1v20_27, 11.2 uA at
-ss_1v08_m40 and 37.3 uA at ff_1v32_125.
+ss_1v08_m40, 21.6 uA at ss_1v08_125 and 37.3 uA at ff_1v32_125.
 
-Cause: the beta multiplier sets a constant gm, so its current follows mobility
-and the rppd value. Cold and slow both raise the product.
+Cause: the beta multiplier sets a constant gm in its own strong-inversion
+devices, so its current follows 1/(mobility times R squared). Cold and the
+high rppd corner both lower it.
 
-Status: open. The CSA runs at about 280 uA at ss, which slows its reset loop
-and was one cause of the short-reset failure above, and each discriminator
-draws 235 uA at ff. The rows are met, but the 5 fC delay of the discriminators
-at ss (4.2 and 4.9 ns) and the 3 mV overdrive delay at ss (5.5 ns) miss the
-plan's figures. A reference with less spread is the next change to the bias.
+Status: kept, after three attempts to make the amplifiers' gm flatter,
+each simulated at the four corners with scratch decks that were not kept
+(operating point of the channel leaves, CSA input gm and op-amp pair gm):
+
+#. Core devices in weak inversion (100 and 400 um at 1 um) so that the
+   current is n Ut ln(K)/R. The core became nearly PTAT, but the 1 um
+   output mirrors sat at other drain voltages than the diode and their
+   DIBL gave back the old spread (outputs 6.1, 11.0, 11.2, 20.5 uA).
+#. The same core at a quarter of the current with four-times outputs. The
+   start-up device stayed half on at tt and ss_1v08_m40.
+#. The core at the current density of the CSA input device and the
+   op-amp pair (52 um at 2 um), with a separate strong-inversion branch
+   for the outputs and a stronger start-up pull-down. The amplifiers' gm
+   then spread by 1.69 from ss_1v08_m40 to ff_1v32_125, against 1.71 with
+   the present cell.
+
+The gm of a bias referenced to an rppd resistor moves with 1/R (10% each
+way at the resistor corners), and the MIM loads move the other way, so the
+amplifiers' delay cannot spread by less than about 1.5 between the slow and
+fast corners with any such bias. The remaining spread comes from the
+moderate-inversion devices' own temperature behaviour, which none of the
+three variants tracked better than the present cell. The amplifiers were
+made faster instead (next entry).
+
+Peaking time past 68 ns at slow process, 1.08 V and 125 C
+---------------------------------------------------------
+
+At ss_1v08_125 the 20 fC peak came at 71.8 ns (``peaking``), and at the same
+process and temperature but 1.32 V at 62.5 ns.
+
+Cause: the op-amp's NMOS pair sits at vbl (0.8 V) with diode-connected PMOS
+loads. At 1.08 V and 125 C the loads took 0.475 V and the pair's Vgs only
+0.26 V, which left the pair 65 mV of Vds against a Vdsat of 151 mV. The
+op-amp lost its gain, and the summing node stopped being a virtual ground.
+The wide pair (108 um2 each) also put about 0.3 pF on the summing node
+against the 200 fF C2, so the op-amp's loop ran at a feedback factor of
+about 0.3.
+
+Fix: the pair is 36 um2 each (higher Vgs, a third of the gate load), the
+loads are 32/0.5 um (lower Vsg), the second stage is sized to the loads for
+zero systematic offset, the Miller capacitor went from 0.54 to 0.36 pF with
+a 2.6 kohm nulling resistor, and the op-amp current rose by half. The CSA
+folding source went from 54 to 75 times the bias input, which lowers the
+CSA's closed-loop output resistance in series with R1. R1 and R2 segments
+were lengthened to bring RC to 40.8 ns at tt. The peak is now at 50.7 ns
+(tt), 63.3 ns (ss_1v08_m40), 62.8 ns (ss_1v08_125) and 40.6 ns
+(ff_1v32_125), from ``signoff sim signoff/channel.toml peaking`` at each
+corner on the schematic.
 
 Threshold bench stalled under mismatch
 --------------------------------------
@@ -107,3 +151,84 @@ Fix: the current is ramped in a transient at 12.5 nA/us, slow against the
 shaper's 41 ns time constant and the comparators' few ns of delay. A sample
 now takes about 15 s, and the baseline agrees with the transient runs at every
 corner.
+
+Upper threshold past 1 fC after the op-amp pair was cut
+-------------------------------------------------------
+
+With the 36 um2 pair and 16 um2 loads of the peaking fix, ``thresholds`` at
+tt_1v20_27 with 30 samples gave an upper error of 1.16 fC at 3 sigma on the
+extracted core, and the shaper baseline spread by 1.49 mV (sigma), against
+0.62 mV with the first op-amp.
+
+Cause: the loads had been made short (0.5 um) for a low Vsg, so their
+threshold mismatch grew, and in weak inversion they reach the offset at
+nearly the pair's gm.
+
+Fix: the pair is 54 um2 each and the loads 48/0.75 um (36 um2, the same W/L
+of 64, so the same Vsg). Scratch runs of ``thresholds`` with 30 samples at tt
+on the schematic gave a baseline sigma of 1.23 mV (36 um2 pair, 16 um2 loads),
+0.88 mV (36 um2 pair, 64 um2 loads), 0.64 mV (54 um2 pair, 36 um2 loads) and
+0.54 mV (72 um2 pair, 64 um2 loads). The last one cut the shaper's phase
+margin in reset to 24 degrees, so the third was taken. On the extracted core
+(``signoff sim signoff/channel.toml thresholds --corner tt_1v20_27 --samples
+30``) the errors are now -0.75 to 0.53 fC (lower) and -0.68 to 0.72 fC (upper)
+at 3 sigma.
+
+Series resistor of S1 below the minimum rppd length
+---------------------------------------------------
+
+The first drawn ``csa_feedback`` failed KLayout's Rppd.e, Rppd.a and Sal.a
+rules at R3.
+
+Cause: the schematic had R3 at 1 um by 0.4 um, and the kit's shortest rppd
+is 0.5 um. Magic's generator would have drawn 0.5 um silently, which LVS
+then refuses.
+
+Fix: R3 is 1.25 um by 0.5 um, the same 0.4 square.
+
+Drawing the core
+----------------
+
+These were met while ``layout/core.tcl`` was first written, each found by
+DRC or LVS of ``signoff run signoff/core.toml``:
+
+- Keeping only the top gate contact of a device broke the implant rules next
+  to its guard ring (pSD.i, pSD.j). Both gate contacts are kept.
+- The generator's gate strap on Metal2 sat 0.1 um from the drain and source
+  stripes (M2.b). It is moved out to 0.45 um.
+- The 0.15 um finger of M18 and the bottom gate pads of single-finger devices
+  were under the Metal1 and Metal2 minimum areas. Patches are added.
+- Magic's ``findlabel`` keeps the previous position when a label is missing,
+  which misplaced capacitor terminals and shorted ``in`` to ``out``. The
+  position is cleared before each look-up.
+- The lower end of the single-segment R3 ran over the via stack of its upper
+  end and shorted ``sw`` to ``out``. The lower end now leaves sideways.
+- Saving each cell as a ``.mag`` under ``build/`` renamed the GDS top cell to
+  that path. The script writes GDS only.
+
+Release charge from the first drawn core
+----------------------------------------
+
+With the channel benches on the first extracted core, ``event_100fc`` at
+tt_1v20_27 recovered in 294 ns with a release step of -5.8 mV, against 96.8 ns
+and -0.01 mV on the schematic. Extracting one part at a time put 255 ns of it
+on ``csa_feedback`` (a slow tail after the mask fell) and -6.4 mV on
+``shaper_network``.
+
+Cause: the first routing ran every net to one channel of tracks above the
+row. In ``csa_feedback`` the boost capacitor's bottom plate and ``rst_late``
+coupled 8.0 and 7.2 fF onto the Rf midpoint ``rf1``, which is cleared only
+while the reset is on, so the step they left there leaked into ``in`` over
+hundreds of ns. ``rst_b`` coupled 2.3 fF onto ``in``. In ``shaper_network``
+``rst_shaper`` coupled 3.1 fF onto ``inner`` (3.7 fC at the release).
+
+Fix: ``in``, ``rf1``, ``sum`` and ``inner`` run in a second channel below the
+supply rails, so no control line crosses or runs beside them, and C1 of the
+CSA sits beside the ``in`` end of Rf. Every control line now couples under
+0.01 fF to ``in`` and ``rf1`` (``rst_b`` 0.16 fF, nearly all inside its own
+dummy M2) and under 0.005 fF to ``inner`` and ``sum``, from ``signoff extract
+signoff/core.toml``. The sum and out columns of the shaper's capacitor array
+moved to its ends, which halved the csa-sum coupling to 1.1 fF. On the
+extracted core, ``event_100fc`` then recovered in 96.8 ns with +0.19 mV at
+tt and 96.8 ns with -0.77 mV at ff_1v32_125 (``signoff sim`` with the
+channel's layout keys, delay pin 1).

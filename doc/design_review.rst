@@ -1,13 +1,16 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work started, and a second set of cases
-was raised later by reading the plan and the specification. Each finding is
-listed with the case that fails, how serious it is, what was done, and the
-bench or run that covers it. Bench names refer to ``signoff/channel.toml``;
-every bench there runs at tt_1v20_27, ss_1v08_m40 and ff_1v32_125 under
-``signoff run``. The figures quoted come from schematic simulations of the
-bench named, since no layout is drawn yet.
+The plan was reviewed before design work started, a second set of cases
+was raised later by reading the plan and the specification, and the first
+channel was reviewed again from runs at corners that CI did not cover (R11
+to R16) and from the plan for the fourth corner and the drawn core (R17 to
+R21). Each finding is listed with the case that fails, how serious it is,
+what was done, and the bench or run that covers it. Bench names refer to
+``signoff/channel.toml`` and ``signoff/core.toml``; every bench there runs at
+tt_1v20_27, ss_1v08_m40, ss_1v08_125 and ff_1v32_125 under ``signoff run``,
+with the charge amplifier and the shaper extracted from their layout. Figures
+in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +114,93 @@ bench named, since no layout is drawn yet.
        after the mask falls until the lower comparator has been seen low.
      - ``late_events``, own row straddle_hits, and
        ``bench/disc_trip.spice`` (run by hand)
+   * - R11
+     - ss, 1.08 V, 125 C: peaking 71.8 ns and 5 fC recovery 151.8 ns, a
+       corner that CI did not run.
+     - Blocks peaking_time, recovery_5fc
+     - ss_1v08_125 is a locked corner. The op-amp pair had fallen into triode
+       there (next row and doc/design_failures.rst).
+     - Every channel row at ss_1v08_125 under ``signoff run``
+   * - R12
+     - Every corner: the amplifiers add 8 to 21 ns to the peaking time, and
+       the op-amp's pair loads the summing node with several times C2.
+     - Blocks peaking_time at the slow corners
+     - Pair cut from 108 to 54 um2, loads with a low Vsg so the pair stays
+       saturated at 1.08 V, Miller capacitor 0.54 to 0.36 pF, op-amp current
+       up by half, CSA folding source at 75 times its input. RC back to 39
+       ns, since the drawn core adds about 2 ns.
+     - ``peaking`` at four corners; the share per corner is in README.md
+   * - R13
+     - ss and ff: the loop benches biased the amplifiers from a fixed 10 uA.
+     - Degrades the stability evidence
+     - ``csa_loop`` and ``shaper_loop`` wire the bias cell, the ladder and
+       both discriminators as in the channel and print the bias current they
+       ran at.
+     - ``csa_loop``, ``shaper_loop`` at four corners (phase_margin_deg and
+       phase_margin_reset_deg)
+   * - R14
+     - Slow and hot, 5 fC: the peak cleared the upper tap by under 4 mV.
+     - Degrades events_encoded
+     - Gain raised where it was lowest by the op-amp fix. The clearance is
+       printed and held as an own row, at least 10%, against a design aim of
+       20%.
+     - Own row upper_clearance (``widths.upper_clearance_pct``) at four
+       corners
+   * - R15
+     - tt under mismatch: no run showed the release with mismatch.
+     - Coverage gap
+     - A 5 fC event with its reset under 10 fixed-seed samples.
+     - Own row release_mismatch (``release_mismatch``), every sample at most
+       150 ns
+   * - R16
+     - Every threshold sample simulated an 800-device ladder.
+     - Slows CI
+     - The ladder is 12 rppd devices: unit segments only around the taps, 10
+       um wide so that the contact resistance does not move the taps over
+       corners, and one bulk segment. The taps stay at 8 and 19 mV below vbl.
+     - ``thresholds``, 30 samples at tt (about a third of the former run
+       time)
+   * - R17
+     - Four corners: the amplifiers' share scales alike at every corner under
+       a larger feedback factor, so its spread of 2.8 stays.
+     - Puts the peaking margin at risk
+     - Three bias variants were tried and none flattened the gm of the
+       amplifiers (doc/design_failures.rst). The share now spreads by about 2
+       and the peaking rows hold 4 ns inside their window. The ratio stays
+       listed in signoff/pending.
+     - ``peaking`` at four corners, share recorded in README.md
+   * - R18
+     - ss_1v08_m40, 100 fC: a larger C1 would be slewed by the CSA sink
+       during the reset.
+     - Blocks recovery_100fc if C1 grows
+     - C1 is unchanged; the smaller op-amp pair was taken instead. The sink
+       current rose with the folding source.
+     - ``event_100fc`` at ss_1v08_m40 with width 7; width 6 run by hand
+       (README.md)
+   * - R19
+     - Every corner: recovery moves in 5 ns steps with the clock phase, and
+       the benches tried one phase.
+     - Blocks the recovery margin
+     - The 5 fC event runs at two phases 2.5 ns apart and the row takes the
+       worse. The upper tap clearance is an own row.
+     - ``event_5fc`` (recovery_phase1_ns, recovery_phase2_ns) at four corners
+   * - R20
+     - Extracted core: unmatched gate routes near ``sum`` put charge on it at
+       the release.
+     - Blocks recovery and events_encoded on the extracted core
+     - ``switch_gate`` and ``dummy_gate`` run as a matched, shielded pair. On
+       the first drawn core the control lines of both reset paths also
+       coupled onto ``in``, the Rf midpoint and ``inner``, and were re-routed
+       (doc/design_failures.rst).
+     - Own rows release_step_5fc and release_step_100fc at four corners on
+       the extracted core; planted layout fault in ``signoff/core.toml``
+   * - R21
+     - core_noise with no load on the op-amp; ``sum`` and ``in`` without
+       estimates once the cells are drawn.
+     - A locked row judged without its real load
+     - ``bench/core_noise.spice`` holds both discriminators, the bias and the
+       ladder from their schematics. ``netlist/channel.spice`` carries
+       estimates on the routes between the cells, ``in`` and ``sum``
+       included.
+     - ``core_noise`` at four corners (``signoff/core.toml``); ``noise`` in
+       the channel

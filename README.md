@@ -2,7 +2,8 @@
 
 Begrise is a time-variant read-out channel for drift-tube muon detectors in
 IHP SG13G2. A charge-sensitive amplifier (CSA) and an active CR-RC shaper feed
-two continuous-time discriminators at 30% and 70% of the 5 fC peak. The time
+two continuous-time discriminators whose thresholds sit 8 and 19 mV below the
+shaper baseline, 30% and 70% of the 5 fC peak at the typical corner. The time
 between their rising edges encodes the charge, from about 12.5 ns at 5 fC down
 to under 1.5 ns at 100 fC. Once the upper discriminator has fired, a
 SystemVerilog sequencer shorts the CSA and shaper capacitors and masks both
@@ -60,35 +61,39 @@ core, which is not drawn yet, so they are judged on the schematic for now. That
 
 ## Use
 
-Two commands do all the set-up and checking on a machine of this kind:
+These commands do all the set-up and checking on a machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem leaves into `build/cells/` and builds the sequencer's d_cosim library with `ngspice vlnggen` |
-| `make channel CORNER=tt_1v20_27` | Runs the event, pair and width benches at one corner and prints their figures |
+| `make` | Netlists the xschem leaves into `build/cells/`, builds the sequencer's d_cosim library with `ngspice vlnggen`, and draws the core with Magic into `build/layout/fixed/` |
+| `make channel CORNER=tt_1v20_27` | Runs the event, pair and width benches at one corner in one `signoff sim` call and prints their figures |
+| `make core CORNER=tt_1v20_27` | Draws the core, renders `doc/core_layout.png`, runs `signoff run signoff/core.toml` (DRC, LVS, extraction, core noise) and the event benches on the extracted core |
+| `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive corners, outside CI (`doc/crossings.rst`) |
 | `make test` | Runs the tcltest suite of the measurement scripts, the sequencer testbench in Icarus, then `signoff run` on every configuration in `signoff/` |
 
-`make core`, `make model`, `make rate`, `make logic` and `make datasheet` are
-not built yet. They stop with an error and are listed in `signoff/pending`.
+`make model`, `make rate`, `make logic` and `make datasheet` are not built
+yet. They stop with an error and are listed in `signoff/pending`.
 
 The project needs the `signoff` command of this machine. It is the project's
 sign-off: only `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
 While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`. It also needs
-ngspice 45 with OSDI, xschem, Verilator, Icarus Verilog, tclsh 8.6 with tcltest
-and the ihp-sg13g2 kit under `$PDK_ROOT`.
+ngspice 45 with OSDI, xschem, Magic, netgen, KLayout with its Python module
+(`$PYTHON_EXE`), Verilator, Icarus Verilog, tclsh 8.6 with tcltest and the
+ihp-sg13g2 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: `bias`, `csa_amp`, `csa_feedback`, `shaper_amp`, `shaper_network`, `discriminator`, `ladder` |
+| `layout/` | Magic script that draws the core (`csa_amp`, `csa_feedback`, `shaper_amp`, `shaper_network`), the GDS fix-up for the resistor layers, and the layout plot |
 | `netlist/channel.spice` | The channel above the leaves, in SPICE |
 | `rtl/` | The reset sequencer and its d_cosim wrapper |
 | `bench/` | ngspice decks: the channel benches of `signoff/channel.toml` and the block benches used while designing |
 | `measure/` | Tcl measurements on the decks' waveform tables |
 | `tests/` | tcltest suite, sequencer testbench, planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and notes on design failures |
+| `doc/` | Design review table, notes on design failures, the crossings record and the core layout plot |
 
 ## Sequencer pins
 
@@ -97,8 +102,8 @@ and the ihp-sg13g2 kit under `$PDK_ROOT`.
 | `clk` | input | 200 MHz |
 | `rst_n` | input | Asynchronous reset, active low |
 | `cmp_upper` | input | Raw upper comparator, synchronised in two stages |
-| `delay[3:0]` | input | Cycles from the synchronised edge to the reset |
-| `width[3:0]` | input | Cycles for which S1 is closed. 0 disables reset and mask. At least 7 is needed at ss_1v08_m40 after 100 fC |
+| `delay[3:0]` | input | Cycles from the synchronised edge to the reset. The benches use 0 |
+| `width[3:0]` | input | Cycles for which S1 is closed. 0 disables reset and mask. The benches use 7. A scratch run with 6 still settled after 100 fC at both ss corners on the schematic, so 7 leaves one cycle of margin |
 | `rst_amp` | output | Closes S1 |
 | `rst_shaper` | output | Closes S2 and S3, four cycles longer than `rst_amp` |
 | `mask` | output | Holds both hit outputs low, three cycles longer than `rst_shaper` |
