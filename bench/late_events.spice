@@ -19,7 +19,7 @@ wrdata peak.dat v(step) v(xdut.shaper)
 * still above the upper threshold when the mask is due to fall.
 alterparam width=$&reset_cycles
 alterparam qb=100f
-alterparam tb=99n
+alterparam tb=94n
 reset
 tran 50p 450n 0 100p
 wrdata late.dat v(step) v(xdut.shaper) v(vdd) v(xdut.cmp_lower) v(cmp_upper) v(hit_lower) v(hit_upper) v(mask) v(rst_shaper)
