@@ -23,7 +23,7 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `disc_trip.spice` | Discriminator trip points, delays at small overdrive and the mask latch | Design time, by hand |
 | `crossings.tcl` | Runs the shortest bench of each block at the crossings of the supply, temperature and passive corners (`make crossings`) | By hand, before the corners are closed |
 
-The files `fixture.spice`, `fixture_channel.spice`, `fixture_sequencer.spice` and `event_runs.spice` are included by the channel decks and are not run alone. The fixture injects the test charge through a cap_cmim from a step with a 1 ns edge, scaled by the corner's MIM capacitance so that the charge is exact, and co-simulates the sequencer through d_cosim with a 200 MHz clock whose first edge is at 2 ns.
+The files `fixture.spice`, `fixture_channel.spice`, `fixture_sequencer.spice` and `event_runs.spice` are included by the channel decks and are not run alone. The fixture injects the test charge through a cap_cmim from a step with a 1 ns edge, scaled by the corner's MIM capacitance so that the charge is exact, and co-simulates the sequencer through d_cosim with a 200 MHz clock whose first edge is at 2 ns. The reset pins are set once in `fixture_sequencer.spice` (delay 0, width 7), and a deck that runs without the reset sets its own width of 0.
 
 ## Notes
 
