@@ -5,29 +5,34 @@
 # res: name type w segment_length dummies {from to segments}...
 # cap: name side rows {top bottom columns}... (a unit is side by side um;
 #      a second group of columns is split between the ends of the first)
+# space: extra um before the next part
+# C1 stands beside the in end of Rf, and the space after it keeps the in
+# plate away from the rst_b drop of M2. The bootstrap devices, C2 and M10 form
+# one cluster, so that the gate and the boost plates stay short.
 set sizes(csa_feedback) {
-    {mos M1  nmos in gate sw vss 4 0.13 2}
+    {res R3  rppd 1.25 0.5 0 {sw out 1}}
+    {res Rf  rhigh 0.5 33 0 {out rf1 22} {rf1 in 22}}
+    {cap C1  16.3 1 {out in 1}}
+    {space 12}
     {mos M2  nmos in rst_b in vss 2.8 0.13 1}
     {mos M17 nmos sw rst_late sw vss 4.2 0.13 1}
-    {mos M18 nmos rf1 gate sw vss 0.15 0.13 1}
-    {mos M6  nmos sw gate bottom vss 1 0.13 1}
-    {mos M5  nmos bottom rst_late vss vss 1 0.13 1}
-    {mos M8  nmos hold rst_buf bottom vss 0.5 0.13 1}
-    {mos M9  nmos gate vdd pull vss 2 0.13 1}
-    {mos M10 nmos pull rst_b vss vss 2 0.13 1}
     {mos M12 nmos rst_b rst_amp vss vss 1 0.13 1}
     {mos M14 nmos rst_buf rst_b vss vss 1 0.13 1}
     {mos M16 nmos rst_late rst_buf vss vss 1 0.13 1}
-    {res R3  rppd 1.25 0.5 0 {sw out 1}}
-    {res Rf  rhigh 0.5 33 0 {out rf1 22} {rf1 in 22}}
-    {cap C1  16.3 1 {out in 1}}                 ;# beside the in end of Rf
+    {mos M5  nmos bottom rst_late vss vss 1 0.13 1}
+    {mos M8  nmos hold rst_buf bottom vss 0.5 0.13 1}
+    {mos M10 nmos pull rst_b vss vss 2 0.13 1}
+    {mos M1  nmos in gate sw vss 4 0.13 2}
+    {mos M18 nmos rf1 gate sw vss 0.15 0.13 1}
+    {mos M6  nmos sw gate bottom vss 1 0.13 1}
+    {mos M9  nmos gate vdd pull vss 2 0.13 1}
     {mos M3  pmos top gate vdd top 1 0.13 1}
     {mos M4  pmos gate hold top top 2 0.13 1}
+    {cap C2  10 1 {top bottom 1}}
     {mos M7  pmos hold rst_buf vdd vdd 0.5 0.13 1}
     {mos M11 pmos rst_b rst_amp vdd vdd 2 0.13 1}
     {mos M13 pmos rst_buf rst_b vdd vdd 2 0.13 1}
     {mos M15 pmos rst_late rst_buf vdd vdd 2 0.13 1}
-    {cap C2  10 1 {top bottom 1}}
 }
 
 set sizes(csa_amp) {
@@ -94,9 +99,17 @@ set order(shaper_network) {vdd vss csa out rst_shaper shield switch_gate dummy_g
 set shielded(shaper_network) {switch_gate dummy_gate}
 
 # High-impedance nets drop to a channel of their own below the rails, so
-# that no switching drop or track crosses or runs beside them.
-set lower(csa_feedback) {in rf1}
+# that no switching drop or track crosses or runs beside them. An empty
+# track between in and rf1 halves the capacitance across the rf1 to in half
+# of Rf.
+set lower(csa_feedback) {in spare rf1}
 set lower(shaper_network) {sum inner}
+
+# The bootstrapped gate and the boost plate top stay off the channel on short
+# lines just above their own devices, because every femtofarad on them
+# divides the boost. An empty track keeps sw off bottom.
+set order(csa_feedback) {bottom spare sw pull hold vss vdd out rst_late rst_buf rst_b rst_amp}
+set local(csa_feedback) {gate top}
 
 # GRID AND LAYERS
 set pitch 1.0        ;# channel track pitch
@@ -216,14 +229,16 @@ proc track_y {net} {
 }
 
 proc route_channel {} {
-    global drops below
+    global drops below locals
     foreach entry $drops {
         lassign $entry net x y
+        if {$net in $locals} continue
         if {![dict exists $below $net]} {track_of $net}
     }
     set spans [dict create]
     foreach entry $drops {
         lassign $entry net x y
+        if {$net in $locals} continue
         set ytrack [track_y $net]
         vwire metal4 $x $y $ytrack 0.3
         via 4 $x $ytrack
@@ -239,6 +254,38 @@ proc route_channel {} {
         hwire metal5 [expr {$low - 0.3}] [expr {$high + 0.3}] [track_y $net] 0.4
     }
     return $spans
+}
+
+# LOCAL NETS
+# A local net joins its drops on metal5 one pitch above the highest drop
+# between its ends.
+proc route_local {net} {
+    global drops pitch local_lines
+    set points {}
+    foreach entry $drops {
+        lassign $entry name x y
+        if {$name eq $net} {lappend points [list $x $y]}
+    }
+    set xs [lsort -real [lmap point $points {lindex $point 0}]]
+    set low [lindex $xs 0]
+    set high [lindex $xs end]
+    set top 0
+    foreach entry $drops {
+        lassign $entry name x y
+        if {$x >= $low - 1.0 && $x <= $high + 1.0} {set top [expr {max($top, $y)}]}
+    }
+    foreach line $local_lines {
+        lassign $line x1 x2 y
+        if {$x2 >= $low - 1.0 && $x1 <= $high + 1.0} {set top [expr {max($top, $y)}]}
+    }
+    set ylocal [expr {$top + $pitch}]
+    lappend local_lines [list $low $high $ylocal]
+    foreach point $points {
+        lassign $point x y
+        vwire metal4 $x $y $ylocal 0.3
+        via 4 $x $ylocal
+    }
+    hwire metal5 [expr {$low - 0.2}] [expr {$high + 0.2}] $ylocal 0.3
 }
 
 # MOS
@@ -277,6 +324,7 @@ proc draw_mos {name type drain gate source bulk w l nf x y} {
         stack $xd $ystub 2 4
         drop $source $xs $ystub
         drop $drain $xd $ystub
+        set ends [dict create $source [list $xs $ystub] $drain [list $xd $ystub]]
     } else {
         lassign [label_of $found S1] x1
         set step [expr {$x1 - $x0}]
@@ -293,15 +341,23 @@ proc draw_mos {name type drain gate source bulk w l nf x y} {
         stack $xd $yd 3 4
         drop $source $xs $ys
         drop $drain $xd $yd
+        set ends [dict create $source [list $xs $ys] $drain [list $xd $yd]]
     }
     set yg_out [expr {$top + 0.5}]
     vwire metal2 $xg $yg $yg_out 0.3
     stack $xg $yg_out 2 4
     drop $gate $xg $yg_out
+    set xring [expr {$xb + ($right - $left) / 2.0 - 0.525}]
     if {$bulk eq "vss" || $bulk eq "vdd"} {
         lappend rail_links [list $bulk $xb $yb]
+    } elseif {[dict exists $ends $bulk]} {
+        # A well tied to its own source or drain joins it on metal3 below the
+        # stubs rather than by a drop of its own beside the gate's.
+        lassign [dict get $ends $bulk] xt yt
+        stack $xring $yb 1 3
+        hwire metal3 $xring $xt $yb 0.3
+        vwire metal3 $xt [expr {$yb - 0.15}] $yt 0.3
     } else {
-        set xring [expr {$xb + ($right - $left) / 2.0 - 0.525}]
         stack $xring $yb 1 4
         drop $bulk $xring $yb
     }
@@ -451,7 +507,7 @@ proc shield_gates {nets} {
 
 # CELL
 proc build {cell outdir} {
-    global sizes ports order shielded lower parent drops tracks below base floor pending_vias rail_links dummy_links gap pitch
+    global sizes ports order shielded lower local locals local_lines parent drops tracks below base floor pending_vias rail_links dummy_links gap pitch
     set parent $cell
     set drops {}
     set tracks [dict create]
@@ -459,6 +515,9 @@ proc build {cell outdir} {
     if {[info exists lower($cell)]} {
         foreach net $lower($cell) {dict set below $net [dict size $below]}
     }
+    set locals {}
+    set local_lines {}
+    if {[info exists local($cell)]} {set locals $local($cell)}
     set pending_vias {}
     set rail_links {}
     set dummy_links {}
@@ -507,6 +566,10 @@ proc build {cell outdir} {
                 }
                 set rail vss
             }
+            space {
+                set x [expr {$x + [lindex $part 1]}]
+                set rail ""
+            }
             cap {
                 lassign $part kind name side ny
                 set x [draw_cap $name $side $ny [lrange $part 4 end] $x $row]
@@ -551,6 +614,7 @@ proc build {cell outdir} {
     if {[info exists shielded($cell)]} {
         shield_gates $shielded($cell)
     }
+    foreach net $locals {route_local $net}
     set spans [route_channel]
     paint_vias
 
