@@ -232,3 +232,26 @@ moved to its ends, which halved the csa-sum coupling to 1.1 fF. On the
 extracted core, ``event_100fc`` then recovered in 96.8 ns with +0.19 mV at
 tt and 96.8 ns with -0.77 mV at ff_1v32_125 (``signoff sim`` with the
 channel's layout keys, delay pin 1).
+
+S1 gate drive lost to the drawn gate route
+------------------------------------------
+
+With the control lines moved off ``in`` and ``rf1``, the extracted core
+still failed at ss_1v08_m40: ``event_100fc`` recovered in 259 ns with a
+release step of +5.4 mV, against 96.8 ns and +0.24 mV on the schematic.
+
+Cause: the bootstrapped gate of S1 ran through the routing channel and
+carried 54.7 fF (16.1 fF to ``rst_b``, 10.3 fF to ``sw``, 10.2 fF to vss).
+Against the 150 fF boost capacitor that cut the gate drive during the reset
+from 0.97 to 0.68 V at ss_1v08_m40, so the reset loop had not brought ``in``
+back when S1 opened (0.43 mV short, about 5 fC). A boost capacitor of 600 fF
+restored 0.93 V of drive, but the larger gate swing then pushed its coupled
+charge through the gate-to-``sw`` route onto the CSA output, and tt went from
+92 to 130 ns. That change was dropped.
+
+Fix: the bootstrap devices stand together in the row, and ``gate`` and
+``top`` are joined by short local lines instead of channel tracks. The gate
+net now carries 10.4 fF (gate-to-``sw`` 0.63 fF, gate-to-``rst_b`` 0.02 fF),
+the drive at ss_1v08_m40 is 0.85 V, and ``event_100fc`` recovers in 96.8 ns
+with -0.95 mV there (``signoff sim signoff/channel.toml event_100fc --corner
+ss_1v08_m40`` on the extracted core).

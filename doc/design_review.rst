@@ -66,7 +66,11 @@ in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
      - ff, switches closed: the CSA and shaper loops lose phase margin in
        reset.
      - Degrades recovery margin
-     - S1 path and S2, S3 sizes were chosen for margin in reset.
+     - S1 path and S2, S3 sizes were chosen for margin in reset. The CSA
+       holds 72 to 85 degrees in reset. The shaper holds only 28 to 43
+       degrees since its Miller capacitor was cut for the peaking time, and
+       is listed in signoff/pending. Its release still settles, as the
+       release-step rows show.
      - ``csa_loop``, ``shaper_loop`` (phase_margin_reset_deg), every corner
    * - R7
      - Every corner: bias reference noise mirrored into the CSA folding

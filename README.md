@@ -7,8 +7,8 @@ shaper baseline, 30% and 70% of the 5 fC peak at the typical corner. The time
 between their rising edges encodes the charge, from about 12.5 ns at 5 fC down
 to under 1.5 ns at 100 fC. Once the upper discriminator has fired, a
 SystemVerilog sequencer shorts the CSA and shaper capacitors and masks both
-discriminators, so the channel is ready again about 100 to 130 ns after the
-charge instead of waiting for the 380 ns tail of a time-invariant shaper. The
+discriminators, so the channel is ready again 90 to 125 ns after the charge
+instead of waiting for the 380 ns tail of a time-invariant shaper. The
 method follows "Time-Variant Front-End Read-Out Electronics for High-Data-Rate
 Detectors" (Sharifi et al., Electronics, 2021), Sections 3.1 and 3.2.
 
@@ -27,37 +27,59 @@ Detectors" (Sharifi et al., Electronics, 2021), Sections 3.1 and 3.2.
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), simulated
-in ngspice with the kit's corner models. The run that made them is named under
-the table.
+The charge amplifier and the shaper (`csa_amp`, `csa_feedback`,
+`shaper_amp`, `shaper_network`) are simulated as extracted from their layout
+(`layout/core.tcl`). The bias, the ladder and the discriminators are not drawn
+yet and are simulated from their schematics with estimated wire loads, so
+`signoff` labels these figures "on the schematic". They come from
+`signoff run signoff/channel.toml` and `signoff run signoff/core.toml` inside
+`.ci/run` on a clean clone of commit 1ccbf33, read from
+`build/signoff/channel/spec/values.csv` and the benches' logs.
 
-| Figure | Limit | tt_1v20_27 | ss_1v08_m40 | ff_1v32_125 |
+| Figure | Limit | tt_1v20_27 | ss_1v08_m40 | ss_1v08_125 | ff_1v32_125 |
+|---|---|---|---|---|---|
+| Recovery after 5 fC, worse of two clock phases (ns) | at most 150 | 114.3 | 124.3 | 121.8 | 109.3 |
+| Recovery after 100 fC (ns) | at most 150 | 91.8 | 96.8 | 96.8 | 91.8 |
+| Pair width error, 20 fC 200 ns apart (%) | at most 5 | 0.08 | 0.44 | 0.29 | 0.02 |
+| Peaking time, 20 fC, no reset (ns) | 36 to 68 | 50.4 | 63.0 | 62.4 | 40.4 |
+| Noise charge, .noise estimate (fC rms) | at most 0.25 | 0.163 | 0.159 | 0.193 | 0.199 |
+| Core noise, `core_noise` (fC rms) | at most 0.25 | 0.163 | 0.159 | 0.193 | 0.199 |
+| Lower threshold error, 3 sigma of 30 samples (fC) | within 1 | 0.47 | | | |
+| Upper threshold error, 3 sigma of 30 samples (fC) | within 1 | 0.59 | | | |
+| Falling width steps, 5 to 50 fC | at least 3 | 3 | 3 | 3 | 3 |
+| Width at 5 fC (ns) | 11.25 to 13.75 | 12.40 | | | |
+| Events encoded of 5 | 5 | 5 | 5 | 5 | 5 |
+| Supply power at 1.2 V (mW) | at most 1.8 | 1.55 | | | |
+| CSA phase margin (deg) | at least 45 | 90.2 | 92.2 | 90.8 | 95.5 |
+| Shaper phase margin (deg) | at least 45 | 56.6 | 60.7 | 67.3 | 56.8 |
+| Bias settling after a 10 us ramp (us) | at most 10 | 0 | 0 | 0 | 0 |
+| Recovery after a 100 fC event in the release (ns) | at most 150 (own row) | 87.8 | 92.8 | 92.8 | 87.8 |
+| Hits from an event straddling the mask release | 0 (own row) | 0 | 0 | 0 | 0 |
+| 5 fC peak beyond the upper tap (%) | at least 10 (own row) | 29.9 | 23.1 | 25.6 | 33.0 |
+| Release step after 5 fC (mV) | within 5 (own row) | -0.90 | -0.92 | -1.21 | -1.44 |
+| Release step after 100 fC (mV) | within 5 (own row) | -0.97 | -0.95 | -1.20 | -1.53 |
+| Recovery after 5 fC, 10 mismatch samples (ns) | at most 150 each (own row) | 111.8 to 116.8 | | | |
+
+The threshold rows take 30 fixed-seed mismatch samples at tt_1v20_27 and show
+3 sigma about the mean. Power and the 5 fC width are judged at tt_1v20_27 only,
+as the specification sets them. The stretch rows are printed and gate nothing:
+recovery within 100 ns is met after 100 fC at every corner and missed after
+5 fC at every corner (109 to 124 ns), and the width falls through 100 fC in
+all 10 mismatch samples. The core's DRC, LVS and extraction pass
+(`SIGNOFF PASS core`). That `.ci/run` took 16.4 minutes on 8 cores and 108 CPU
+minutes in all, against the specification's aim of 30 minutes.
+
+The amplifiers' share of the peaking time is the peak less the RC product of
+the passive network alone. The RC products come from a scratch deck that
+drives the network from an ideal step into an ideal amplifier, which is not
+kept in the repository. The share spreads by 2.0 from the fast to the slow
+cold corner, against a design aim of 1.5 (see `doc/design_failures.rst`).
+
+| | tt_1v20_27 | ss_1v08_m40 | ss_1v08_125 | ff_1v32_125 |
 |---|---|---|---|---|
-| Recovery after 5 fC (ns) | at most 150 | 121.8 | 131.8 | 116.8 |
-| Recovery after 100 fC (ns) | at most 150 | 101.8 | 101.8 | 96.8 |
-| Pair width error, 20 fC 200 ns apart (%) | at most 5 | 0.55 | 0.78 | 0.29 |
-| Peaking time, 20 fC, no reset (ns) | 36 to 68 | 52.4 | 66.8 | 41.4 |
-| Noise charge, .noise estimate (fC rms) | at most 0.25 | 0.158 | 0.169 | 0.191 |
-| Lower threshold error, 3 sigma of 30 samples (fC) | within 1 | -0.46 to 0.46 | | |
-| Upper threshold error, 3 sigma of 30 samples (fC) | within 1 | -0.49 to 0.54 | | |
-| Falling width steps, 5 to 50 fC | at least 3 | 3 | 3 | 3 |
-| Width at 5 fC (ns) | 11.25 to 13.75 | 12.9 | | |
-| Events encoded of 5 | 5 | 5 | 5 | 5 |
-| Supply power at 1.2 V (mW) | at most 1.8 | 1.23 | | |
-| CSA phase margin (deg) | at least 45 | 90.8 | 90.1 | 100.7 |
-| Shaper phase margin (deg) | at least 45 | 100.7 | 99.4 | 96.3 |
-| Bias settling after a 10 us ramp (us) | at most 10 | 0 | 0 | 0 |
-| Recovery after a 100 fC event in the release (ns) | at most 150 (own row) | 87.8 | 102.8 | 97.8 |
-| Hits from an event straddling the mask release | 0 (own row) | 0 | 0 | 0 |
-
-The figures come from `signoff run signoff/channel.toml` inside `.ci/run` on a
-clean clone of commit b92ba6d, read from `build/signoff/channel/spec/values.csv`.
-The threshold rows are judged at tt_1v20_27 only, and power and the 5 fC width
-at tt_1v20_27 only, as the specification sets them. The stretch rows for
-recovery within 100 ns are missed at 5 fC at every corner and at 100 fC at tt
-and ss (101.8 ns). Noise and the falling widths are specified on the extracted
-core, which is not drawn yet, so they are judged on the schematic for now. That
-`.ci/run` took 8.5 minutes on 8 cores and 51 CPU minutes in all.
+| RC product alone (ns) | 39.2 | 46.9 | 48.3 | 32.4 |
+| Peaking time, extracted core (ns) | 50.4 | 63.0 | 62.4 | 40.4 |
+| Amplifiers' share (ns) | 11.3 | 16.1 | 14.1 | 8.1 |
 
 ## Use
 
