@@ -74,8 +74,21 @@ core: all
 	signoff run signoff/core.toml
 	signoff sim signoff/channel.toml event_5fc event_100fc --corner $(CORNER)
 
-model rate logic datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# MODEL AND LOGIC
+model: all
+	signoff sim signoff/channel.toml model --corner $(CORNER)
+
+# Run by hand, never in CI: a fresh characterisation at tt, then the trains.
+rate: all
+	tclsh model/rate.tcl
+
+logic:
+	signoff sim signoff/channel.toml logic flow
+
+# DATASHEET
+# From the last signoff run of each configuration and the rate record
+datasheet:
+	tclsh doc/datasheet.tcl
 
 clean:
 	rm -rf build

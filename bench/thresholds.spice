@@ -12,15 +12,8 @@ xnetwork vdd 0 csa sum shaper rst_shaper shaper_network
 xopamp vdd 0 vbl sum shaper ib_shaper shaper_amp
 xlower vdd 0 shaper vtl ib_lower mask cmp_lower cmp_lower hit_lower discriminator
 xupper vdd 0 shaper vth ib_upper mask cmp_lower cmp_upper hit_upper discriminator
-xwire_in in 0 cparasitic c=50f
-xwire_csa csa 0 cparasitic c=50f
-xwire_sum sum 0 cparasitic c=10f
-xwire_shaper shaper 0 cparasitic c=60f
-xwire_ib_shaper ib_shaper 0 cparasitic c=20f
-xwire_vbl vbl 0 cparasitic c=20f
-xwire_vtl vtl 0 cparasitic c=20f
-xwire_vth vth 0 cparasitic c=20f
-xwire_cmp cmp_lower 0 cparasitic c=10f
+.include $ROOT/netlist/channel.spice
+xwires in csa sum shaper ib_shaper vbl vtl vth cmp_lower 0 channel_wires
 chit_lower hit_lower 0 10f
 chit_upper hit_upper 0 10f
 ccmp_upper cmp_upper 0 5f

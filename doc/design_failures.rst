@@ -255,3 +255,56 @@ net now carries 10.4 fF (gate-to-``sw`` 0.63 fF, gate-to-``rst_b`` 0.02 fF),
 the drive at ss_1v08_m40 is 0.85 V, and ``event_100fc`` recovers in 96.8 ns
 with -0.95 mV there (``signoff sim signoff/channel.toml event_100fc --corner
 ss_1v08_m40`` on the extracted core).
+
+Discriminator delay against a square-root law
+---------------------------------------------
+
+The model's first delay law was ``d = d_fast + k / sqrt(S)`` in the input slope
+``S``. Fitted to the six ramps of ``model/discriminators.spice`` at tt_1v20_27
+(lower comparator 3.47 ns at 0.25 mV/ns down to 1.96 ns at 25 mV/ns) it
+missed them by up to 0.35 ns, as much as 3% of the 5 fC width, and a law in
+``ln S`` still missed by 0.13 ns.
+
+Cause: the delay levels off at slow inputs, where every stage stays linear and
+the delay is the sum of the stage lags, and falls only once the input
+outruns them.
+
+Fix: ``d = d_fast + d_spread / sqrt(1 + S / S_knee)``, with ``S_knee`` taken on
+a log grid and the other two by least squares. The worst point is within
+10 ps (lower) and 40 ps (upper) at tt_1v20_27 (``model`` bench, printed as
+``lower_law_error_ns`` and ``upper_law_error_ns``).
+
+Model width long at ff_1v32_125
+-------------------------------
+
+With the shaper fitted uniformly over its 400 ns pulse, the model's 5 fC width
+was 9.71 ns against 9.38 ns on the transistors at ff_1v32_125 (3.6%), and 1.4
+to 2.0% long at the other three corners.
+
+Cause: the tail of the pulse holds most of the samples, so the fit traded the
+rising edge, where the thresholds are crossed, for the tail. The model then
+reached 30% and 70% of the peak about 0.25 ns apart from the transistors.
+
+Fix: the samples on the rise above 10% of the peak are weighted 30 times the
+rest. Refitted from the same runs the error was 1.7% at ff_1v32_125, 0.4% at
+ss_1v08_125 and -0.3% at ss_1v08_m40, and 0.97% at tt_1v20_27 in a fresh
+``model`` run.
+
+Late-event checks that asked for one path
+-----------------------------------------
+
+The first logic testbench around the model failed ten checks on the clean
+RTL. Two asked that a 100 fC event 3 ns before S2 and S3 open be reset again
+under the same mask, and eight held every second charge in the dead time to
+no hit or a pair of its isolated width.
+
+Cause: the late 100 fC event crosses the upper threshold 6.6 ns after S2 and
+S3 open, after the synchronised decision that ends the mask, so the sequencer
+resets it under a new mask. That is as good, since the mask latch holds both
+hits while the lower comparator is high. The other cases are charges that
+arrive while the shaper is still held, which the reset partly clears.
+
+Fix: the testbench accepts either path to the second reset, keeps the repeat
+under the same mask as its own case with a charge that crosses in time, and
+counts the partly cleared charges as listed misses (``dead_time_misses``)
+instead of failures. Review rows R22 and R23 give the cases.

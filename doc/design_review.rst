@@ -5,9 +5,9 @@ The plan was reviewed before design work started, a second set of cases
 was raised later by reading the plan and the specification, and the first
 channel was reviewed again from runs at corners that CI did not cover (R11
 to R16) and from the plan for the fourth corner and the drawn core (R17 to
-R21). Each finding is listed with the case that fails, how serious it is,
+R21). R22 and R23 came from the logic testbench around the model. Each finding is listed with the case that fails, how serious it is,
 what was done, and the bench or run that covers it. Bench names refer to
-``signoff/channel.toml`` and ``signoff/core.toml``; every bench there runs at
+``signoff/channel.toml`` and ``signoff/core.toml``; every analog bench there runs at
 tt_1v20_27, ss_1v08_m40, ss_1v08_125 and ff_1v32_125 under ``signoff run``,
 with the charge amplifier and the shaper extracted from their layout. Figures
 in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
@@ -85,8 +85,13 @@ in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
      - Model against transistors: a CSA model without the Rf*Cf pole misses
        the 5 fC width.
      - Blocks model_agreement
-     - Not built yet. The model will carry both CSA poles.
-     - Listed in ``signoff/pending``
+     - The model's CSA carries the rise pole and the Rf*Cf decay, both
+       fitted to the CSA output of ``model/front_end.spice`` at the same
+       corner, so the width-0 pulses of ``make rate`` carry the undershoot.
+       The bench prints the undershoot after 5 fC on the transistors and in
+       the model.
+     - ``model`` at four corners (``width_error_pct``,
+       ``undershoot_transistor_mv``, ``undershoot_model_mv``)
    * - R9
      - CI: a whole-channel start-up bench would take hours.
      - Blocks CI
@@ -208,3 +213,27 @@ in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
        included.
      - ``core_noise`` at four corners (``signoff/core.toml``); ``noise`` in
        the channel
+   * - R22
+     - Model, tt: a second charge that arrives 2.5 to 7.5 ns before S2 and S3
+       open is partly cleared, because the shaper is reset while the CSA is
+       still rising. It comes out as a smaller charge, as a lone lower hit
+       or as a long pair (33.6 ns against 12.7 ns at 5 fC).
+     - Wrong data in the dead time
+     - None in the design. The remainder is a real pulse that starts after
+       the release, like a smaller event, so no mask or latch can tell it
+       apart; a mask held 4 or 5 cycles after S2 and S3 (tried on copies of
+       the RTL) still let it through. The cases are counted apart from the
+       failures and listed in ``signoff/pending``.
+     - ``logic`` (``dead_time_misses``) and the rate record (doc/rate.md)
+   * - R23
+     - Model, tt: a 100 fC charge 3 ns before S2 and S3 open crosses the
+       upper threshold 6.6 ns after they open, later than the synchronised
+       decision that ends the mask, so it is reset under a new mask and not
+       by the repeat.
+     - Low. The event is still reset and gives no hit, because the mask
+       latch holds both hits while the lower comparator is high.
+     - The logic bench accepts either path for that case and holds the
+       repeat itself with a larger charge, which crosses in time.
+     - ``logic`` (late events) and ``late_events``, own row
+       late_event_recovery
+

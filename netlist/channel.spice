@@ -21,9 +21,16 @@ xlower vdd vss shaper vtl ib_lower mask cmp_lower cmp_lower hit_lower discrimina
 xupper vdd vss shaper vth ib_upper mask cmp_lower cmp_upper hit_upper discriminator
 
 * WIRE LOAD ESTIMATES
+xwires in csa sum shaper ib_shaper vbl vtl vth cmp_lower vss channel_wires
+
+.ends channel
+
+* WIRE LOAD ESTIMATES
 * Routes between the blocks of one channel, about 200 um each at 0.1 fF/um.
 * The drawn core carries its own wiring, so these are only the routes between
-* its cells and to the blocks that are not drawn yet.
+* its cells and to the blocks that are not drawn yet. The benches that wire the
+* leaves themselves place the same estimates.
+.subckt channel_wires in csa sum shaper ib_shaper vbl vtl vth cmp_lower vss
 xwire_in in vss cparasitic c=20f
 xwire_csa csa vss cparasitic c=20f
 xwire_sum sum vss cparasitic c=10f
@@ -33,5 +40,4 @@ xwire_vbl vbl vss cparasitic c=20f
 xwire_vtl vtl vss cparasitic c=20f
 xwire_vth vth vss cparasitic c=20f
 xwire_cmp cmp_lower vss cparasitic c=10f
-
-.ends channel
+.ends channel_wires

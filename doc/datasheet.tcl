@@ -1,0 +1,333 @@
+# Datasheet from the last signoff run of each configuration and the rate record
+package require Tcl 8.6
+package require json
+package require sha256
+package require csv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root model spice.tcl]
+
+namespace eval datasheet {
+    variable configs {channel core}
+    variable corners {tt_1v20_27 ss_1v08_m40 ss_1v08_125 ff_1v32_125}
+    variable work [file join $::root build datasheet]
+}
+
+# ROWS
+# [[spec]] blocks of a configuration and the files that it includes, in order
+proc datasheet::rows {config} {
+    set rows {}
+    set path [file join $::root signoff $config.toml]
+    set text [spice::read_text $path]
+    if {[regexp -line {^include = "([^"]+)"} $text -> included]} {
+        set text "[spice::read_text [file join $::root $included]]\n$text"
+    }
+    set row {}
+    foreach line [split $text \n] {
+        if {[regexp {^\[\[(\w+)\]\]} $line -> table]} {
+            if {[dict size $row]} {
+                lappend rows $row
+            }
+            set row [expr {$table eq "spec" ? [dict create config $config] : {}}]
+            set inside [expr {$table eq "spec"}]
+            continue
+        }
+        if {[regexp {^\[} $line]} {
+            set inside 0
+        }
+        if {[info exists inside] && $inside && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            dict set row $key [string trim $value {"}]
+        }
+    }
+    if {[dict size $row]} {
+        lappend rows $row
+    }
+    return $rows
+}
+
+# RUNS
+# The run must match the tree: every input that it hashed is compared with the file now.
+proc datasheet::check_run {config} {
+    set report [json::json2dict [spice::read_text [file join $::root build signoff $config report.json]]]
+    set stale {}
+    dict for {path hash} [dict get $report inputs] {
+        set file [file join $::root $path]
+        if {![file exists $file] || [sha2::sha256 -hex -filename $file] ne $hash} {
+            lappend stale $path
+        }
+    }
+    if {[llength $stale]} {
+        error "the signoff run of $config is older than the tree ([join $stale {, }] changed): run signoff again"
+    }
+    return [dict get $report verdict]
+}
+
+# values.csv: row, where, value, unit, netlist
+proc datasheet::values {config} {
+    set result [dict create]
+    set lines [split [string trim [spice::read_text [file join $::root build signoff $config spec values.csv]]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "values.csv of $config has an unknown header"
+    }
+    foreach line [lrange $lines 1 end] {
+        lassign [csv::split $line] row where value unit netlist
+        if {![string is double -strict $value]} {
+            error "values.csv of $config: '$value' of $row is not a number"
+        }
+        dict lappend result $row [list $where $value $unit $netlist]
+    }
+    return $result
+}
+
+# Status words of each row from signoff's own table, keyed by its about text or name
+proc datasheet::statuses {config} {
+    set result [dict create]
+    foreach line [split [spice::read_text [file join $::root build signoff $config spec table.md]] \n] {
+        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        if {[llength $cells] == 8 && [lindex $cells 0] ni {Row ---}} {
+            dict set result [lindex $cells 0] [lindex $cells 7]
+        }
+    }
+    return $result
+}
+
+# FIGURES
+proc datasheet::number {value} {
+    if {$value eq ""} {
+        return ""
+    }
+    set magnitude [expr {abs($value)}]
+    if {$magnitude >= 100} {
+        return [format %.1f $value]
+    } elseif {$magnitude >= 1} {
+        return [format %.2f $value]
+    }
+    return [format %.3g $value]
+}
+
+proc datasheet::limit {row} {
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    if {[dict exists $row min] && [dict exists $row max]} {
+        return "[dict get $row min] to [dict get $row max]$unit"
+    } elseif {[dict exists $row min]} {
+        return "at least [dict get $row min]$unit"
+    }
+    return "at most [dict get $row max]$unit"
+}
+
+proc datasheet::source {netlists row} {
+    set figure [dict get $row figure]
+    if {[string match model.* $figure]} {
+        return "model against the transistors"
+    }
+    if {[string match logic.* $figure] || [string match flow.* $figure]} {
+        return "RTL and its flow"
+    }
+    set words [lsort -unique $netlists]
+    if {[string match *noise* $figure]} {
+        lappend words ".noise estimate at the quiescent point"
+    }
+    return [join $words ", "]
+}
+
+# One line a row: the figure at every corner, the least, the typical and the greatest
+proc datasheet::row_line {row entries status} {
+    variable corners
+    set cells {}
+    set all {}
+    set netlists {}
+    foreach corner $corners {
+        set found {}
+        foreach entry $entries {
+            lassign $entry where value unit netlist
+            if {$where eq $corner || [string match "$corner *" $where]} {
+                lappend found $value
+                lappend all $value
+                lappend netlists $netlist
+            }
+        }
+        if {[llength $found] == 1} {
+            lappend cells [number [lindex $found 0]]
+        } elseif {[llength $found] > 1} {
+            lappend cells "[number [tcl::mathfunc::min {*}$found]] to [number [tcl::mathfunc::max {*}$found]]"
+        } else {
+            lappend cells ""
+        }
+    }
+    if {![llength $all]} {
+        error "row [dict get $row name] has no value in values.csv"
+    }
+    set typical [lindex $cells 0]
+    set name [dict get $row name]
+    if {[dict exists $row stretch]} {
+        append name " (stretch)"
+    }
+    return "| $name | [limit $row] | [join $cells { | }] | [number [tcl::mathfunc::min {*}$all]] | $typical | [number [tcl::mathfunc::max {*}$all]] | [source $netlists $row] | $status |"
+}
+
+# The sequencer's power from the flow bench's own log
+proc datasheet::flow_power {} {
+    foreach path [glob -nocomplain [file join $::root build signoff channel spec flow * command.log]] {
+        if {[regexp -line {^power_uw = ([-+0-9.eE]+)$} [spice::read_text $path] -> power]} {
+            return $power
+        }
+    }
+    error "no power_uw in the flow bench's log"
+}
+
+# PLOTS
+proc datasheet::plot_events {} {
+    variable corners
+    variable work
+    file mkdir $work
+    set script [file join $work events.gp]
+    set channel [open $script w]
+    puts $channel "set terminal pngcairo size 900,600 font \"sans,9\""
+    puts $channel "set output \"[file join $::root doc event_5fc.png]\""
+    puts $channel "set multiplot layout 2,2"
+    puts $channel "set grid"
+    puts $channel "set xrange \[0:250\]"
+    puts $channel "set xlabel \"Time (ns)\""
+    puts $channel "set ylabel \"Shaper output (V)\""
+    puts $channel "set y2label \"Logic (V)\""
+    puts $channel "set y2tics"
+    puts $channel "set key bottom right"
+    foreach corner $corners {
+        set data [file join $::root build signoff channel spec event_5fc $corner event_1.dat]
+        if {![file readable $data]} {
+            error "$data is missing"
+        }
+        set names [lindex [split [spice::read_text $data] \n] 0]
+        foreach vector {v(xdut.shaper) v(hit_lower) v(hit_upper) v(mask)} {
+            set index [lsearch -exact $names $vector]
+            if {$index < 0} {
+                error "$data has no $vector"
+            }
+            set column($vector) [expr {$index + 1}]
+        }
+        puts $channel "set title \"5 fC at $corner\""
+        puts $channel "plot \"$data\" using (\$1*1e9):$column(v(xdut.shaper)) axes x1y1 with lines title \"shaper\", \\"
+        puts $channel "  \"\" using (\$1*1e9):$column(v(hit_lower)) axes x1y2 with lines title \"hit_lower\", \\"
+        puts $channel "  \"\" using (\$1*1e9):$column(v(hit_upper)) axes x1y2 with lines title \"hit_upper\", \\"
+        puts $channel "  \"\" using (\$1*1e9):$column(v(mask)) axes x1y2 with lines dashtype 2 title \"mask\""
+    }
+    puts $channel "unset multiplot"
+    close $channel
+    exec gnuplot $script
+}
+
+# DOCUMENT
+proc datasheet::main {} {
+    variable configs
+    variable corners
+    foreach config $configs {
+        set verdict($config) [check_run $config]
+        set values($config) [values $config]
+        set status($config) [statuses $config]
+    }
+    foreach name {rate.md rate.png transfer.png core_layout.png} {
+        if {![file exists [file join $::root doc $name]]} {
+            error "doc/$name is missing: run make rate and make core first"
+        }
+    }
+    set commit [string trim [exec git -C $::root rev-parse --short HEAD]]
+    set dirty [string trim [exec git -C $::root status --porcelain --untracked-files=no]]
+    set revision [expr {$dirty eq "" ? "commit $commit" : "commit $commit with uncommitted changes"}]
+    set pins [spice::reset_pins]
+    plot_events
+
+    set lines {}
+    lappend lines "<!-- Generated by doc/datasheet.tcl (make datasheet). Do not edit. -->"
+    lappend lines "# Begrise read-out channel"
+    lappend lines ""
+    lappend lines "Begrise is a time-variant read-out channel for drift-tube muon detectors in IHP SG13G2."
+    lappend lines "A charge-sensitive amplifier and an active CR-RC shaper feed two continuous-time"
+    lappend lines "discriminators at 30% and 70% of the 5 fC peak. The time between their rising edges"
+    lappend lines "encodes the charge. Once the upper discriminator has fired, the reset sequencer shorts"
+    lappend lines "the amplifier and shaper capacitors and masks both discriminators, so the channel is"
+    lappend lines "ready for the next event long before the tail of a time-invariant shaper has decayed."
+    lappend lines ""
+    lappend lines "```"
+    set readme [spice::read_text [file join $::root README.md]]
+    if {![regexp {```\n(.*?)```} $readme -> diagram]} {
+        error "README.md has no block diagram"
+    }
+    lappend lines [string trimright $diagram]
+    lappend lines "```"
+    lappend lines ""
+    lappend lines "## Pins"
+    lappend lines ""
+    lappend lines "| Pin | Direction | Level | Setting |"
+    lappend lines "|---|---|---|---|"
+    lappend lines "| vdd, vss | supply | 1.08 to 1.32 V | |"
+    lappend lines "| in | analog input | about 0.45 V | anode wire, negative charge, 10 pF detector |"
+    lappend lines "| vref | analog input | 0.80 V | bench reference for the threshold ladder |"
+    lappend lines "| clk | digital input | vdd/vss | 200 MHz bench clock of the sequencer |"
+    lappend lines "| rst_n | digital input | vdd/vss | asynchronous, active low |"
+    lappend lines "| delay\[3:0\] | digital input | vdd/vss | [dict get $pins delay] cycles from the synchronised upper crossing to the reset |"
+    lappend lines "| width\[3:0\] | digital input | vdd/vss | [dict get $pins reset_width] cycles of S1; 0 disables the reset and the mask |"
+    lappend lines "| hit_lower, hit_upper | digital output | vdd/vss | discriminator outputs after the mask |"
+    lappend lines "| cmp_upper | digital output | vdd/vss | upper comparator before the mask, to the sequencer |"
+    lappend lines ""
+    lappend lines "## Figures"
+    lappend lines ""
+    lappend lines "Every figure below comes from `signoff run signoff/channel.toml` (SIGNOFF $verdict(channel))"
+    lappend lines "and `signoff run signoff/core.toml` (SIGNOFF $verdict(core)) on $revision; the inputs that"
+    lappend lines "each run hashed match that tree. The charge amplifier and the shaper are simulated as"
+    lappend lines "extracted from their layout, and the bias, ladder and discriminators from their schematics."
+    lappend lines "The source column says which, and noise is a .noise estimate at the quiescent point."
+    lappend lines "The status is signoff's own word for the row."
+    lappend lines ""
+    lappend lines "| Row | Limit | [join $corners { | }] | Min | Typ | Max | Source | Status |"
+    lappend lines "|---|---|[string repeat ---| [llength $corners]]---|---|---|---|---|"
+    foreach config $configs {
+        foreach row [rows $config] {
+            set name [dict get $row name]
+            if {![dict exists $values($config) $name]} {
+                error "row $name of $config has no value in values.csv"
+            }
+            set key [expr {[dict exists $row about] ? [dict get $row about] : $name}]
+            set words [expr {[dict exists $status($config) $key] ? [dict get $status($config) $key] : ""}]
+            if {$words eq ""} {
+                error "row $name of $config has no status in table.md"
+            }
+            lappend lines [row_line $row [dict get $values($config) $name] $words]
+        }
+    }
+    lappend lines ""
+    set channelPower [lindex [dict get $values(channel) power] 0 1]
+    set flowPower [flow_power]
+    lappend lines "## Power"
+    lappend lines ""
+    lappend lines [format "The channel draws %.2f mW at 1.2 V and tt_1v20_27 in the \`power\` bench, in which" $channelPower]
+    lappend lines "the sequencer is co-simulated and draws no supply current. The stock flow's power report"
+    lappend lines [format "for the routed sequencer at 200 MHz, typical Liberty and default activity, adds %.0f uW," $flowPower]
+    lappend lines [format "so the channel with its sequencer draws about %.2f mW." [expr {$channelPower + $flowPower / 1000.0}]]
+    lappend lines ""
+    lappend lines "## Plots"
+    lappend lines ""
+    lappend lines "A 5 fC event with the reset at each corner (shaper output, hits and mask):"
+    lappend lines ""
+    lappend lines "![5 fC event at each corner](event_5fc.png)"
+    lappend lines ""
+    lappend lines "Rising-edge width against charge at tt_1v20_27, from the model and the transistors, and"
+    lappend lines "the share of good and lost events against the event rate, with the reset and without"
+    lappend lines "(the records are in [rate.md](rate.md), made outside CI):"
+    lappend lines ""
+    lappend lines "![Transfer curve](transfer.png)"
+    lappend lines ""
+    lappend lines "![Rate curve](rate.png)"
+    lappend lines ""
+    lappend lines "Layout of the drawn core (charge amplifier, feedback, shaper network and op-amp):"
+    lappend lines ""
+    lappend lines "![Core layout](core_layout.png)"
+
+    set channel [open [file join $::root doc datasheet.md] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+if {[catch datasheet::main message]} {
+    puts stderr "datasheet.tcl: $message"
+    exit 1
+}

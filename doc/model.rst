@@ -1,0 +1,89 @@
+Channel model
+=============
+
+``model/channel_model.sv`` is a real-number model of one channel in
+SystemVerilog, built around the real sequencer from ``rtl/sequencer.sv``. It
+runs in Icarus and serves the rate record (``make rate``) and the logic
+testbench (``model/logic_tb.sv``). Every parameter is taken from block runs at
+one corner by ``model/characterise.tcl``, the ``model`` bench of
+``signoff/channel.toml``, and nothing is kept between runs.
+
+Equations
+---------
+
+The charge ``q`` on Cf decays through Rf, and the CSA output ``v`` follows it
+through one rise pole:
+
+.. math::
+
+   \frac{dq}{dt} = -\frac{q}{\tau_f} + i_{in}, \qquad
+   \tau_r \frac{dv}{dt} = G\,q - v
+
+The shaper is the CR-RC of C1 with R1 and R2 with C2, followed by one lag that
+stands for the op-amp and the CSA's output resistance:
+
+.. math::
+
+   \tau_1 \frac{d\ell}{dt} = v - \ell, \qquad
+   \tau_2 \frac{dx}{dt} = A\,(v - \ell) - x, \qquad
+   \tau_a \frac{dy}{dt} = x - y, \qquad
+   v_{out} = V_b - y
+
+While ``rst_amp`` is high ``q`` is held at zero, and while ``rst_shaper`` is
+high ``ell`` follows ``v`` and ``x`` and ``y`` are held at zero, which is how
+S1, S2 and S3 clear the channel.
+
+Each discriminator trips where the shaper output crosses its trip level
+``V_t`` and its output follows after a delay that falls with the input slope
+``S`` (mV/ns) at the crossing:
+
+.. math::
+
+   d(S) = d_{fast} + \frac{d_{spread}}{\sqrt{1 + S / S_{knee}}}
+
+The mask latch is the cell's own. The mask sets it, and it clears once the
+mask is low and the lower comparator is low too. The hit is the comparator
+output while the latch is clear.
+
+Every pole is stepped as
+``y[n] = a y[n-1] + (1 - a) (x[n] + x[n-1]) / 2`` with ``a = exp(-dt / tau)``,
+exact for a held input. The step is 0.1 ns for 500 ns after each charge and
+5 ns elsewhere, and a crossing is placed inside its step by interpolation.
+
+Characterisation
+----------------
+
+The ``model`` bench makes three ngspice runs at the corner that ``signoff``
+gives it, on the same cells as the channel benches (the charge amplifier and
+the shaper extracted from their layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Parameters
+   * - ``model/front_end.spice``: the channel with every switch open and
+       5 fC injected
+     - ``G``, ``tau_r`` and ``tau_f`` by a least-squares fit of the CSA
+       equations to the CSA output over 1.2 us. Then ``A``, ``tau_1``,
+       ``tau_2``, ``tau_a`` by a fit of the shaper equations, driven by the
+       fitted CSA, to the shaper output over 400 ns, with the rise above 10%
+       of the peak weighted 30 times the rest. ``V_b`` is the shaper output
+       before the charge
+   * - ``model/discriminators.spice``: both discriminators with the bias and
+       the ladder
+     - ``V_t`` from a 20 mV/us ramp. ``d_fast``, ``d_spread`` and
+       ``S_knee`` by least squares over the delays of six ramps from 0.25
+       to 25 mV/ns
+   * - ``model/channel_5fc.spice``: the whole channel with its sequencer
+     - The 5 fC width that the model is held to
+
+The fits are Nelder-Mead with a fixed count of iterations, so a run is
+repeatable. The bench prints every parameter, the worst error of each delay
+law against its six points, the undershoot after the pulse on the transistors
+and in the model, both 5 fC widths and ``width_error_pct``, which the
+specification's ``model_agreement`` row holds to 5% at every corner.
+
+We first fitted the delay as ``d_fast + k / sqrt(S)``, which missed the
+measured delays by up to 0.35 ns, and the shaper without weighting, which left
+the model 3.6% long at ff_1v32_125 (``doc/design_failures.rst``).

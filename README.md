@@ -91,17 +91,20 @@ These commands do all the set-up and checking on a machine of this kind:
 | `make channel CORNER=tt_1v20_27` | Runs the event, pair and width benches at one corner in one `signoff sim` call and prints their figures |
 | `make core CORNER=tt_1v20_27` | Draws the core, renders `doc/core_layout.png`, runs `signoff run signoff/core.toml` (DRC, LVS, extraction, core noise) and the event benches on the extracted core |
 | `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive corners, outside CI (`doc/crossings.rst`) |
+| `make model CORNER=tt_1v20_27` | Characterises the real-number model at one corner from block runs and prints its parameters and its 5 fC width against the transistors (`doc/model.rst`) |
+| `make rate` | Characterises the model at tt_1v20_27, runs seeded Poisson trains through it with the reset and without, and writes `doc/rate.md`, `doc/rate.png` and `doc/transfer.png`, outside CI |
+| `make logic` | Runs the self-checking sequencer testbench around the model, its reset test, and the stock OpenROAD flow on the sequencer |
+| `make datasheet` | Builds `doc/datasheet.md` and `doc/event_5fc.png` from the last `signoff run` of each configuration and the rate record |
 | `make test` | Runs the tcltest suite of the measurement scripts, the sequencer testbench in Icarus, then `signoff run` on every configuration in `signoff/` |
-
-`make model`, `make rate`, `make logic` and `make datasheet` are not built
-yet. They stop with an error and are listed in `signoff/pending`.
 
 The project needs the `signoff` command of this machine. It is the project's
 sign-off: only `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
 While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`. It also needs
 ngspice 45 with OSDI, xschem, Magic, netgen, KLayout with its Python module
-(`$PYTHON_EXE`), Verilator, Icarus Verilog, tclsh 8.6 with tcltest and the
-ihp-sg13g2 kit under `$PDK_ROOT`.
+(`$PYTHON_EXE`), Verilator, Icarus Verilog, tclsh 8.6 with tcltest and
+tcllib, OpenROAD with the stock flow scripts under `$FLOW_HOME`, and the
+ihp-sg13g2 kit under `$PDK_ROOT`. `make rate` and `make datasheet` draw their
+plots with gnuplot from Debian's packages (`gnuplot-nox`).
 
 ## Layout of the repository
 
@@ -111,11 +114,13 @@ ihp-sg13g2 kit under `$PDK_ROOT`.
 | `layout/` | Magic script that draws the core (`csa_amp`, `csa_feedback`, `shaper_amp`, `shaper_network`), the GDS fix-up for the resistor layers, and the layout plot |
 | `netlist/channel.spice` | The channel above the leaves, in SPICE |
 | `rtl/` | The reset sequencer and its d_cosim wrapper |
+| `model/` | The real-number model, its testbenches, the characterisation bench and its decks, and the rate record script |
+| `flow/` | The stock OpenROAD flow set-up for the sequencer and the script of the `flow` bench |
 | `bench/` | ngspice decks: the channel benches of `signoff/channel.toml` and the block benches used while designing |
 | `measure/` | Tcl measurements on the decks' waveform tables |
 | `tests/` | tcltest suite, sequencer testbench, planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table, notes on design failures, the crossings record and the core layout plot |
+| `doc/` | Datasheet and its generator, model notes, rate record, design review table, notes on design failures, the crossings record and the plots |
 
 ## Sequencer pins
 

@@ -18,10 +18,15 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `csa_loop.spice` | CSA loop phase margin (Tian probe), open and in reset, biased from the bias cell | CI, `channel.toml` |
 | `shaper_loop.spice` | Shaper op-amp loop phase margin (Tian probe), open and in reset, biased from the bias cell | CI, `channel.toml` |
 | `bias_startup.spice` | Bias settling after a 10 us supply ramp, with a diode load on every output | CI, `channel.toml` |
+| `../model/front_end.spice` | CSA and shaper after 5 fC with every switch open, in the channel's wiring, for the model's CSA and shaper parameters | CI, through the `model` bench |
+| `../model/discriminators.spice` | Both discriminators with the bias and the ladder, trip levels from a slow ramp and delays at six input slopes (0.25 to 25 mV/ns) | CI, through the `model` bench |
+| `../model/channel_5fc.spice` | The whole channel with its sequencer at 5 fC, the transistor width that the model is held to | CI, through the `model` bench |
 | `csa_step.spice` | CSA step response, Rf*Cf decay and the charge left at `in` by the S1 release | Design time, by hand |
 | `shaper_step.spice` | Shaper step response and release step from a stand-in CSA source | Design time, by hand |
 | `disc_trip.spice` | Discriminator trip points, delays at small overdrive and the mask latch | Design time, by hand |
 | `crossings.tcl` | Runs the shortest bench of each block at the crossings of the supply, temperature and passive corners (`make crossings`) | By hand, before the corners are closed |
+
+The `model` bench (`model/characterise.tcl`) writes its three decks into its run folder with the corner's models and cells that `signoff` gives it, fits the model's parameters to their waveforms (`measure/fit.tcl`) and runs the model at 5 fC. The `logic` bench (`model/logic.tcl`) and the `flow` bench (`flow/run.tcl`) run no ngspice and have no corner.
 
 The files `fixture.spice`, `fixture_channel.spice`, `fixture_sequencer.spice` and `event_runs.spice` are included by the channel decks and are not run alone. The fixture injects the test charge through a cap_cmim from a step with a 1 ns edge, scaled by the corner's MIM capacitance so that the charge is exact, and co-simulates the sequencer through d_cosim with a 200 MHz clock whose first edge is at 2 ns. The reset pins are set once in `fixture_sequencer.spice` (delay 0, width 7), and a deck that runs without the reset sets its own width of 0.
 
