@@ -1,4 +1,4 @@
-Begrise channel, events that arrive while the reset is being released
+Begrise channel, a 100 fC event that arrives while the reset is being released
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/fixture_channel.spice
 .include $ROOT/bench/fixture_sequencer.spice
@@ -24,11 +24,5 @@ reset
 tran 50p 450n 0 100p
 wrdata late.dat v(step) v(xdut.shaper) v(vdd) v(xdut.cmp_lower) v(cmp_upper) v(hit_lower) v(hit_upper) v(mask) v(rst_shaper)
 
-* A 10 fC event that straddles the mask release
-alterparam qb=10f
-alterparam tb=101n
-reset
-tran 50p 450n 0 100p
-wrdata straddle.dat v(step) v(xdut.shaper) v(vdd) v(xdut.cmp_lower) v(cmp_upper) v(hit_lower) v(hit_upper) v(mask) v(rst_shaper)
 .endc
 .end

@@ -115,15 +115,25 @@ proc datasheet::limit {row} {
     return "at most [dict get $row max]$unit"
 }
 
+# The channel benches simulate the drawn core as extracted and the bias, ladder
+# and discriminators from their schematics, which signoff calls schematic.
 proc datasheet::source {netlists row} {
     set figure [dict get $row figure]
     if {[string match model.* $figure]} {
         return "model against the transistors"
+    } elseif {[string match logic.* $figure]} {
+        return "model and RTL in Icarus"
+    } elseif {[string match flow.* $figure]} {
+        return "routed sequencer, stock flow"
     }
-    if {[string match logic.* $figure] || [string match flow.* $figure]} {
-        return "RTL and its flow"
+    set words {}
+    foreach netlist [lsort -unique $netlists] {
+        switch -- $netlist {
+            schematic {lappend words "core extracted, other blocks schematic"}
+            extracted - layout {lappend words "core extracted"}
+            default {lappend words $netlist}
+        }
     }
-    set words [lsort -unique $netlists]
     if {[string match *noise* $figure]} {
         lappend words ".noise estimate at the quiescent point"
     }
@@ -140,7 +150,7 @@ proc datasheet::row_line {row entries status} {
         set found {}
         foreach entry $entries {
             lassign $entry where value unit netlist
-            if {$where eq $corner || [string match "$corner *" $where]} {
+            if {[regexp "^$corner\\M" $where]} {
                 lappend found $value
                 lappend all $value
                 lappend netlists $netlist
@@ -165,14 +175,16 @@ proc datasheet::row_line {row entries status} {
     return "| $name | [limit $row] | [join $cells { | }] | [number [tcl::mathfunc::min {*}$all]] | $typical | [number [tcl::mathfunc::max {*}$all]] | [source $netlists $row] | $status |"
 }
 
-# The sequencer's power from the flow bench's own log
+# The sequencer's power from the flow bench's own log: {default idle}
 proc datasheet::flow_power {} {
     foreach path [glob -nocomplain [file join $::root build signoff channel spec flow * command.log]] {
-        if {[regexp -line {^power_uw = ([-+0-9.eE]+)$} [spice::read_text $path] -> power]} {
-            return $power
+        set text [spice::read_text $path]
+        if {[regexp -line {^power_uw = ([-+0-9.eE]+)$} $text -> power]
+                && [regexp -line {^power_idle_uw = ([-+0-9.eE]+)$} $text -> idle]} {
+            return [list $power $idle]
         }
     }
-    error "no power_uw in the flow bench's log"
+    error "no power_uw and power_idle_uw in the flow bench's log"
 }
 
 # PLOTS
@@ -198,18 +210,19 @@ proc datasheet::plot_events {} {
             error "$data is missing"
         }
         set names [lindex [split [spice::read_text $data] \n] 0]
-        foreach vector {v(xdut.shaper) v(hit_lower) v(hit_upper) v(mask)} {
+        set columns {}
+        foreach {name vector} {shaper v(xdut.shaper) hit_lower v(hit_lower) hit_upper v(hit_upper) mask v(mask)} {
             set index [lsearch -exact $names $vector]
             if {$index < 0} {
                 error "$data has no $vector"
             }
-            set column($vector) [expr {$index + 1}]
+            dict set columns $name [expr {$index + 1}]
         }
         puts $channel "set title \"5 fC at $corner\""
-        puts $channel "plot \"$data\" using (\$1*1e9):$column(v(xdut.shaper)) axes x1y1 with lines title \"shaper\", \\"
-        puts $channel "  \"\" using (\$1*1e9):$column(v(hit_lower)) axes x1y2 with lines title \"hit_lower\", \\"
-        puts $channel "  \"\" using (\$1*1e9):$column(v(hit_upper)) axes x1y2 with lines title \"hit_upper\", \\"
-        puts $channel "  \"\" using (\$1*1e9):$column(v(mask)) axes x1y2 with lines dashtype 2 title \"mask\""
+        puts $channel "plot \"$data\" using (\$1*1e9):[dict get $columns shaper] axes x1y1 with lines title \"shaper\", \\"
+        puts $channel "  \"\" using (\$1*1e9):[dict get $columns hit_lower] axes x1y2 with lines title \"hit_lower\", \\"
+        puts $channel "  \"\" using (\$1*1e9):[dict get $columns hit_upper] axes x1y2 with lines title \"hit_upper\", \\"
+        puts $channel "  \"\" using (\$1*1e9):[dict get $columns mask] axes x1y2 with lines dashtype 2 title \"mask\""
     }
     puts $channel "unset multiplot"
     close $channel
@@ -296,31 +309,36 @@ proc datasheet::main {} {
     }
     lappend lines ""
     set channelPower [lindex [dict get $values(channel) power] 0 1]
-    set flowPower [flow_power]
+    lassign [flow_power] flowPower idlePower
     lappend lines "## Power"
     lappend lines ""
     lappend lines [format "The channel draws %.2f mW at 1.2 V and tt_1v20_27 in the \`power\` bench, in which" $channelPower]
     lappend lines "the sequencer is co-simulated and draws no supply current. The stock flow's power report"
-    lappend lines [format "for the routed sequencer at 200 MHz, typical Liberty and default activity, adds %.0f uW," $flowPower]
-    lappend lines [format "so the channel with its sequencer draws about %.2f mW." [expr {$channelPower + $flowPower / 1000.0}]]
+    lappend lines "for the routed sequencer at 200 MHz and typical Liberty gives [format %.0f $idlePower] uW with its inputs held,"
+    lappend lines "which is the clock tree and the flops' clock pins, and [format %.0f $flowPower] uW at OpenSTA's default"
+    lappend lines "activity of 0.1 transitions per cycle on every input, far above a channel that sees"
+    lappend lines "an event every microsecond. With the sequencer the channel draws"
+    lappend lines [format "%.2f mW idle and %.2f mW at the default activity, against the specification's" \
+        [expr {$channelPower + $idlePower / 1000.0}] [expr {$channelPower + $flowPower / 1000.0}]]
+    lappend lines "1.8 mW, which the \`power\` row judges on the transistors of the channel alone."
     lappend lines ""
     lappend lines "## Plots"
     lappend lines ""
     lappend lines "A 5 fC event with the reset at each corner (shaper output, hits and mask):"
     lappend lines ""
-    lappend lines "![5 fC event at each corner](event_5fc.png)"
+    lappend lines {![5 fC event at each corner](event_5fc.png)}
     lappend lines ""
     lappend lines "Rising-edge width against charge at tt_1v20_27, from the model and the transistors, and"
     lappend lines "the share of good and lost events against the event rate, with the reset and without"
-    lappend lines "(the records are in [rate.md](rate.md), made outside CI):"
+    lappend lines {(the records are in [rate.md](rate.md), made outside CI):}
     lappend lines ""
-    lappend lines "![Transfer curve](transfer.png)"
+    lappend lines {![Transfer curve](transfer.png)}
     lappend lines ""
-    lappend lines "![Rate curve](rate.png)"
+    lappend lines {![Rate curve](rate.png)}
     lappend lines ""
     lappend lines "Layout of the drawn core (charge amplifier, feedback, shaper network and op-amp):"
     lappend lines ""
-    lappend lines "![Core layout](core_layout.png)"
+    lappend lines {![Core layout](core_layout.png)}
 
     set channel [open [file join $::root doc datasheet.md] w]
     puts $channel [join $lines \n]

@@ -121,7 +121,8 @@ in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
      - Wrong data
      - Fixed. A latch in each discriminator's mask gate keeps ``hit`` low
        after the mask falls until the lower comparator has been seen low.
-     - ``late_events``, own row straddle_hits, and
+     - ``straddle``, own row straddle_hits, with the planted fault
+       ``tests/faults/upper_latch_cleared_by_itself.patch``, and
        ``bench/disc_trip.spice`` (run by hand)
    * - R11
      - ss, 1.08 V, 125 C: peaking 71.8 ns and 5 fC recovery 151.8 ns, a

@@ -84,6 +84,21 @@ law against its six points, the undershoot after the pulse on the transistors
 and in the model, both 5 fC widths and ``width_error_pct``, which the
 specification's ``model_agreement`` row holds to 5% at every corner.
 
+Limits
+------
+
+The model is held to the transistors at 5 fC, where both thresholds are
+crossed well up the pulse. At larger charges the lower threshold is crossed
+within the first few nanoseconds. There the transistor pulse lags: at
+tt_1v20_27 it reaches 1.5% of its peak 3.1 ns after the charge and then rises
+much like an ideal CR-RC, while the model's pulse, made of poles alone, starts
+at once. The model's widths therefore come out 13 to 21% long from 10 to
+100 fC at tt_1v20_27 (doc/rate.md), and the rate record, which holds every
+event to the model's own isolated width, is not affected. A fit with a
+transport delay ahead of the shaper, to the crossing times of the rise from
+1.5% to 100% of the peak, was tried on the same runs at tt_1v20_27. It brought
+10 to 100 fC within 5 to 9% but left 5 fC 2.9% short, and was not taken.
+
 We first fitted the delay as ``d_fast + k / sqrt(S)``, which missed the
 measured delays by up to 0.35 ns, and the shaper without weighting, which left
 the model 3.6% long at ff_1v32_125 (``doc/design_failures.rst``).

@@ -53,7 +53,12 @@ foreach {corner liberty} $corners {
   set slack($corner,setup) [figure $text "^setup_slack_${corner}_ns = (\\S+)$" "setup slack at $corner"]
   set slack($corner,hold) [figure $text "^hold_slack_${corner}_ns = (\\S+)$" "hold slack at $corner"]
   set antennas [figure $text {^antenna_violations = (\S+)$} "antenna count"]
-  set power($corner) [figure $text {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} "total power at $corner"]
+  set totals [regexp -all -inline -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $text]
+  if {[llength $totals] != 4 || ![string is double -strict [lindex $totals 1]] || ![string is double -strict [lindex $totals 3]]} {
+    fail "no default and idle total power at $corner"
+  }
+  set power($corner) [lindex $totals 1]
+  set idle($corner) [lindex $totals 3]
 }
 
 puts "violations = [expr {$drc + $antennas}]"
@@ -63,3 +68,4 @@ foreach corner {slow fast} {
 }
 # The typical corner, 1.2 V and 25 C, matches the channel's power row.
 puts [format "power_uw = %.1f" [expr {$power(typical) * 1e6}]]
+puts [format "power_idle_uw = %.1f" [expr {$idle(typical) * 1e6}]]

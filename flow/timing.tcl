@@ -21,5 +21,9 @@ foreach {name side} {setup -max hold -min} {
 puts "antenna_violations = [check_antennas]"
 
 # POWER
-# OpenSTA's default activity, 0.1 transitions per clock period and a duty of 0.5 on every input
+# First at OpenSTA's default activity, 0.1 transitions per clock period and a
+# duty of 0.5 on every input, then idle with every input held, which leaves the
+# clock tree and the flops' clock pins.
+report_power
+set_power_activity -input -activity 0.0 -duty 0.0
 report_power

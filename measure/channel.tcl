@@ -1,4 +1,4 @@
-# Channel figures from the waveform tables that the event, pair, widths, peaking and late-event decks write
+# Channel figures from the waveform tables that the event, pair, widths, peaking, late-event and straddle decks write
 package require Tcl 8.6
 source [file join [file dirname [info script]] waveform.tcl]
 
@@ -180,24 +180,14 @@ proc channel::reference_peak {directory} {
     return [lindex [peak $reference [lindex [arrivals $reference] 0]] 1]
 }
 
-# Table of a run with two events, and their arrival times
-proc channel::two_events {directory run} {
+# Table of a run and the arrival times of its 'count' events
+proc channel::events {directory run count} {
     set table [load [file join $directory $run.dat]]
-    set events [arrivals $table]
-    if {[llength $events] != 2} {
-        error "the $run run has [llength $events] events"
+    set arrivals [arrivals $table]
+    if {[llength $arrivals] != $count} {
+        error "the $run run has [llength $arrivals] events"
     }
-    return [list $table $events]
-}
-
-# Table of a run with one event, and its arrival time
-proc channel::one_event {directory run} {
-    set table [load [file join $directory $run.dat]]
-    set events [arrivals $table]
-    if {[llength $events] != 1} {
-        error "the $run run has [llength $events] events"
-    }
-    return [list $table [lindex $events 0]]
+    return [list $table $arrivals]
 }
 
 # One event at each arrival phase, event_1.dat to event_N.dat. The worst phase sets
@@ -213,7 +203,8 @@ proc channel::event_figures {directory {phases 1}} {
     set steps {}
     set missing 0
     for {set phase 1} {$phase <= $phases} {incr phase} {
-        lassign [one_event $directory event_$phase] table arrival
+        lassign [events $directory event_$phase 1] table arrivals
+        set arrival [lindex $arrivals 0]
         lappend recoveries [recovery $table $arrival $peak100]
         if {[catch {release_step $table $arrival} step]} {
             puts "note: event_$phase: $step"
@@ -239,24 +230,27 @@ proc channel::event_figures {directory {phases 1}} {
     }
 }
 
-# Second events placed in the release: the late one must be reset and the
-# channel idle within the limit, the straddling one must give no hit pair.
+# A second event placed in the release must be reset and the channel idle
+# within the limit.
 proc channel::late_figures {directory} {
     set peak100 [reference_peak $directory]
-    lassign [two_events $directory late] table events
-    figure late_recovery_ns [expr {[recovery $table [lindex $events 1] $peak100] * 1e9}]
-    lassign [two_events $directory straddle] table events
-    set second [lindex $events 1]
+    lassign [events $directory late 2] table arrivals
+    figure late_recovery_ns [expr {[recovery $table [lindex $arrivals 1] $peak100] * 1e9}]
+}
+
+# A second event that straddles the mask release must give no hit.
+proc channel::straddle_figures {directory} {
+    lassign [events $directory straddle 2] table arrivals
+    set second [lindex $arrivals 1]
     set lower [rises $table hit_lower $second inf]
     set upper [rises $table hit_upper $second inf]
     figure straddle_hits [expr {[llength $lower] + [llength $upper]}]
-    figure straddle_recovery_ns [expr {[recovery $table $second $peak100] * 1e9}]
 }
 
 proc channel::pair_figures {directory} {
-    lassign [two_events $directory pair] table events
-    set first [width $table [lindex $events 0]]
-    set second [width $table [lindex $events 1]]
+    lassign [events $directory pair 2] table arrivals
+    set first [width $table [lindex $arrivals 0]]
+    set second [width $table [lindex $arrivals 1]]
     figure width_first_ns [expr {$first * 1e9}]
     figure width_second_ns [expr {$second * 1e9}]
     figure width_error_pct [expr {100.0 * abs($second - $first) / $first}]
@@ -267,7 +261,8 @@ proc channel::widths_figures {directory} {
     set widths {}
     set encoded 0
     foreach charge $charges {
-        lassign [one_event $directory widths_$charge] table arrival
+        lassign [events $directory widths_$charge 1] table arrivals
+        set arrival [lindex $arrivals 0]
         incr encoded [encoded $table $arrival]
         if {[catch {width $table $arrival} width]} {
             set width {}
@@ -290,8 +285,8 @@ proc channel::widths_figures {directory} {
     figure encoded $encoded
     figure falling_steps $falling
     figure falling_steps_to_100 $falling_to_100
-    lassign [one_event $directory peak_5] table arrival
-    set tap [upper_tap $table $arrival]
+    lassign [events $directory peak_5 1] table arrivals
+    set tap [upper_tap $table [lindex $arrivals 0]]
     figure upper_tap_pct $tap
     figure upper_clearance_pct [expr {100.0 - $tap}]
 }
@@ -315,8 +310,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$directory eq ""} {
         set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
     }
-    if {$bench ni {event pair widths peaking late} || [llength $arguments] > 1} {
-        puts stderr "usage: channel.tcl event ?-phases N?|pair|widths|peaking|late ?DIRECTORY?"
+    if {$bench ni {event pair widths peaking late straddle} || [llength $arguments] > 1} {
+        puts stderr "usage: channel.tcl event ?-phases N?|pair|widths|peaking|late|straddle ?DIRECTORY?"
         exit 2
     }
     if {[catch {channel::${bench}_figures $directory {*}$options} message]} {

@@ -95,6 +95,23 @@ proc event_directory {name phases} {
     return $directory
 }
 
+# Two events in one table, the second 'offset' after the first, with its own settings
+proc two_event_table {offset first second} {
+    set one [event_table stop $offset {*}$first]
+    set two [event_table stop 300e-9 {*}$second]
+    set table [dict create]
+    foreach name [dict keys $one] {
+        set later [dict get $two $name]
+        if {$name eq "time"} {
+            set later [lmap time $later {expr {$time + $offset + 0.1e-9}}]
+        } elseif {$name eq "step"} {
+            set later [lmap value $later {expr {$value - 0.033}}]
+        }
+        dict set table $name [concat [dict get $one $name] $later]
+    }
+    return $table
+}
+
 # KNOWN ANSWERS
 test crrc-peak {ideal CR-RC peaks at one time constant, 50 ns after the charge} -body {
     lassign [channel::peak [event_table] 20e-9] time depth
@@ -159,20 +176,7 @@ test pair-error-both-orders {the width error is positive whichever event is wide
     set results {}
     foreach taus {{50e-9 45e-9} {45e-9 50e-9}} {
         lassign $taus first second
-        set one [event_table tau $first stop 230e-9]
-        set two [event_table tau $second arrival 20e-9 stop 230e-9]
-        # second event 200 ns later: shift the second table's columns and splice
-        set table [dict create]
-        foreach name [dict keys $one] {
-            set column [dict get $one $name]
-            set later [dict get $two $name]
-            if {$name eq "time"} {
-                set later [lmap time $later {expr {$time + 230e-9 + 0.1e-9}}]
-            } elseif {$name eq "step"} {
-                set later [lmap value $later {expr {$value - 0.033}}]
-            }
-            dict set table $name [concat $column $later]
-        }
+        set table [two_event_table 230e-9 [list tau $first] [list tau $second stop 230e-9]]
         write_table [file join $directory pair.dat] $table
         lappend results [string trim [lindex [split [exec [info nameofexecutable] [file join [file dirname [info script]] .. measure channel.tcl] pair $directory] \n] end]]
     }
@@ -284,6 +288,28 @@ test late-single-event {a late-event run without its second event fails} -setup 
 } -cleanup {
     removeDirectory late
 } -returnCodes error -match glob -result {*late run has 1 events*}
+
+test straddle-hits {hits after the second event are counted, hits of the first are not} -setup {
+    set directory [makeDirectory straddle]
+} -body {
+    set counts {}
+    foreach second {{} {depth 0.010}} {
+        write_table [file join $directory straddle.dat] [two_event_table 100e-9 {} $second]
+        lappend counts [dict get [figures [run_measure straddle $directory]] straddle_hits]
+    }
+    set counts
+} -cleanup {
+    removeDirectory straddle
+} -result {2 1}
+
+test straddle-single-event {a straddle run without its second event fails} -setup {
+    set directory [makeDirectory straddle]
+    write_table [file join $directory straddle.dat] [event_table stop 400e-9]
+} -body {
+    channel::straddle_figures $directory
+} -cleanup {
+    removeDirectory straddle
+} -returnCodes error -match glob -result {*straddle run has 1 events*}
 
 test mask-never-falls {a mask that rises and never falls gives no step and the whole run as recovery} -setup {
     set directory [event_directory stuck {{maskFall 260e-9} {maskFall 700e-9}}]

@@ -33,8 +33,10 @@ The charge amplifier and the shaper (`csa_amp`, `csa_feedback`,
 yet and are simulated from their schematics with estimated wire loads, so
 `signoff` labels these figures "on the schematic". They come from
 `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` inside
-`.ci/run` on a clean clone of commit 1ccbf33, read from
-`build/signoff/channel/spec/values.csv` and the benches' logs.
+`.ci/run` on a clean clone of commit 799b65f, read from
+`build/signoff/channel/spec/values.csv` and the benches' logs. The datasheet
+(`doc/datasheet.md`) gives every row with its least, typical and greatest
+figure and where each comes from.
 
 | Figure | Limit | tt_1v20_27 | ss_1v08_m40 | ss_1v08_125 | ff_1v32_125 |
 |---|---|---|---|---|---|
@@ -44,15 +46,21 @@ yet and are simulated from their schematics with estimated wire loads, so
 | Peaking time, 20 fC, no reset (ns) | 36 to 68 | 50.4 | 63.0 | 62.4 | 40.4 |
 | Noise charge, .noise estimate (fC rms) | at most 0.25 | 0.163 | 0.159 | 0.193 | 0.199 |
 | Core noise, `core_noise` (fC rms) | at most 0.25 | 0.163 | 0.159 | 0.193 | 0.199 |
-| Lower threshold error, 3 sigma of 30 samples (fC) | within 1 | 0.47 | | | |
-| Upper threshold error, 3 sigma of 30 samples (fC) | within 1 | 0.59 | | | |
+| Lower threshold error, mean less and plus 3 sigma of 30 samples (fC) | within 1 | -0.78 to 0.47 | | | |
+| Upper threshold error, mean less and plus 3 sigma of 30 samples (fC) | within 1 | -0.77 to 0.59 | | | |
 | Falling width steps, 5 to 50 fC | at least 3 | 3 | 3 | 3 | 3 |
 | Width at 5 fC (ns) | 11.25 to 13.75 | 12.40 | | | |
 | Events encoded of 5 | 5 | 5 | 5 | 5 | 5 |
 | Supply power at 1.2 V (mW) | at most 1.8 | 1.55 | | | |
-| CSA phase margin (deg) | at least 45 | 90.2 | 92.2 | 90.8 | 95.5 |
-| Shaper phase margin (deg) | at least 45 | 56.6 | 60.7 | 67.3 | 56.8 |
+| CSA phase margin (deg) | at least 45 | 89.8 | 91.8 | 90.4 | 95.2 |
+| Shaper phase margin (deg) | at least 45 | 57.0 | 61.1 | 67.7 | 57.1 |
 | Bias settling after a 10 us ramp (us) | at most 10 | 0 | 0 | 0 | 0 |
+| Model 5 fC width against the transistors (%) | at most 5 | 0.97 | 0.30 | 0.38 | 1.74 |
+| Failures of the sequencer testbench around the model | 0 | 0 | | | |
+| Unknown outputs after reset in Icarus | 0 | 0 | | | |
+| Routing and antenna violations, stock flow | 0 | 0 | | | |
+| Setup and hold slack, slow Liberty, 5% derate (ns) | at least 0 | 1.67 and 0.29 | | | |
+| Setup and hold slack, fast Liberty, 5% derate (ns) | at least 0 | 1.87 and 0.12 | | | |
 | Recovery after a 100 fC event in the release (ns) | at most 150 (own row) | 87.8 | 92.8 | 92.8 | 87.8 |
 | Hits from an event straddling the mask release | 0 (own row) | 0 | 0 | 0 | 0 |
 | 5 fC peak beyond the upper tap (%) | at least 10 (own row) | 29.9 | 23.1 | 25.6 | 33.0 |
@@ -62,12 +70,16 @@ yet and are simulated from their schematics with estimated wire loads, so
 
 The threshold rows take 30 fixed-seed mismatch samples at tt_1v20_27 and show
 3 sigma about the mean. Power and the 5 fC width are judged at tt_1v20_27 only,
-as the specification sets them. The stretch rows are printed and gate nothing:
+as the specification sets them. The power row covers the channel's
+transistors; the routed sequencer adds 194 uW idle or 440 uW at the flow's
+default activity (`doc/datasheet.md`). The logic and flow rows have no analog
+corner and are printed under tt_1v20_27. The stretch rows are printed and gate nothing:
 recovery within 100 ns is met after 100 fC at every corner and missed after
 5 fC at every corner (109 to 124 ns), and the width falls through 100 fC in
 all 10 mismatch samples. The core's DRC, LVS and extraction pass
-(`SIGNOFF PASS core`). That `.ci/run` took 16.4 minutes on 8 cores and 108 CPU
-minutes in all, against the specification's aim of 30 minutes.
+(`SIGNOFF PASS core`). That `.ci/run` took 28.5 minutes on 8 cores and 149 CPU
+minutes in all, against the specification's aim of 30 minutes, while `make
+rate` ran beside it for part of the time.
 
 The amplifiers' share of the peaking time is the peak less the RC product of
 the passive network alone. The RC products come from a scratch deck that

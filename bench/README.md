@@ -10,7 +10,8 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `pair_20fc.spice` | Two 20 fC events 200 ns apart, width error of the second against the first | CI, `channel.toml` |
 | `widths.spice` | Rising-edge widths at 5, 10, 20, 50 and 100 fC, encoded events, falling steps, and the upper tap's depth against the 5 fC peak (`upper_clearance_pct`) | CI, `channel.toml` |
 | `peaking.spice` | Peaking time of a 20 fC event with the reset disabled | CI, `channel.toml` |
-| `late_events.spice` | A 100 fC event placed just before S2 and S3 open, and a 10 fC event straddling the mask release | CI, `channel.toml` |
+| `late_events.spice` | A 100 fC event placed 3 ns before S2 and S3 open, and the recovery after it | CI, `channel.toml` |
+| `straddle.spice` | A 10 fC event straddling the mask release after a 100 fC event, hits after its arrival | CI, `channel.toml` |
 | `noise.spice` | Noise charge from `.noise` at the quiescent point of the whole channel | CI, `channel.toml` |
 | `core_noise.spice` | Noise charge of the core with both discriminators as load | CI, `core.toml` |
 | `thresholds.spice` | Both thresholds against 1.5 and 3.5 fC from a slow current ramp into the summing node, 30 mismatch samples | CI, `channel.toml` |
