@@ -196,6 +196,7 @@ proc datasheet::plot_events {} {
     set channel [open $script w]
     puts $channel "set terminal pngcairo size 900,600 font \"sans,9\""
     puts $channel "set output \"[file join $::root doc event_5fc.png]\""
+    puts $channel "set termoption noenhanced"
     puts $channel "set multiplot layout 2,2"
     puts $channel "set grid"
     puts $channel "set xrange \[0:250\]"
@@ -284,9 +285,9 @@ proc datasheet::main {} {
     lappend lines ""
     lappend lines "## Figures"
     lappend lines ""
-    lappend lines "Every figure below comes from `signoff run signoff/channel.toml` (SIGNOFF $verdict(channel))"
-    lappend lines "and `signoff run signoff/core.toml` (SIGNOFF $verdict(core)) on $revision; the inputs that"
-    lappend lines "each run hashed match that tree. The charge amplifier and the shaper are simulated as"
+    lappend lines "Every figure below comes from \`signoff run signoff/channel.toml\` (SIGNOFF $verdict(channel))"
+    lappend lines "and \`signoff run signoff/core.toml\` (SIGNOFF $verdict(core)), and every input that the two runs"
+    lappend lines "hashed matches $revision. The charge amplifier and the shaper are simulated as"
     lappend lines "extracted from their layout, and the bias, ladder and discriminators from their schematics."
     lappend lines "The source column says which, and noise is a .noise estimate at the quiescent point."
     lappend lines "The status is signoff's own word for the row."
@@ -316,8 +317,8 @@ proc datasheet::main {} {
     lappend lines "the sequencer is co-simulated and draws no supply current. The stock flow's power report"
     lappend lines "for the routed sequencer at 200 MHz and typical Liberty gives [format %.0f $idlePower] uW with its inputs held,"
     lappend lines "which is the clock tree and the flops' clock pins, and [format %.0f $flowPower] uW at OpenSTA's default"
-    lappend lines "activity of 0.1 transitions per cycle on every input, far above a channel that sees"
-    lappend lines "an event every microsecond. With the sequencer the channel draws"
+    lappend lines "activity of 0.1 transitions per cycle on every input, which is far more switching than"
+    lappend lines "a channel with an event every microsecond sees. With the sequencer the channel draws"
     lappend lines [format "%.2f mW idle and %.2f mW at the default activity, against the specification's" \
         [expr {$channelPower + $idlePower / 1000.0}] [expr {$channelPower + $flowPower / 1000.0}]]
     lappend lines "1.8 mW, which the \`power\` row judges on the transistors of the channel alone."

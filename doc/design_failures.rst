@@ -2,9 +2,9 @@ Design failures
 ===============
 
 Each entry is a fault met while building the channel, with its cause and the fix.
-Every figure here comes from a schematic simulation with the bench named
-beside it (``signoff sim`` at the corner given), or from the block bench
-named, since no layout is drawn yet.
+Every figure here comes from the bench or run named beside it (``signoff sim``
+at the corner given, or a block bench). Entries written before the core was
+drawn are from the schematic.
 
 Sequencer armed by a comparator that was high at reset
 ------------------------------------------------------
