@@ -33,10 +33,11 @@ The charge amplifier and the shaper (`csa_amp`, `csa_feedback`,
 yet and are simulated from their schematics with estimated wire loads, so
 `signoff` labels these figures "on the schematic". They come from
 `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` inside
-`.ci/run` on a clean clone of commit 799b65f, read from
-`build/signoff/channel/spec/values.csv` and the benches' logs. The datasheet
-(`doc/datasheet.md`) gives every row with its least, typical and greatest
-figure and where each comes from.
+`.ci/run` on a clean clone of commit d08da99, read from
+`build/signoff/channel/spec/values.csv` and the benches' logs (the run of
+799b65f gave the same values). The datasheet (`doc/datasheet.md`) was built
+by `make datasheet` from that run and gives every row with its least,
+typical and greatest figure and where each comes from.
 
 | Figure | Limit | tt_1v20_27 | ss_1v08_m40 | ss_1v08_125 | ff_1v32_125 |
 |---|---|---|---|---|---|
@@ -77,9 +78,8 @@ corner and are printed under tt_1v20_27. The stretch rows are printed and gate n
 recovery within 100 ns is met after 100 fC at every corner and missed after
 5 fC at every corner (109 to 124 ns), and the width falls through 100 fC in
 all 10 mismatch samples. The core's DRC, LVS and extraction pass
-(`SIGNOFF PASS core`). That `.ci/run` took 28.5 minutes on 8 cores and 149 CPU
-minutes in all, against the specification's aim of 30 minutes, while `make
-rate` ran beside it for part of the time.
+(`SIGNOFF PASS core`). That `.ci/run` took 22.8 minutes on 8 cores and 143 CPU
+minutes in all, against the specification's aim of 30 minutes.
 
 The amplifiers' share of the peaking time is the peak less the RC product of
 the passive network alone. The RC products come from a scratch deck that
