@@ -84,6 +84,35 @@ law against its six points, the undershoot after the pulse on the transistors
 and in the model, both 5 fC widths and ``width_error_pct``, which the
 specification's ``model_agreement`` row holds to 5% at every corner.
 
+Agreement
+---------
+
+In the clean-clone ``.ci/run`` of d08da99 the ``model`` bench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 5 fC width, transistors (ns)
+     - Model against transistors (%)
+     - Undershoot after 5 fC, transistors and model (mV)
+   * - tt_1v20_27
+     - 12.40
+     - 0.97
+     - 1.49 and 1.35
+   * - ss_1v08_m40
+     - 18.88
+     - 0.30
+     - 1.05 and 0.86
+   * - ss_1v08_125
+     - 17.97
+     - 0.38
+     - 1.45 and 1.29
+   * - ff_1v32_125
+     - 9.38
+     - 1.74
+     - 2.16 and 2.02
+
 Limits
 ------
 
