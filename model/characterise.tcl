@@ -34,17 +34,17 @@ proc characterise::front_end_fit {directory} {
     set rise [lmap value [fit::resample $times $csa $step $arrival $end] {expr {$value - $quiescent}}]
     lassign [fit::csa $rise $charge $step] csaGain csaRise csaDecay
 
-    # The shaper is fitted over its pulse and the start of its undershoot.
+    # The shaper is fitted over the first 400 ns, its pulse and the start of
+    # its undershoot, on the same grid as the whole run.
     set shaper [wave::column $table shaper]
     set baseline [wave::mean $times $shaper [expr {$arrival - 10}] [expr {$arrival - 1}]]
-    set pulse [lmap value [fit::resample $times $shaper $step $arrival [expr {$arrival + 400}]] {expr {$baseline - $value}}]
-    set drive [fit::csa_response [list $csaGain $csaRise $csaDecay] $charge [llength $pulse] $step]
-    lassign [fit::shaper $pulse $drive $step] shaperGain cr rc amplifier
+    set whole [lmap value [fit::resample $times $shaper $step $arrival $end] {expr {$baseline - $value}}]
+    set drive [fit::csa_response [list $csaGain $csaRise $csaDecay] $charge [llength $whole] $step]
+    set last [expr {int(round(400.0 / $step))}]
+    lassign [fit::shaper [lrange $whole 0 $last] [lrange $drive 0 $last] $step] shaperGain cr rc amplifier
 
     # The undershoot after the pulse comes from the Rf*Cf decay, which the
     # CR-RC does not cancel. It is compared over the whole run, past the fit.
-    set whole [lmap value [fit::resample $times $shaper $step $arrival $end] {expr {$baseline - $value}}]
-    set drive [fit::csa_response [list $csaGain $csaRise $csaDecay] $charge [llength $whole] $step]
     set model [fit::shaper_response [list $shaperGain $cr $rc $amplifier] $drive $step]
     figure undershoot_transistor_mv [expr {-1e3 * [tcl::mathfunc::min {*}$whole]}]
     figure undershoot_model_mv [expr {-1e3 * [tcl::mathfunc::min {*}$model]}]

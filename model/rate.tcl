@@ -106,17 +106,18 @@ proc rate::main {} {
 
     # TRAINS
     set runs {}
+    set modes {}
     foreach mhz $rates {
-        foreach width [list $reset 0] {
+        foreach mode {reset baseline} width [list $reset 0] {
             lappend runs [list +mode=train +rate_mhz=$mhz +events=$events +seed=$seed +delay=$delay +width=$width]
+            lappend modes $mode
         }
     }
     set rows {}
-    foreach arguments $runs text [model_runs $binary $runs] {
+    foreach mode $modes text [model_runs $binary $runs] {
         if {![regexp {train rate_mhz = (\S+) events = (\d+) good = (\d+) lost = (\d+)} $text -> mhz count good lost]} {
             error "a train run printed no result: $text"
         }
-        set mode [expr {[string match *+width=0* $arguments] ? "baseline" : "reset"}]
         lappend rows [list $mhz $mode $count $good $lost]
     }
 
