@@ -34,6 +34,16 @@ rhalf_bottom half 0 1meg
 .control
 set num_threads=1
 tran 5n 3u 0 5n
+
+* IDLE COMPARATORS
+* A comparator that is high before the ramp is a dead channel, whose trip the
+* measures below cannot find, so it is counted first.
+meas tran half_level avg v(half) from=0.5u to=1u
+meas tran lower_idle avg v(cmp_lower) from=0.5u to=1u
+meas tran upper_idle avg v(cmp_upper) from=0.5u to=1u
+let idle_high = (lower_idle gt half_level) + (upper_idle gt half_level)
+echo "idle_high = $&idle_high"
+
 meas tran baseline avg v(shaper) from=0.5u to=1u
 meas tran lower_trip find v(shaper) when v(cmp_lower)=v(half) rise=1
 meas tran upper_trip find v(shaper) when v(cmp_upper)=v(half) rise=1

@@ -193,21 +193,22 @@ C {lab_pin.sym} 880 800 0 0 {name=p96 lab=mirror}
 C {lab_pin.sym} 920 800 0 0 {name=p97 lab=vdd}
 T {matched to M9} 940 750 0 0 0.2 0.2 {}
 T {OUTPUT BUFFER} -40 940 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MI1N l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 20 970 0 0 {name=p98 lab=cmp_n}
 C {lab_pin.sym} 20 1030 0 0 {name=p99 lab=vss}
-C {lab_pin.sym} -20 1000 0 0 {name=p100 lab=swing}
+C {lab_pin.sym} -20 1000 0 0 {name=p100 lab=nbias}
 C {lab_pin.sym} 20 1000 0 0 {name=p101 lab=vss}
-T {Threshold just below the mirror voltage. A weaker PMOS is faster but moves the tt trip by 0.4 mV.} 40 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {5 uA sink, one tail unit} 40 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=MI1P l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 320 970 0 0 {name=p102 lab=vdd}
 C {lab_pin.sym} 320 1030 0 0 {name=p103 lab=cmp_n}
 C {lab_pin.sym} 280 1000 0 0 {name=p104 lab=swing}
 C {lab_pin.sym} 320 1000 0 0 {name=p105 lab=vdd}
+T {Half of the mirror diode M9 at half its current, so the output trips where swing meets the mirror voltage at every corner. An inverter here tripped 2.3 mV early at ff and 1.08 V.} 340 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MI2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

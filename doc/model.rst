@@ -12,12 +12,13 @@ Equations
 ---------
 
 The charge ``q`` on Cf decays through Rf, and the CSA output ``v`` follows it
-through one rise pole:
+through one rise pole, rising at most at the slew rate ``S_c``:
 
 .. math::
 
    \frac{dq}{dt} = -\frac{q}{\tau_f} + i_{in}, \qquad
-   \tau_r \frac{dv}{dt} = G\,q - v
+   \tau_r \frac{dv}{dt} = G\,q - v, \qquad
+   \frac{dv}{dt} \le S_c
 
 The shaper is the CR-RC of C1 with R1 and R2 with C2, followed by one lag that
 stands for the op-amp and the CSA's output resistance:
@@ -72,17 +73,31 @@ the shaper extracted from their layout):
        before the charge
    * - ``model/discriminators.spice``: both discriminators with the bias and
        the ladder
-     - ``V_t`` from a 20 mV/us ramp. ``d_fast``, ``d_spread`` and
-       ``S_knee`` by least squares over the delays of six ramps from 0.25
+     - ``V_t`` from a 20 mV/us ramp, and the delays of six ramps from 0.25
        to 25 mV/ns
-   * - ``model/channel_5fc.spice``: the whole channel with its sequencer
-     - The 5 fC width that the model is held to
+   * - ``model/channel_widths.spice``: the whole channel with its sequencer
+       at 5, 10, 20, 50 and 100 fC
+     - The five widths that the model is held to. From each run also the
+       delay of each discriminator, from the shaper's crossing of ``V_t`` to
+       the hit, with the shaper's slope there. ``d_fast``, ``d_spread`` and
+       ``S_knee`` are fitted by least squares over the six ramps and these
+       five crossings together
+
+Last, ``tau_r``, ``S_c`` and a scale on ``A`` are fitted to the five widths by
+running the model itself, with the fourth power of each width error as the
+cost so that the worst charge weighs most. The waveform fit alone sets
+``tau_r`` from the 5 fC step, where the CSA rise hardly shows, and left the
+widths 13 to 21% long from 10 to 100 fC (``doc/design_failures.rst``). The
+scale on ``A`` is there because the 5 fC upper crossing sits near the peak,
+where 0.3 mV of height moves it by half a nanosecond.
 
 The fits are Nelder-Mead with a fixed count of iterations, so a run is
 repeatable. The bench prints every parameter, the worst error of each delay
-law against its six points, the undershoot after the pulse on the transistors
-and in the model, both 5 fC widths and ``width_error_pct``, which the
-specification's ``model_agreement`` row holds to 5% at every corner.
+law against its points, the undershoot after the pulse on the transistors
+and in the model, the model and transistor widths at every charge,
+``width_error_pct`` at 5 fC, which the specification's ``model_agreement``
+row holds to 5% at every corner, and ``widths_error_pct``, the worst charge,
+which the project's ``model_widths`` row holds to 5% at every corner.
 
 Agreement
 ---------

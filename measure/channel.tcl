@@ -84,6 +84,24 @@ proc channel::width {table arrival {span 150e-9}} {
     return $width
 }
 
+# TRIP
+# First fall of the shaper through 'level' after 'arrival', as {time slope},
+# the slope in V/s between the two samples around the crossing.
+proc channel::trip {table level arrival {span 150e-9}} {
+    set times [wave::column $table time]
+    set shaper [wave::column $table shaper]
+    set to [expr {$arrival + $span}]
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $shaper 0 end-1] v1 [lrange $shaper 1 end] {
+        if {$t0 < $arrival || $t1 <= $t0} continue
+        if {$t0 > $to} break
+        if {$v0 >= $level && $v1 < $level} {
+            set time [expr {$t0 + ($t1 - $t0) * ($v0 - $level) / ($v0 - $v1)}]
+            return [list $time [expr {($v0 - $v1) / ($t1 - $t0)}]]
+        }
+    }
+    error "the shaper does not fall through $level within [expr {$span * 1e9}] ns of the event at [expr {$arrival * 1e9}] ns"
+}
+
 # An event is encoded when it gives exactly one lower and then one upper hit.
 proc channel::encoded {table arrival {span 150e-9}} {
     set to [expr {$arrival + $span}]

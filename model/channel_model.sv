@@ -67,6 +67,7 @@ endmodule
 module channel_model #(
   parameter real CsaGain         = 0.0,  // V/C, CSA step for the charge
   parameter real CsaRiseNs       = 0.0,  // CSA rise pole
+  parameter real CsaSlewVPerNs   = 0.0,  // largest rate of the CSA's rise
   parameter real CsaDecayNs      = 0.0,  // Rf*Cf
   parameter real ShaperGain      = 0.0,  // R2/R1 of the CR-RC
   parameter real ShaperCrNs      = 0.0,  // differentiator, C1 with R1
@@ -112,7 +113,7 @@ module channel_model #(
   event woken;
 
   initial begin
-    if (CsaGain <= 0.0 || CsaRiseNs <= 0.0 || CsaDecayNs <= 0.0 || ShaperGain <= 0.0
+    if (CsaGain <= 0.0 || CsaRiseNs <= 0.0 || CsaSlewVPerNs <= 0.0 || CsaDecayNs <= 0.0 || ShaperGain <= 0.0
         || ShaperCrNs <= 0.0 || ShaperRcNs <= 0.0 || ShaperAmpNs <= 0.0 || BaselineV <= 0.0
         || LowerTripV <= 0.0 || UpperTripV <= 0.0 || LowerDelayNs < 0.0 || UpperDelayNs < 0.0
         || LowerSpreadNs < 0.0 || UpperSpreadNs < 0.0 || LowerKnee <= 0.0 || UpperKnee <= 0.0)
@@ -146,6 +147,7 @@ module channel_model #(
     charge = rst_amp ? 0.0 : charge * $exp(-step_ns / CsaDecayNs);
     ideal_now = CsaGain * charge;
     csa_now = pole(csa, csa_ideal, ideal_now, step_ns, CsaRiseNs);
+    if (csa_now > csa + CsaSlewVPerNs * step_ns) csa_now = csa + CsaSlewVPerNs * step_ns;
 
     // CR-RC shaper
     if (rst_shaper) begin

@@ -1,4 +1,4 @@
-# Model parameters from block runs at the corner that signoff gives, and the model's 5 fC width against the transistors
+# Model parameters from block runs at the corner that signoff gives, and the model's widths against the transistors
 package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root measure channel.tcl]
@@ -6,8 +6,11 @@ source [file join $root measure fit.tcl]
 source [file join $root model spice.tcl]
 
 namespace eval characterise {
-    variable step 0.25      ;# ns, resampling of the transistor waveforms
+    variable step 0.25              ;# ns, resampling of the transistor waveforms
     variable charge 5e-15
+    variable charges {5 10 20 50 100}  ;# fC, as in model/channel_widths.spice
+    variable rise_iterations 60
+    variable width_weights {1 1 1 1 1}
 }
 
 proc characterise::figure {name value} {
@@ -21,7 +24,8 @@ proc characterise::front_end {directory} {
     return [front_end_fit $directory]
 }
 
-proc characterise::front_end_fit {directory} {
+# A given rise replaces the fitted one in the shaper's drive.
+proc characterise::front_end_fit {directory {rise {}}} {
     variable step
     variable charge
     set table [channel::load [file join $directory front_end.dat]]
@@ -31,8 +35,11 @@ proc characterise::front_end_fit {directory} {
 
     set csa [wave::column $table csa]
     set quiescent [wave::mean $times $csa [expr {$arrival - 10}] [expr {$arrival - 1}]]
-    set rise [lmap value [fit::resample $times $csa $step $arrival $end] {expr {$value - $quiescent}}]
-    lassign [fit::csa $rise $charge $step] csaGain csaRise csaDecay
+    set samples [lmap value [fit::resample $times $csa $step $arrival $end] {expr {$value - $quiescent}}]
+    lassign [fit::csa $samples $charge $step] csaGain csaRise csaDecay
+    if {$rise ne {}} {
+        set csaRise $rise
+    }
 
     # The shaper is fitted over the first 400 ns, its pulse and the start of
     # its undershoot, on the same grid as the whole run.
@@ -46,15 +53,17 @@ proc characterise::front_end_fit {directory} {
     # The undershoot after the pulse comes from the Rf*Cf decay, which the
     # CR-RC does not cancel. It is compared over the whole run, past the fit.
     set model [fit::shaper_response [list $shaperGain $cr $rc $amplifier] $drive $step]
-    figure undershoot_transistor_mv [expr {-1e3 * [tcl::mathfunc::min {*}$whole]}]
-    figure undershoot_model_mv [expr {-1e3 * [tcl::mathfunc::min {*}$model]}]
+    set undershoots [dict create undershoot_transistor_mv [expr {-1e3 * [tcl::mathfunc::min {*}$whole]}] \
+                         undershoot_model_mv [expr {-1e3 * [tcl::mathfunc::min {*}$model]}]]
 
-    return [dict create CsaGain $csaGain CsaRiseNs $csaRise CsaDecayNs $csaDecay \
-                ShaperGain $shaperGain ShaperCrNs $cr ShaperRcNs $rc ShaperAmpNs $amplifier \
-                BaselineV $baseline]
+    set parameters [dict create CsaGain $csaGain CsaRiseNs $csaRise CsaDecayNs $csaDecay \
+                        ShaperGain $shaperGain ShaperCrNs $cr ShaperRcNs $rc ShaperAmpNs $amplifier \
+                        BaselineV $baseline]
+    return [list $parameters $undershoots]
 }
 
 # DISCRIMINATORS
+# Trip levels and the delays of six ramps, {LowerTripV .. UpperTripV .. lower {slopes delays} upper {..}}
 proc characterise::discriminators {directory} {
     set figures [spice::figures [spice::run [file join $::root model discriminators.spice] $directory {}]]
     set result [dict create]
@@ -68,21 +77,56 @@ proc characterise::discriminators {directory} {
         if {![dict exists $figures ${side}_trip_v]} {
             error "the discriminator run printed no ${side}_trip_v"
         }
-        lassign [fit::delay_law $slopes $delays] fast spread knee worst
         dict set result ${prefix}TripV [dict get $figures ${side}_trip_v]
+        dict set result $side [list $slopes $delays]
+    }
+    return $result
+}
+
+# TRANSISTOR CHANNEL
+# The whole channel at every charge: its widths, and each discriminator's
+# delay from the shaper's crossing of its trip level to its hit, with the
+# shaper's slope there in mV/ns.
+proc characterise::channel_widths {directory trips} {
+    variable charges
+    set outputs [lmap charge $charges {string cat channel_ $charge .dat}]
+    spice::run [file join $::root model channel_widths.spice] $directory $outputs
+    set widths {}
+    set points [dict create lower {{} {}} upper {{} {}}]
+    foreach output $outputs {
+        set table [channel::load [file join $directory $output]]
+        set arrival [lindex [channel::arrivals $table] 0]
+        lappend widths [expr {1e9 * [channel::width $table $arrival]}]
+        foreach side {lower upper} {
+            lassign [channel::trip $table [dict get $trips $side] $arrival] crossing slope
+            set hit [lindex [channel::rises $table hit_$side $crossing] 0]
+            if {$hit eq ""} {
+                error "no $side hit after the trip level is crossed in $output"
+            }
+            lassign [dict get $points $side] slopes delays
+            lappend slopes [expr {1e-6 * $slope}]
+            lappend delays [expr {1e9 * ($hit - $crossing)}]
+            dict set points $side [list $slopes $delays]
+        }
+    }
+    return [list $widths $points]
+}
+
+# DELAY LAWS
+# Each law is fitted to the ramps and to the channel's own crossings together,
+# so that it holds at the slopes that every charge gives.
+proc characterise::delay_laws {ramps channel} {
+    set result [dict create]
+    foreach side {lower upper} prefix {Lower Upper} {
+        lassign [dict get $ramps $side] slopes delays
+        lassign [dict get $channel $side] moreSlopes moreDelays
+        lassign [fit::delay_law [concat $slopes $moreSlopes] [concat $delays $moreDelays]] fast spread knee worst
         dict set result ${prefix}DelayNs $fast
         dict set result ${prefix}SpreadNs $spread
         dict set result ${prefix}Knee $knee
         dict set result ${side}_law_error $worst
     }
     return $result
-}
-
-# TRANSISTOR CHANNEL
-proc characterise::channel_width {directory} {
-    spice::run [file join $::root model channel_5fc.spice] $directory {channel.dat}
-    set table [channel::load [file join $directory channel.dat]]
-    return [expr {1e9 * [channel::width $table [lindex [channel::arrivals $table] 0]]}]
 }
 
 # MODEL
@@ -101,46 +145,102 @@ proc characterise::compile {directory parameters} {
     return $binary
 }
 
-proc characterise::model_width {directory parameters} {
-    variable charge
+proc characterise::model_widths {directory parameters} {
+    variable charges
     set binary [compile $directory $parameters]
     set pins [spice::reset_pins]
-    set output [exec vvp -n $binary +mode=single +charge_fc=[expr {$charge * 1e15}] \
-        +delay=[dict get $pins delay] +width=[dict get $pins reset_width]]
-    if {![regexp {width_ns = ([-+0-9.eE]+)} $output -> width]} {
-        error "the model printed no width: $output"
+    set widths {}
+    foreach charge $charges {
+        set output [exec vvp -n $binary +mode=single +charge_fc=$charge \
+            +delay=[dict get $pins delay] +width=[dict get $pins reset_width]]
+        if {![regexp {width_ns = ([-+0-9.eE]+)} $output -> width]} {
+            error "the model printed no width at $charge fC: $output"
+        }
+        lappend widths $width
     }
-    return $width
+    return $widths
+}
+
+proc characterise::errors_pct {model transistors} {
+    return [lmap a $model b $transistors {expr {100.0 * ($a - $b) / $b}}]
+}
+
+# CSA RISE
+# The rise pole and the slew limit of the CSA are fitted to the transistors'
+# widths at every charge, because the lower threshold is crossed in the first
+# few nanoseconds of a large pulse, where the shaper fit has little weight.
+# The shaper gain is scaled with them, since the 5 fC upper crossing sits near
+# the peak, where 0.3 mV of height moves it by half a nanosecond. The slew is
+# searched on a log scale, and the cost is the fourth power of each error, so
+# that the worst charge weighs most.
+proc characterise::fit_rise {directory parameters transistors} {
+    variable rise_iterations
+    set cost [list apply {{directory parameters transistors point} {
+        lassign $point rise slew scale
+        if {$rise <= 0.1 || $slew < -3.0 || $slew > 1.0 || $scale < 0.8 || $scale > 1.2} {
+            return 1e30
+        }
+        dict set parameters CsaRiseNs $rise
+        dict set parameters CsaSlewVPerNs [expr {10.0 ** $slew}]
+        dict set parameters ShaperGain [expr {$scale * [dict get $parameters ShaperGain]}]
+        set sum 0.0
+        foreach error [characterise::errors_pct [characterise::model_widths $directory $parameters] $transistors] \
+                weight $characterise::width_weights {
+            set sum [expr {$sum + $weight * $error ** 4}]
+        }
+        return $sum
+    }} $directory $parameters $transistors]
+    set start [list [dict get $parameters CsaRiseNs] -0.5 1.0]
+    set scales [list [expr {-0.4 * [lindex $start 0]}] -0.5 0.02]
+    lassign [fit::minimise $cost $start $scales $rise_iterations] best
+    lassign $best rise slew scale
+    dict set parameters CsaRiseNs $rise
+    dict set parameters CsaSlewVPerNs [expr {10.0 ** $slew}]
+    dict set parameters ShaperGain [expr {$scale * [dict get $parameters ShaperGain]}]
+    return $parameters
 }
 
 proc characterise::main {} {
     global env
+    variable charges
     if {![info exists env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
     set directory $env(SIGNOFF_DIR)
-    set parameters [front_end [file join $directory front_end]]
-    set discriminators [discriminators [file join $directory discriminators]]
-    set transistors [channel_width [file join $directory channel]]
+    lassign [front_end [file join $directory front_end]] parameters undershoots
+    set ramps [discriminators [file join $directory discriminators]]
+    dict set parameters LowerTripV [dict get $ramps LowerTripV]
+    dict set parameters UpperTripV [dict get $ramps UpperTripV]
+    set trips [dict create lower [dict get $ramps LowerTripV] upper [dict get $ramps UpperTripV]]
+    lassign [channel_widths [file join $directory channel] $trips] transistors crossings
 
     set laws {}
-    dict for {name value} $discriminators {
+    dict for {name value} [delay_laws $ramps $crossings] {
         if {[string match *_law_error $name]} {
             dict set laws $name $value
         } else {
             dict set parameters $name $value
         }
     }
-    set model [model_width [file join $directory model] $parameters]
+    dict set parameters CsaSlewVPerNs 1.0
+    set parameters [fit_rise [file join $directory rise] $parameters $transistors]
+    set model [model_widths [file join $directory model] $parameters]
+    set errors [errors_pct $model $transistors]
 
     dict for {name value} $parameters {
         figure $name $value
     }
+    dict for {name value} $undershoots {
+        figure $name $value
+    }
     figure lower_law_error_ns [dict get $laws lower_law_error]
     figure upper_law_error_ns [dict get $laws upper_law_error]
-    figure transistor_width_ns $transistors
-    figure model_width_ns $model
-    figure width_error_pct [expr {100.0 * abs($model - $transistors) / $transistors}]
+    foreach charge $charges width $transistors modelWidth $model {
+        figure transistor_width_${charge}fc_ns $width
+        figure model_width_${charge}fc_ns $modelWidth
+    }
+    figure width_error_pct [expr {abs([lindex $errors [lsearch -exact $charges 5]])}]
+    figure widths_error_pct [tcl::mathfunc::max {*}[lmap error $errors {expr {abs($error)}}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -32,6 +32,7 @@ module logic_tb;
   channel_model #(
     .CsaGain       (2.49e12),
     .CsaRiseNs     (4.24),
+    .CsaSlewVPerNs (1.0),
     .CsaDecayNs    (2070.0),
     .ShaperGain    (5.07),
     .ShaperCrNs    (55.2),

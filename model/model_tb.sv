@@ -6,6 +6,7 @@ module model_tb;
   // Set on the command line (iverilog -P) from a characterisation run.
   parameter real CsaGain         = 0.0;
   parameter real CsaRiseNs       = 0.0;
+  parameter real CsaSlewVPerNs   = 0.0;
   parameter real CsaDecayNs      = 0.0;
   parameter real ShaperGain      = 0.0;
   parameter real ShaperCrNs      = 0.0;
@@ -34,7 +35,7 @@ module model_tb;
   logic       cmp_lower, cmp_upper, hit_lower, hit_upper, rst_amp, rst_shaper, mask;
 
   channel_model #(
-    .CsaGain (CsaGain), .CsaRiseNs (CsaRiseNs), .CsaDecayNs (CsaDecayNs),
+    .CsaGain (CsaGain), .CsaRiseNs (CsaRiseNs), .CsaSlewVPerNs (CsaSlewVPerNs), .CsaDecayNs (CsaDecayNs),
     .ShaperGain (ShaperGain), .ShaperCrNs (ShaperCrNs), .ShaperRcNs (ShaperRcNs),
     .ShaperAmpNs (ShaperAmpNs), .BaselineV (BaselineV),
     .LowerTripV (LowerTripV), .LowerDelayNs (LowerDelayNs), .LowerSpreadNs (LowerSpreadNs),

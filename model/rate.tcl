@@ -14,30 +14,28 @@ namespace eval rate {
 }
 
 # TRANSISTOR RUNS
-# A fresh characterisation and the transistor widths, both at the typical corner
+# A fresh characterisation at the typical corner, which also gives the
+# transistor widths at every charge
 proc rate::signoff_runs {} {
     variable corner
     variable work
     set out [file join $work signoff]
-    exec signoff sim [file join $::root signoff channel.toml] model widths --corner $corner --samples 0 --out $out >@ stdout 2>@ stderr
+    exec signoff sim [file join $::root signoff channel.toml] model --corner $corner --samples 0 --out $out >@ stdout 2>@ stderr
     set parameters [dict create]
+    set widths [dict create]
     set log [spice::read_text [file join $out spec model $corner command.log]]
     foreach line [split $log \n] {
         if {[regexp {^([A-Z][A-Za-z]+) = ([-+0-9.eE]+)$} $line -> name value]} {
             dict set parameters $name $value
-        }
-    }
-    if {[dict size $parameters] != 16} {
-        error "the model bench printed [dict size $parameters] parameters, expected 16"
-    }
-    set widths [dict create]
-    foreach line [split [spice::read_text [file join $out spec widths $corner post.log]] \n] {
-        if {[regexp {^width_([0-9]+)fc_ns = ([-+0-9.eE]+)$} $line -> charge value]} {
+        } elseif {[regexp {^transistor_width_([0-9]+)fc_ns = ([-+0-9.eE]+)$} $line -> charge value]} {
             dict set widths $charge $value
         }
     }
+    if {[dict size $parameters] != 17} {
+        error "the model bench printed [dict size $parameters] parameters, expected 17"
+    }
     if {[dict size $widths] != 5} {
-        error "the widths bench printed [dict size $widths] widths, expected 5"
+        error "the model bench printed [dict size $widths] transistor widths, expected 5"
     }
     return [list $parameters $widths]
 }
@@ -183,11 +181,10 @@ proc rate::write_records {parameters transistors points transfer rows delay rese
         puts $channel [format "| %g | %.3f | %.3f | %.3f | %.3f |" $mhz $resetGood $resetLost $baseGood $baseLost]
     }
     puts $channel ""
-    puts $channel "Rising-edge width at $corner from the model and from the transistors of the \`widths\`"
-    puts $channel "bench in the same run. The model is held to the transistors at 5 fC only. Above that"
-    puts $channel "the lower threshold is crossed in the first few nanoseconds of the pulse, where the"
-    puts $channel "model's pulse starts earlier than the transistors' (doc/model.rst), so its widths"
-    puts $channel "come out long there."
+    puts $channel "Rising-edge width at $corner from the model and from the whole channel on transistors, with"
+    puts $channel "the charge amplifier and the shaper extracted from their layout, both from the same \`model\`"
+    puts $channel "run. The CSA rise, its slew limit and the shaper gain are fitted to these five widths"
+    puts $channel "(doc/model.rst)."
     puts $channel ""
     puts $channel "| Charge (fC) | Model (ns) | Transistors (ns) | Model against transistors |"
     puts $channel "|---|---|---|---|"

@@ -263,6 +263,31 @@ test missing-vector {a table without the shaper vector fails} -body {
     channel::peak [dict create time {0 1 2} step {0 -1 -1}] 0.5
 } -returnCodes error -match glob -result {*not in the table*}
 
+# TRIP
+proc ramp_table {slope} {
+    set table [dict create time {} shaper {}]
+    for {set index 0} {$index <= 600} {incr index} {
+        set time [expr {$index * 0.1e-9}]
+        dict lappend table time $time
+        dict lappend table shaper [expr {$time < 20e-9 ? 0.8 : 0.8 - $slope * ($time - 20e-9)}]
+    }
+    return $table
+}
+
+test trip-ramp {a 1 mV/ns fall crosses 10 mV down 10 ns after it starts} -body {
+    lassign [channel::trip [ramp_table 1e6] 0.79 20e-9] time slope
+    list [format %.3f [expr {$time * 1e9}]] [format %.4g $slope]
+} -result {30.000 1e+06}
+
+test trip-ramp-factor-two {twice the slope crosses in half the time} -body {
+    lassign [channel::trip [ramp_table 2e6] 0.79 20e-9] time slope
+    list [format %.3f [expr {$time * 1e9}]] [format %.4g $slope]
+} -result {25.000 2e+06}
+
+test trip-never {a shaper that never reaches the level fails} -body {
+    channel::trip [ramp_table 1e6] 0.70 20e-9 50e-9
+} -returnCodes error -match glob -result {*does not fall through*}
+
 test no-hit-pair {an event with no upper hit fails instead of giving a width} -body {
     channel::width [event_table depth 0.010] 20e-9
 } -returnCodes error -match glob -result {*no hit pair*}

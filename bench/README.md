@@ -21,7 +21,7 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `bias_startup.spice` | Bias settling after a 10 us supply ramp, with a diode load on every output | CI, `channel.toml` |
 | `../model/front_end.spice` | CSA and shaper after 5 fC with every switch open, in the channel's wiring, for the model's CSA and shaper parameters | CI, through the `model` bench |
 | `../model/discriminators.spice` | Both discriminators with the bias and the ladder, trip levels from a slow ramp and delays at six input slopes (0.25 to 25 mV/ns) | CI, through the `model` bench |
-| `../model/channel_5fc.spice` | The whole channel with its sequencer at 5 fC, the transistor width that the model is held to | CI, through the `model` bench |
+| `../model/channel_widths.spice` | The whole channel with its sequencer at 5, 10, 20, 50 and 100 fC, the transistor widths that the model is held to and the discriminators' delays in the channel | CI, through the `model` bench |
 | `csa_step.spice` | CSA step response, Rf*Cf decay and the charge left at `in` by the S1 release | Design time, by hand |
 | `shaper_step.spice` | Shaper step response and release step from a stand-in CSA source | Design time, by hand |
 | `disc_trip.spice` | Discriminator trip points, delays at small overdrive and the mask latch | Design time, by hand |
