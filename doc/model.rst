@@ -73,15 +73,13 @@ the shaper extracted from their layout):
        before the charge
    * - ``model/discriminators.spice``: both discriminators with the bias and
        the ladder
-     - ``V_t`` from a 20 mV/us ramp, and the delays of six ramps from 0.25
-       to 25 mV/ns
+     - ``V_t`` from a 20 mV/us ramp
    * - ``model/channel_widths.spice``: the whole channel with its sequencer
        at 5, 10, 20, 50 and 100 fC
      - The five widths that the model is held to. From each run also the
        delay of each discriminator, from the shaper's crossing of ``V_t`` to
        the hit, with the shaper's slope there. ``d_fast``, ``d_spread`` and
-       ``S_knee`` are fitted by least squares over the six ramps and these
-       five crossings together
+       ``S_knee`` are fitted by least squares to these five crossings
 
 Last, ``tau_r``, ``S_c`` and a scale on ``A`` are fitted to the five widths by
 running the model itself, with the fourth power of each width error as the
@@ -90,6 +88,11 @@ cost so that the worst charge weighs most. The waveform fit alone sets
 widths 13 to 21% long from 10 to 100 fC (``doc/design_failures.rst``). The
 scale on ``A`` is there because the 5 fC upper crossing sits near the peak,
 where 0.3 mV of height moves it by half a nanosecond.
+
+The delay law was first fitted to six linear ramps from 0.25 to 25 mV/ns.
+It missed the channel's 5 fC upper delay by 0.6 ns at ff_1v32_125, because
+that crossing sits near the peak, where the input flattens after it, so the
+channel's own crossings replaced the ramps.
 
 The fits are Nelder-Mead with a fixed count of iterations, so a run is
 repeatable. The bench prints every parameter, the worst error of each delay

@@ -63,22 +63,15 @@ proc characterise::front_end_fit {directory {rise {}}} {
 }
 
 # DISCRIMINATORS
-# Trip levels and the delays of six ramps, {LowerTripV .. UpperTripV .. lower {slopes delays} upper {..}}
+# Trip levels from a slow ramp
 proc characterise::discriminators {directory} {
     set figures [spice::figures [spice::run [file join $::root model discriminators.spice] $directory {}]]
     set result [dict create]
     foreach side {lower upper} prefix {Lower Upper} {
-        set slopes {}
-        set delays {}
-        for {set index 0} {[dict exists $figures ramp_slope_$index]} {incr index} {
-            lappend slopes [dict get $figures ramp_slope_$index]
-            lappend delays [dict get $figures ${side}_delay_$index]
-        }
         if {![dict exists $figures ${side}_trip_v]} {
             error "the discriminator run printed no ${side}_trip_v"
         }
         dict set result ${prefix}TripV [dict get $figures ${side}_trip_v]
-        dict set result $side [list $slopes $delays]
     }
     return $result
 }
@@ -113,14 +106,14 @@ proc characterise::channel_widths {directory trips} {
 }
 
 # DELAY LAWS
-# Each law is fitted to the ramps and to the channel's own crossings together,
-# so that it holds at the slopes that every charge gives.
-proc characterise::delay_laws {ramps channel} {
+# Each law is fitted to the channel's own crossings. Delays from linear ramps
+# missed the 5 fC upper delay by 0.6 ns at ff_1v32_125, because that crossing
+# sits near the peak, where the input flattens after it.
+proc characterise::delay_laws {crossings} {
     set result [dict create]
     foreach side {lower upper} prefix {Lower Upper} {
-        lassign [dict get $ramps $side] slopes delays
-        lassign [dict get $channel $side] moreSlopes moreDelays
-        lassign [fit::delay_law [concat $slopes $moreSlopes] [concat $delays $moreDelays]] fast spread knee worst
+        lassign [dict get $crossings $side] slopes delays
+        lassign [fit::delay_law $slopes $delays] fast spread knee worst
         dict set result ${prefix}DelayNs $fast
         dict set result ${prefix}SpreadNs $spread
         dict set result ${prefix}Knee $knee
@@ -208,14 +201,12 @@ proc characterise::main {} {
     }
     set directory $env(SIGNOFF_DIR)
     lassign [front_end [file join $directory front_end]] parameters undershoots
-    set ramps [discriminators [file join $directory discriminators]]
-    dict set parameters LowerTripV [dict get $ramps LowerTripV]
-    dict set parameters UpperTripV [dict get $ramps UpperTripV]
-    set trips [dict create lower [dict get $ramps LowerTripV] upper [dict get $ramps UpperTripV]]
+    set parameters [dict merge $parameters [discriminators [file join $directory discriminators]]]
+    set trips [dict create lower [dict get $parameters LowerTripV] upper [dict get $parameters UpperTripV]]
     lassign [channel_widths [file join $directory channel] $trips] transistors crossings
 
     set laws {}
-    dict for {name value} [delay_laws $ramps $crossings] {
+    dict for {name value} [delay_laws $crossings] {
         if {[string match *_law_error $name]} {
             dict set laws $name $value
         } else {

@@ -1,8 +1,4 @@
-Begrise discriminators, trip levels from a slow ramp and delays against the input slope
-.param ramp_depth=45m
-.csparam ramps=6
-.csparam first_ramp=3u
-.csparam ramp_spacing=1u
+Begrise discriminators, trip levels from a slow ramp
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
@@ -17,13 +13,9 @@ xshaper_load ib_shaper ib_shaper vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 as=2.72
 xladder vref 0 vbl vtl vth ladder
 
 * SHAPER STAND-IN
-* The signal leaves vbl by a slow ramp of 20 mV/us for the trip levels, then by
-* one ramp at each slope (0.25 to 25 mV/ns) that stops 45 mV down.
-.func ramp(t0, slope) {(time >= t0 && time < t0 + 600n) ? min(slope*(time - t0), ramp_depth)
-+ : ((time >= t0 + 600n && time < t0 + 700n) ? min(slope*600n, ramp_depth)*(t0 + 700n - time)/100n : 0)}
+* The signal leaves vbl by a slow ramp of 20 mV/us.
 bsource drive 0 v = v(vbl) - (time >= 300n && time < 2.3u ? 2e4*(time - 300n) : 0)
 + - (time >= 2.3u && time < 2.4u ? 2e4*2u*(2.4u - time)/100n : 0)
-+ - ramp(3u, 2.5e5) - ramp(4u, 5e5) - ramp(5u, 1e6) - ramp(6u, 2.5e6) - ramp(7u, 1e7) - ramp(8u, 2.5e7)
 rsource drive sig 100
 
 * DISCRIMINATORS
@@ -43,7 +35,7 @@ ccmp_upper cmp_upper 0 5f
 .control
 set num_threads=1
 save v(vdd) v(sig) v(cmp_lower) v(cmp_upper) v(hit_lower) v(hit_upper)
-tran 20p 8.8u 0 100p
+tran 20p 2.5u 0 100p
 let half = 0.5*v(vdd)[0]
 
 * TRIP LEVELS
@@ -53,36 +45,5 @@ meas tran lower_trip_v find v(sig) at=lower_time
 meas tran upper_trip_v find v(sig) at=upper_time
 print lower_trip_v upper_trip_v
 
-* DELAYS
-* A failed meas keeps the old value, so each result is cleared before its ramp.
-let slopes = vector(6)
-let slopes[0] = 0.25
-let slopes[1] = 0.5
-let slopes[2] = 1
-let slopes[3] = 2.5
-let slopes[4] = 10
-let slopes[5] = 25
-let index = 0
-while index < ramps
-  let start = first_ramp + index*ramp_spacing
-  let slope = slopes[index]
-  let lower_cross = 0
-  let lower_edge = 0
-  let upper_cross = 0
-  let upper_edge = 0
-  meas tran lower_cross when v(sig)=lower_trip_v fall=1 from=$&start
-  meas tran lower_edge when v(hit_lower)=half rise=1 from=$&start
-  meas tran upper_cross when v(sig)=upper_trip_v fall=1 from=$&start
-  meas tran upper_edge when v(hit_upper)=half rise=1 from=$&start
-  if lower_cross < start | lower_edge < start | upper_cross < start | upper_edge < start
-    echo "Error: a crossing or a hit is missing on the ramp at $&slope mV/ns"
-  end
-  let lower_delay = (lower_edge - lower_cross)*1e9
-  let upper_delay = (upper_edge - upper_cross)*1e9
-  echo "ramp_slope_$&index = $&slope"
-  echo "lower_delay_$&index = $&lower_delay"
-  echo "upper_delay_$&index = $&upper_delay"
-  let index = index + 1
-end
 .endc
 .end
