@@ -308,3 +308,52 @@ Fix: the testbench accepts either path to the second reset, keeps the repeat
 under the same mask as its own case with a charge that crosses in time, and
 counts the partly cleared charges as listed misses (``dead_time_misses``)
 instead of failures. Review rows R22 and R23 give the cases.
+
+Lower discriminator tripping early at low supply and hot
+--------------------------------------------------------
+
+At fast process, 1.08 V and 125 C the lower discriminator tripped 4.5 mV
+below the shaper baseline instead of about 8 mV, 0.66 fC short of 1.5 fC
+before any mismatch (``thresholds --samples 0`` at ``ff_1v32_125 --at
+vdd=1.08``). A DC sweep of the discriminator alone put 2.3 mV of it in the
+discriminator and the rest in the shaper's baseline.
+
+Cause: the output buffer began with a plain inverter, whose threshold sat
+below the conversion stage's mirror voltage by an amount that moves with the
+supply. Divided by the gain from the input to the conversion stage's output,
+which falls to about 60 there (about 210 at tt), that was a systematic
+offset of 2.3 mV.
+
+Fix: the first output stage is a PMOS at half the width of the mirror diode
+M9 with a sink of half its current, so it switches where the conversion
+stage's output meets the mirror voltage at every corner. The DC offset is
+now under 0.2 mV at the four corners and at the crossing, and the nominal
+lower threshold there is 0.24 fC short. A copy of M9 at its full width and
+current tracked as well but added about 24 fF to the conversion stage's
+output and lengthened the 5 fC width at tt from 12.40 to 13.03 ns; the half
+size gives 12.80 ns.
+
+Model widths long from 10 to 100 fC
+-----------------------------------
+
+The model, held to the transistors at 5 fC only, gave widths 13 to 21% long
+from 10 to 100 fC at tt (``make rate`` on 799b65f).
+
+Cause: ``tau_r`` came from the CSA's 5 fC step, where the rise hardly shows,
+and the delay laws from linear ramps. A large pulse crosses the lower
+threshold within a few nanoseconds, where the single pole rises too slowly,
+and the 5 fC upper crossing sits near the peak, where the input flattens and
+the ramp law gives 0.6 ns too little delay at ff_1v32_125.
+
+Fix: ``model/channel_widths.spice`` runs the whole channel at every charge.
+The delay laws are fitted to its crossings, and ``tau_r``, a new slew limit
+on the CSA and a scale on the shaper gain to its widths, through the model
+itself. On the runs of the first attempts at tt_1v20_27 and ff_1v32_125 the
+worst charge is then 2.3% and 1.8% off. Attempts that did not hold:
+
+- ``tau_r`` and the difference of the two delay laws fitted alone: 5 fC came
+  out 4 to 6% short at tt, because a faster rise makes the pulse taller and
+  moves the 5 fC upper crossing near the peak.
+- The shaper fitted again on each new ``tau_r``: the fits moved the lag into
+  the op-amp's pole and drifted apart (5 fC 2%, 20 fC 12 to 20% long).
+- The width fit with 5 fC weighted ten times: 5 fC still 5.6% short.
