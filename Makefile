@@ -7,11 +7,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-COSIM := build/cosim/sequencer_cosim.so
+SEQUENCER_PARAMS ?=
+COSIM_DIR ?= build/cosim
+COSIM := $(COSIM_DIR)/sequencer_cosim.so
+CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CORE_CELLS := csa_feedback csa_amp shaper_network shaper_amp
 LAYOUTS := $(CORE_CELLS:%=build/layout/fixed/%.gds)
 
-.PHONY: all channel test tcltest rtltest signoff clean core model rate logic datasheet crossings
+.PHONY: FORCE cosim all channel test tcltest rtltest signoff clean core model rate logic datasheet crossings
 
 all: $(NETLISTS) $(COSIM) $(LAYOUTS)
 
@@ -28,13 +31,23 @@ build/cells/%.spice: cells/%.sch
 # SEQUENCER FOR D_COSIM
 # vlnggen names its library after the first .v source, so the sources are
 # copied under that extension. Verilator still reads them as SystemVerilog.
-$(COSIM): rtl/sequencer.sv rtl/sequencer_cosim.sv
-	@rm -rf build/cosim && mkdir -p build/cosim
-	cp rtl/sequencer_cosim.sv build/cosim/sequencer_cosim.v
-	cp rtl/sequencer.sv build/cosim/sequencer.v
-	cd build/cosim && ngspice vlnggen -- --top-module sequencer_cosim \
-	  sequencer_cosim.v sequencer.v > vlnggen.log 2>&1
-	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+# A variant with other parameters is built into a folder of its own, e.g.
+#   make cosim COSIM_DIR=build/cosim_lag2 SEQUENCER_PARAMS="ShaperLag=2 MaskHold=3"
+# and the parameters in force are kept beside the library.
+$(COSIM_DIR)/parameters: FORCE
+	@mkdir -p $(COSIM_DIR)
+	@echo '$(SEQUENCER_PARAMS)' | cmp -s - $@ || echo '$(SEQUENCER_PARAMS)' > $@
+
+$(COSIM): rtl/sequencer.sv rtl/sequencer_cosim.sv $(COSIM_DIR)/parameters
+	@rm -rf $(COSIM_DIR)/sequencer_cosim_obj_dir $(COSIM_DIR)/*.v $@
+	cp rtl/sequencer_cosim.sv $(COSIM_DIR)/sequencer_cosim.v
+	cp rtl/sequencer.sv $(COSIM_DIR)/sequencer.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module sequencer_cosim \
+	  $(addprefix -G,$(SEQUENCER_PARAMS)) -Wno-SPECIFYIGN --timescale 1ns/1ps \
+	  sequencer_cosim.v sequencer.v $(CELL_MODELS) > vlnggen.log 2>&1
+	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+
+cosim: $(COSIM)
 
 # MAIN JOB
 channel: all
@@ -48,7 +61,9 @@ tcltest:
 
 rtltest:
 	@mkdir -p build/logic
-	iverilog -g2012 -o build/logic/sequencer_tb tests/sequencer_tb.sv rtl/sequencer.sv
+	iverilog -g2012 -o build/logic/sequencer_tb tests/sequencer_tb.sv rtl/sequencer.sv \
+	  rtl/sequencer_cosim.sv $(CELL_MODELS) 2> build/logic/sequencer_tb.compile.log \
+	  || { cat build/logic/sequencer_tb.compile.log; exit 1; }
 	vvp -n build/logic/sequencer_tb | tee build/logic/sequencer_tb.log
 	@grep -q '^sequencer: [0-9]* passed, 0 failed$$' build/logic/sequencer_tb.log
 	@grep -q '^reset_unknowns = 0$$' build/logic/sequencer_tb.log

@@ -94,10 +94,11 @@ proc characterise::compile {directory parameters} {
         lappend options -Pmodel_tb.$name=[format %.9g $value]
     }
     set binary [file join $directory model_tb]
+    set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
     exec iverilog -g2012 {*}$options -o $binary \
         [file join $::root model model_tb.sv] [file join $::root model bench_clock.sv] \
-        [file join $::root model channel_model.sv] \
-        [file join $::root rtl sequencer.sv] >& [file join $directory compile.log]
+        [file join $::root model channel_model.sv] [file join $::root rtl sequencer.sv] \
+        [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v] >& [file join $directory compile.log]
     return $binary
 }
 

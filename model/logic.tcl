@@ -39,10 +39,15 @@ proc figure {log name} {
 }
 
 # BUILD
+if {![info exists env(PDK_ROOT)]} {
+    fail "PDK_ROOT is not set"
+}
+set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 set image [file join $directory logic_tb]
 run [file join $directory compile.log] iverilog -g2012 -o $image \
     [file join $root model logic_tb.sv] [file join $root model bench_clock.sv] \
-    [file join $root model channel_model.sv] [file join $root rtl sequencer.sv]
+    [file join $root model channel_model.sv] [file join $root rtl sequencer.sv] \
+    [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v]
 
 # RUNS
 set sequence_log [file join $directory sequence.log]
@@ -52,11 +57,12 @@ run $reset_log vvp -n $image +reset
 
 set failures [figure $sequence_log failures]
 set misses [figure $sequence_log dead_time_misses]
+set unrejected [figure $sequence_log misencoded_unrejected]
 set unknowns [figure $reset_log reset_unknowns]
 
 set channel [open $sequence_log]
 foreach line [split [read $channel] \n] {
-    if {[string match {FAIL *} $line] || [string match {MISS *} $line]} {
+    if {[string match {FAIL *} $line] || [string match {MISS *} $line] || [string match {UNREJECTED *} $line]} {
         puts stderr $line
     } elseif {[string match {logic_tb: *} $line]} {
         puts $line
@@ -66,4 +72,5 @@ close $channel
 
 puts "failures = $failures"
 puts "dead_time_misses = $misses"
+puts "misencoded_unrejected = $unrejected"
 puts "reset_unknowns = $unknowns"

@@ -50,6 +50,29 @@ module logic_tb;
 
   bench_clock clock (.clk (clk));
 
+  // The expected counts follow the parameters that the sequencer was built with.
+  int shaper_lag;
+  int mask_hold;
+  initial begin
+    shaper_lag = dut.reset_sequencer.ShaperLag;
+    mask_hold = dut.reset_sequencer.MaskHold;
+  end
+
+  // TDC REJECTION RULE
+  // A time-to-digital converter behind the channel rejects a lower hit with no
+  // upper hit, and a pair of one lower and then one upper hit wider than
+  // LongestValidNs. That is the longest 5 fC width of the four corners, 18.88 ns
+  // at ss_1v08_m40 on the transistors (model bench, clean-clone run of d08da99),
+  // times 1.108, the stretch of an ideal CR-RC pulse whose thresholds sit 0.1 fC
+  // further apart, the 3 sigma error left by the planned 5-bit trim. The rule
+  // holds for a trimmed channel only: the untrimmed errors of the thresholds
+  // bench (-0.78 fC lower, +0.59 fC upper) stretch the same width to about 33 ns.
+  localparam real LongestValidNs = 20.9;
+
+  function automatic bit rejected(int lowers, int uppers, real width_ns);
+    return (lowers == 1 && uppers == 0) || (lowers == 1 && uppers == 1 && width_ns > LongestValidNs);
+  endfunction
+
   initial begin
     #(LimitNs);
     $fatal(1, "logic_tb: simulated time limit reached");
@@ -58,6 +81,7 @@ module logic_tb;
   // CHECKS
   int    checks = 0;
   int    failures = 0;
+  int    unrejected = 0;  // misencoded events that the rejection rule lets through
   string scenario = "start";
   real   worst_deviation_ns = 0.0;
 
@@ -129,15 +153,15 @@ module logic_tb;
       if (mask_rose) begin
         check(amp_rose && shaper_rose, "rst_amp, rst_shaper and mask asserted together");
         check(width != 4'd0, "reset and mask asserted at width 0");
-        check(seen_high[delay + 3] && !seen_high[delay + 4],
-              $sformatf("rst_amp not %0d edges after cmp_upper rose (two synchroniser stages, the state, delay)", delay + 4));
+        check(seen_high[delay + 2] && !seen_high[delay + 3],
+              $sformatf("rst_amp not %0d edges after cmp_upper rose (two synchroniser stages, the state, delay)", delay + 3));
         masks_started++;
         mask_rise_edge = edge_index;
         resets_in_mask = 1;
         amp_fall_due = edge_index + width;
       end else if (amp_rose) begin
         check(was_mask && edge_index == release_due,
-              "rst_amp rose other than at a mask rise or three cycles after rst_shaper fell");
+              $sformatf("rst_amp rose other than at a mask rise or %0d cycles after rst_shaper fell", mask_hold));
         check(shaper_rose, "rst_shaper not asserted again with rst_amp");
         resets_in_mask++;
         amp_fall_due = edge_index + width;
@@ -147,21 +171,22 @@ module logic_tb;
       // Staggered release
       if (amp_fell || edge_index == amp_fall_due)
         check(amp_fell && edge_index == amp_fall_due, $sformatf("rst_amp not held for %0d cycles", width));
-      if (amp_fell) shaper_fall_due = edge_index + 4;
+      if (amp_fell) shaper_fall_due = edge_index + shaper_lag;
       if (shaper_fell || edge_index == shaper_fall_due)
-        check(shaper_fell && edge_index == shaper_fall_due, "rst_shaper not released 4 cycles after rst_amp");
-      if (shaper_fell) release_due = edge_index + 3;
+        check(shaper_fell && edge_index == shaper_fall_due,
+              $sformatf("rst_shaper not released %0d cycles after rst_amp", shaper_lag));
+      if (shaper_fell) release_due = edge_index + mask_hold;
 
-      // The decision three cycles after S2 and S3 open sees cmp_upper as it was
-      // one cycle after they opened, through the synchroniser.
+      // The decision after MaskHold cycles sees cmp_upper as it was two edges
+      // earlier, through the synchroniser.
       if (edge_index == release_due) begin
         if (seen_high[2]) check(amp_rose && mask === 1'b1, "reset not repeated under the mask with cmp_upper high");
-        else              check(mask_fell, "mask not released 3 cycles after rst_shaper");
+        else              check(mask_fell, $sformatf("mask not released %0d cycles after rst_shaper", mask_hold));
       end else if (mask_fell) begin
         check(1'b0, "mask released out of turn");
       end
       if (mask_fell) begin
-        check(edge_index - mask_rise_edge == resets_in_mask * (width + 7),
+        check(edge_index - mask_rise_edge == resets_in_mask * (width + shaper_lag + mask_hold),
               $sformatf("mask held %0d cycles for %0d resets", edge_index - mask_rise_edge, resets_in_mask));
         mask_resets.push_back(resets_in_mask);
       end
@@ -233,6 +258,8 @@ module logic_tb;
     in_tolerance = measured_ns > 0.0 && isolated_ns[charge] > 0.0
              && deviation_ns <= 0.01 * TolerancePct * isolated_ns[charge] + ToleranceNs;
     if (in_tolerance && deviation_ns > worst_deviation_ns) worst_deviation_ns = deviation_ns;
+    if (!in_tolerance && !rejected(count_rises(1'b0, from_ns, to_ns), count_rises(1'b1, from_ns, to_ns), measured_ns))
+      unrejected++;
     if (measured_ns > 0.0)
       check(in_tolerance, $sformatf("%s: width %0.4f ns against %0.4f ns isolated at %g fC", what, measured_ns,
                                     isolated_ns[charge], charge_fc[charge]));
@@ -290,14 +317,25 @@ module logic_tb;
   // the mask has fallen, one pair of the isolated width of its charge. A charge
   // that arrives while S2 and S3 are still closed is partly cleared and can
   // come out as a smaller one: a longer pair or a lone lower hit. Such a case
-  // is counted and listed as a miss, apart from the failures. 'resets' counts
-  // the resets from the first mask on, and 'same_mask' asks that they all fall
-  // under the first mask.
+  // is counted and listed as a miss, apart from the failures. Every second
+  // event that is neither lost nor encoded is also held against the rejection
+  // rule, and one that the rule lets through is counted as unrejected.
+  // 'resets' counts the resets from the first mask on, and 'same_mask' asks
+  // that they all fall under the first mask.
   int misses = 0;
 
   task automatic miss(string what);
     misses++;
     $display("MISS %s: %s (%0.3f ns)", scenario, what, $realtime);
+  endtask
+
+  task automatic classify_second(int lowers, int uppers, real measured_ns, int reference);
+    if (lowers == 1 && uppers == 0)
+      miss("partly cleared, a lone lower hit");
+    else if (reference >= 0 && measured_ns > isolated_ns[reference])
+      miss($sformatf("partly cleared, width %0.3f ns against %0.3f ns isolated", measured_ns, isolated_ns[reference]));
+    else
+      check(1'b0, $sformatf("%0d lower and %0d upper hits from the second event", lowers, uppers));
   endtask
 
   task automatic masked_event(string name, real second_fc, real offset_ns, int resets, bit same_mask);
@@ -333,12 +371,13 @@ module logic_tb;
                  && measured_ns - isolated_ns[reference] <= 0.01 * TolerancePct * isolated_ns[reference] + ToleranceNs
                  && isolated_ns[reference] - measured_ns <= 0.01 * TolerancePct * isolated_ns[reference] + ToleranceNs) begin
       check(1'b1, "second event encoded");
-    end else if (lowers == 1 && uppers == 0) begin
-      miss("partly cleared, a lone lower hit");
-    end else if (reference >= 0 && measured_ns > isolated_ns[reference]) begin
-      miss($sformatf("partly cleared, width %0.3f ns against %0.3f ns isolated", measured_ns, isolated_ns[reference]));
     end else begin
-      check(1'b0, $sformatf("%0d lower and %0d upper hits from the second event", lowers, uppers));
+      if (!rejected(lowers, uppers, measured_ns)) begin
+        unrejected++;
+        $display("UNREJECTED %s: %0d lower and %0d upper hits, width %0.3f ns (%0.3f ns)", scenario, lowers, uppers,
+                 measured_ns, $realtime);
+      end
+      classify_second(lowers, uppers, measured_ns, reference);
     end
 
     check(mask_resets.size() > masks_before, "first mask not ended");
@@ -394,21 +433,23 @@ module logic_tb;
     isolated_event("back from width 0", Probe, 1.3, 1'b0, 1);
 
     // LATE EVENTS
-    // S2 and S3 open (width + 4) cycles after the mask rises.
+    // S2 and S3 open (width + ShaperLag) cycles after the mask rises.
     // The late 100 fC event crosses the upper threshold after the decision that
     // ends the first mask, so it is reset under a new mask.
     masked_event("during rst_amp", 50.0, 12.5, 1, 1'b1);
-    masked_event("during the release", 100.0, 5.0 * (width + 4) - 3.0, 2, 1'b0);
-    masked_event("during the release", 5.0, 5.0 * (width + 4) - 1.5, 0, 1'b0);
-    // A charge above the table crosses the upper threshold early enough for the
-    // synchronised check, so the repeated reset is exercised.
-    masked_event("at the release", 300.0, 5.0 * (width + 4) + 1.0, 2, 1'b1);
+    masked_event("during the release", 100.0, 5.0 * (width + shaper_lag) - 3.0, 2, 1'b0);
+    masked_event("during the release", 5.0, 5.0 * (width + shaper_lag) - 1.5, 0, 1'b0);
+    // A charge above the table crosses the upper threshold within the cycle
+    // after S2 and S3 open. The decision that ends the mask sees cmp_upper
+    // MaskHold - 2 cycles after they open, so from MaskHold 3 on the reset is
+    // repeated under the same mask, and below it the charge gets a new mask.
+    masked_event("at the release", 300.0, 5.0 * (width + shaper_lag) + 1.0, 2, mask_hold >= 3);
     isolated_event("after the late events", Probe, 1.3, 1'b0, 1);
 
     // DEAD TIME
     // Second events placed in the middle of every cycle of the mask
     foreach (charge_fc[charge])
-      for (int cycle = 0; cycle < width + 7; cycle++)
+      for (int cycle = 0; cycle < width + shaper_lag + mask_hold; cycle++)
         masked_event("dead time", charge_fc[charge], 5.0 * cycle + 2.5, 0, 1'b0);
     isolated_event("after the dead time", Probe, 1.3, 1'b0, 1);
 
@@ -496,6 +537,7 @@ module logic_tb;
       $display("logic_tb: %0d checks, %0d failed, %0d misses listed", checks, failures, misses);
       $display("failures = %0d", failures);
       $display("dead_time_misses = %0d", misses);
+      $display("misencoded_unrejected = %0d", unrejected);
     end
     $finish;
   end

@@ -1,5 +1,8 @@
 // Reset sequencer that clears the charge amplifier and shaper after the upper crossing.
-module sequencer (
+module sequencer #(
+  parameter int ShaperLag = 3,  // S1 opens this many cycles before S2 and S3
+  parameter int MaskHold  = 2   // mask held this many cycles after S2 and S3
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp_upper,   // raw upper comparator, asynchronous
@@ -10,8 +13,12 @@ module sequencer (
   output logic       mask
 );
 
-  localparam logic [3:0] ShaperLag = 4'd4;  // S1 opens this many cycles before S2 and S3
-  localparam logic [3:0] MaskHold  = 4'd3;  // mask held this many cycles after S2 and S3
+  if (ShaperLag < 1 || ShaperLag > 16 || MaskHold < 1 || MaskHold > 16) begin : parameter_check
+    $error("sequencer: ShaperLag and MaskHold must lie in 1 to 16");
+  end
+
+  localparam logic [3:0] ShaperCount = 4'(ShaperLag - 1);
+  localparam logic [3:0] MaskCount   = 4'(MaskHold - 1);
 
   typedef enum logic [2:0] {
     Armed,
@@ -26,6 +33,8 @@ module sequencer (
   logic [3:0] count;
   logic [1:0] sync;
   logic       upper;
+  logic       clock_enable;
+  logic       gated_clk;
 
   // SYNCHRONISER
   // Reset to high, so a comparator must be seen low before the first event.
@@ -35,8 +44,23 @@ module sequencer (
 
   assign upper = sync[1];
 
+  // CLOCK GATE
+  // The state is clocked only while it can change. The cell's latch is open
+  // while clk is low, so an enable raised by the second stage after one edge
+  // already passes the next edge, the one at which the ungated state would
+  // have seen the crossing. The clock also runs while rst_n is low, because a
+  // simulator that starts with rst_n at 0 sees no negedge and resets the state
+  // only on a clock edge (Verilator in d_cosim).
+  assign clock_enable = !rst_n || state != Armed || (upper && width != 4'd0);
+
+  sg13g2_lgcp_1 clock_gate (
+    .CLK  (clk),
+    .GATE (clock_enable),
+    .GCLK (gated_clk)
+  );
+
   // SEQUENCE
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= Rearming;
       count      <= 4'd0;
@@ -45,10 +69,19 @@ module sequencer (
       mask       <= 1'b0;
     end else begin
       case (state)
+        // Delay 0 asserts the reset on the first edge that sees the crossing.
         Armed:
           if (upper && width != 4'd0) begin
-            state <= Waiting;
-            count <= delay;
+            if (delay == 4'd0) begin
+              state      <= Clearing;
+              count      <= width - 4'd1;
+              rst_amp    <= 1'b1;
+              rst_shaper <= 1'b1;
+              mask       <= 1'b1;
+            end else begin
+              state <= Waiting;
+              count <= delay - 4'd1;
+            end
           end
 
         Waiting:
@@ -65,7 +98,7 @@ module sequencer (
         Clearing:
           if (count == 4'd0) begin
             state   <= ShaperLast;
-            count   <= ShaperLag - 4'd1;
+            count   <= ShaperCount;
             rst_amp <= 1'b0;
           end else begin
             count <= count - 4'd1;
@@ -76,7 +109,7 @@ module sequencer (
         ShaperLast:
           if (count == 4'd0) begin
             state      <= Holding;
-            count      <= MaskHold - 4'd1;
+            count      <= MaskCount;
             rst_shaper <= 1'b0;
           end else begin
             count <= count - 4'd1;

@@ -14,6 +14,23 @@ module sequencer_tb;
 
   sequencer dut (.*);
 
+  // The expected counts follow the parameters that the sequencer was built with.
+  int shaper_lag;
+  int mask_hold;
+  initial begin
+    shaper_lag = dut.ShaperLag;
+    mask_hold = dut.MaskHold;
+  end
+
+  // PACKED WRAPPER
+  // Built with its own defaults, it must follow the sequencer edge for edge.
+  logic [2:0] packed_outputs;
+
+  sequencer_cosim wrapper (
+    .din  ({width, delay, cmp_upper, rst_n, clk}),
+    .dout (packed_outputs)
+  );
+
   always #2.5 clk = ~clk;
 
   // UNKNOWN OUTPUTS
@@ -22,6 +39,31 @@ module sequencer_tb;
       unknowns++;
       $display("unknown output at %0t", $time);
     end
+
+  int wrapper_mismatches = 0;
+
+  always @(negedge clk)
+    if (rst_n === 1'b1 && packed_outputs !== {mask, rst_shaper, rst_amp}) begin
+      wrapper_mismatches++;
+      $display("FAIL wrapper outputs %b against %b at %0t", packed_outputs, {mask, rst_shaper, rst_amp}, $time);
+    end
+
+  // GATED CLOCK EDGES
+  int gated_edges = 0;
+
+  always @(posedge dut.gated_clk) gated_edges++;
+
+  task automatic check_idle_clock(string what, int cycles);
+    int edges_before;
+    edges_before = gated_edges;
+    repeat (cycles) @(posedge clk);
+    #0.1;
+    checks++;
+    if (gated_edges != edges_before) begin
+      failures++;
+      $display("FAIL %s: %0d gated clock edges in %0d idle cycles", what, gated_edges - edges_before, cycles);
+    end
+  endtask
 
   task automatic check(string what, logic value, logic expected);
     checks++;
@@ -66,7 +108,7 @@ module sequencer_tb;
   endtask
 
   // One full sequence: asserted together, rst_amp for 'width' cycles,
-  // rst_shaper four cycles longer, mask three cycles after rst_shaper.
+  // rst_shaper ShaperLag cycles longer, mask MaskHold cycles after rst_shaper.
   task automatic check_sequence(string name);
     int count;
     edges_until(RstAmp, 1'b1, 40, count);
@@ -76,9 +118,9 @@ module sequencer_tb;
     edges_until(RstAmp, 1'b0, 40, count);
     check_cycles({name, ": rst_amp cycles"}, count, width);
     edges_until(RstShaper, 1'b0, 40, count);
-    check_cycles({name, ": rst_shaper cycles after rst_amp"}, count, 4);
+    check_cycles({name, ": rst_shaper cycles after rst_amp"}, count, shaper_lag);
     edges_until(Mask, 1'b0, 40, count);
-    check_cycles({name, ": mask cycles after rst_shaper"}, count, 3);
+    check_cycles({name, ": mask cycles after rst_shaper"}, count, mask_hold);
   endtask
 
   int count;
@@ -100,21 +142,29 @@ module sequencer_tb;
     cmp_upper = 1'b0;
     repeat (4) @(posedge clk);
 
-    // NORMAL EVENT: trigger to reset within synchroniser, state and delay
-    #1.3 fork
-      pulse_upper(8.0);
-      begin
-        edges_until(RstAmp, 1'b1, 40, count);
-        checks++;
-        // two synchroniser stages, the registered state, then the delay count
-        if (count != delay + 4) begin
-          failures++;
-          $display("FAIL trigger to reset took %0d cycles, expected %0d", count, delay + 4);
+    // IDLE
+    // Armed and quiet, only the synchroniser and the gate are clocked.
+    check_idle_clock("armed", 20);
+
+    // TRIGGER LATENCY
+    // Clock edges from the cmp_upper edge to rst_amp: two synchroniser stages,
+    // then the state, which asserts the reset at once at delay 0 and after
+    // 'delay' more cycles otherwise. The gated state must see the crossing on
+    // the edge after the second stage, so the count is that of a free clock.
+    for (int pins = 0; pins < 3; pins++) begin
+      delay = (pins == 0) ? 4'd0 : (pins == 1) ? 4'd1 : 4'd4;
+      #1.3 fork
+        pulse_upper(8.0);
+        begin
+          edges_until(RstAmp, 1'b1, 40, count);
+          check_cycles($sformatf("delay %0d: cmp_upper edge to rst_amp", delay), count, delay + 3);
         end
-      end
-    join
-    check_sequence("normal event");
-    repeat (5) @(posedge clk);
+      join
+      check_sequence($sformatf("delay %0d", delay));
+      repeat (5) @(posedge clk);
+      check_idle_clock($sformatf("armed after delay %0d", delay), 10);
+    end
+    delay = 4'd1;
 
     // LONGER DELAY AND WIDTH
     delay = 4'd3;
@@ -143,7 +193,10 @@ module sequencer_tb;
 
     // WIDTH 0: time-invariant mode, nothing is ever asserted
     width = 4'd0;
-    pulse_upper(40.0);
+    fork
+      pulse_upper(40.0);
+      check_idle_clock("width 0", 12);
+    join
     repeat (20) begin
       @(posedge clk);
       #0.1;
@@ -158,7 +211,29 @@ module sequencer_tb;
       pulse_upper(8.0);
       check_sequence("event after re-arm");
     join
+    repeat (5) @(posedge clk);
 
+    // RESET DURING A SEQUENCE
+    // rst_n clears the outputs at once, without a clock edge, and the next
+    // event after the release runs a full sequence.
+    pulse_upper(8.0);
+    edges_until(RstAmp, 1'b1, 40, count);
+    repeat (2) @(posedge clk);
+    #1.1 rst_n = 1'b0;
+    #0.1 check("reset in Clearing: rst_amp", rst_amp, 1'b0);
+    check("reset in Clearing: rst_shaper", rst_shaper, 1'b0);
+    check("reset in Clearing: mask", mask, 1'b0);
+    repeat (3) @(posedge clk);
+    #1.7 rst_n = 1'b1;
+    repeat (6) @(posedge clk);
+    check_idle_clock("armed after reset", 10);
+    fork
+      pulse_upper(8.0);
+      check_sequence("event after reset");
+    join
+
+    checks++;
+    if (wrapper_mismatches != 0) failures++;
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", unknowns);
     $display("sequencer: %0d passed, %0d failed", checks - failures, failures);
