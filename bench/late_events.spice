@@ -15,11 +15,12 @@ save v(step) v(xdut.shaper) v(vdd) v(xdut.cmp_lower) v(cmp_upper) v(hit_lower) v
 tran 50p 150n 0 100p
 wrdata peak.dat v(step) v(xdut.shaper)
 
-* A 100 fC event, then a second 100 fC event 3 ns before S2 and S3 open:
-* still above the upper threshold when the mask is due to fall.
+* A 100 fC event, then a second 100 fC event 3 ns before S2 and S3 open at
+* 87 ns (reset asserted at 37 ns, then reset_width + ShaperLag cycles): still
+* above the upper threshold when the mask is due to fall.
 alterparam width=$&reset_cycles
 alterparam qb=100f
-alterparam tb=94n
+alterparam tb=84n
 reset
 tran 50p 450n 0 100p
 wrdata late.dat v(step) v(xdut.shaper) v(vdd) v(xdut.cmp_lower) v(cmp_upper) v(hit_lower) v(hit_upper) v(mask) v(rst_shaper)

@@ -20,9 +20,12 @@ export FASTROUTE_TCL    = $(SEQUENCER_DIR)/fastroute.tcl
 
 # CLOCK TREE
 # Liberty limits fanout to 8 on clock nets too, so leaf clusters stay at 8 sinks and the
-# root is buffered every 100 um.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# root is buffered every 100 um. The tree ahead of the clock gate toggles while the
+# sequencer idles, so it is built from sg13g2_buf_1 and without the gate's insertion
+# delay, which otherwise brings four more buffers to balance the synchroniser against
+# the gated registers. The hold repair covers the skew that this leaves.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
+                  -sink_clustering_size 8 -distance_between_buffers 100 -buf_list sg13g2_buf_1
 
 # REPAIR
 # The flow repairs hold with both corners in one session, which differs a little from

@@ -21,9 +21,15 @@ foreach {name side} {setup -max hold -min} {
 puts "antenna_violations = [check_antennas]"
 
 # POWER
-# First at OpenSTA's default activity, 0.1 transitions per clock period and a
-# duty of 0.5 on every input, then idle with every input held, which leaves the
-# clock tree and the flops' clock pins.
-report_power
-set_power_activity -input -activity 0.0 -duty 0.0
-report_power
+# At OpenSTA's default activity, 0.1 transitions per clock period and a duty
+# of 0.5 on every input, then from the gate-level runs. Inputs held at zero
+# activity are no longer a measure of idle power, because OpenSTA takes the
+# gated clock as a free-running clock and toggles every register behind it.
+if {$corner eq "typical"} {
+  report_power
+  foreach run {idle events} {
+    read_vcd -scope activity_tb/dut $::env(TIMING_VCD_[string toupper $run])
+    report_activity_annotation
+    report_power
+  }
+}
