@@ -151,8 +151,8 @@ module sequencer_tb;
     // then the state, which asserts the reset at once at delay 0 and after
     // 'delay' more cycles otherwise. The gated state must see the crossing on
     // the edge after the second stage, so the count is that of a free clock.
-    for (int pins = 0; pins < 3; pins++) begin
-      delay = (pins == 0) ? 4'd0 : (pins == 1) ? 4'd1 : 4'd4;
+    for (int setting = 0; setting < 3; setting++) begin
+      delay = (setting == 0) ? 4'd0 : (setting == 1) ? 4'd1 : 4'd4;
       #1.3 fork
         pulse_upper(8.0);
         begin
