@@ -14,7 +14,7 @@ CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilo
 CORE_CELLS := csa_feedback csa_amp shaper_network shaper_amp
 LAYOUTS := $(CORE_CELLS:%=build/layout/fixed/%.gds)
 
-.PHONY: FORCE cosim all channel test tcltest rtltest signoff clean core model rate logic datasheet crossings
+.PHONY: FORCE cosim all channel test tcltest rtltest signoff clean core model rate logic datasheet crossings sweep
 
 all: $(NETLISTS) $(COSIM) $(LAYOUTS)
 
@@ -78,6 +78,12 @@ signoff: all
 # Run by hand before the corners are closed, never in CI.
 crossings: all
 	tclsh bench/crossings.tcl
+
+# RESET SWEEP
+# Run by hand, never in CI: S1 width against ShaperLag after 100 fC at both
+# slow corners (doc/reset_sweep.rst).
+sweep: all
+	tclsh bench/reset_sweep.tcl
 
 # DRAWN CORE
 # One Magic run draws all four cells, then the resistor layers are added.
