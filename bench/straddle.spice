@@ -2,9 +2,9 @@ Begrise channel, a 10 fC event that straddles the mask release after a 100 fC ev
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/fixture_channel.spice
 .include $ROOT/bench/fixture_sequencer.spice
-* The mask falls at 97 ns: the clock edge at 27 ns sees the 100 fC crossing, the
+* The mask falls at 102 ns: the clock edge at 27 ns sees the 100 fC crossing, the
 * reset asserts two edges later and lasts reset_width + ShaperLag + MaskHold cycles.
-.param qa=100f ta=20n qb=10f tb=86n
+.param qa=100f ta=20n qb=10f tb=91n
 .param width={reset_width}
 
 .control

@@ -1,7 +1,10 @@
 // Reset sequencer that clears the charge amplifier and shaper after the upper crossing.
+// A charge that arrives as S2 and S3 open reaches the lower threshold up to
+// 13.7 ns later at ss_1v08_m40, so a hold of 2 cycles lets a partly cleared
+// charge through as a pair of valid width. The hold is therefore 3.
 module sequencer #(
   parameter int ShaperLag = 3,  // S1 opens this many cycles before S2 and S3
-  parameter int MaskHold  = 2   // mask held this many cycles after S2 and S3
+  parameter int MaskHold  = 3   // mask held this many cycles after S2 and S3
 ) (
   input  logic       clk,
   input  logic       rst_n,

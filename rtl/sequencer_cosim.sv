@@ -1,7 +1,7 @@
 // Sequencer with its ports packed into one input and one output vector for d_cosim.
 module sequencer_cosim #(
   parameter int ShaperLag = 3,
-  parameter int MaskHold  = 2
+  parameter int MaskHold  = 3
 ) (
   input  logic [10:0] din,    // {width, delay, cmp_upper, rst_n, clk}
   output logic [2:0]  dout    // {mask, rst_shaper, rst_amp}
