@@ -16,7 +16,7 @@ xladder vref 0 vbl vtl vth ladder
 xamp vdd 0 in amp_out ib_amp csa_amp
 xfeedback vdd 0 in csa rst_amp csa_feedback
 xnetwork vdd 0 csa sum shaper rst_shaper shaper_network
-xopamp vdd 0 vbl sum shaper ib_shaper shaper_amp
+xopamp vdd 0 vbl sum shaper ib_shaper rst_shaper shaper_amp
 xlower vdd 0 shaper vtl ib_lower mask cmp_lower cmp_lower hit_lower discriminator
 xupper vdd 0 shaper vth ib_upper mask cmp_lower cmp_upper hit_upper discriminator
 .include $ROOT/netlist/channel.spice

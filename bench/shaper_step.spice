@@ -12,7 +12,7 @@ rvbl vbl inp 100
 ibias ib 0 10u
 vcsa step 0 pwl(0 0.45 {tevent} 0.45 {tevent+3n} {0.45+2.3m*q})
 rcsa step csa 100
-xamp vdd_amp 0 inp sum out ib shaper_amp
+xamp vdd_amp 0 inp sum out ib rst shaper_amp
 xnet vdd 0 csa sum out rst shaper_network
 cdisc1 out 0 30f
 cdisc2 out 0 30f

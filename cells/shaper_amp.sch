@@ -10,6 +10,7 @@ C {ipin.sym} -400 -160 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 -140 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -120 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=ib}
+C {ipin.sym} -400 -80 0 0 {name=p51 lab=rst_shaper}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M9 l=1e-06 w=1.2e-05 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.08e-12 ad=2.28e-12 ps=2.536e-05 pd=1.276e-05}
@@ -97,4 +98,32 @@ T {nulling resistor} 1640 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=C1 model=cap_cmim w=1.55e-05 l=1.55e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 0 {name=p49 lab=zero}
 C {lab_pin.sym} 2000 330 0 0 {name=p50 lab=out}
-T {Miller capacitor 0.36 pF, open and reset margins above 35 degrees at every corner} 2040 240 0 0 0.2 0.2 {}
+T {Miller capacitor 0.36 pF, cut for the peaking time} 2040 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C2 model=cap_cmim w=1.85e-05 l=1.85e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=p52 lab=zero}
+C {lab_pin.sym} 0 630 0 0 {name=p53 lab=reset_plate}
+T {Reset Miller capacitor 0.51 pF, joined to C1 while S2 and S3 are closed. It shares the nulling resistor, because a plate on second puts the zero in the right half plane. 0.72 pF slowed the reset at ss_1v08_m40 until S1 opened on a 12 mV CSA step, and 0.36 pF left 48 degrees at ff_1v32_125} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M11 l=1.3e-07 w=4e-06 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {lab_pin.sym} 420 570 0 0 {name=p54 lab=reset_plate}
+C {lab_pin.sym} 380 600 0 0 {name=p55 lab=reset_gate}
+C {lab_pin.sym} 420 630 0 0 {name=p56 lab=out}
+C {lab_pin.sym} 420 600 0 0 {name=p57 lab=vdd}
+T {Switch on the output side, where out rests at 0.8 V and a PMOS conducts at ss_1v08_m40. 4 um, because a wider switch gains under 2 degrees at ff_1v32_125} 460 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M12 l=1.3e-07 w=1e-06 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {lab_pin.sym} 820 570 0 0 {name=p58 lab=reset_gate}
+C {lab_pin.sym} 780 600 0 0 {name=p59 lab=rst_shaper}
+C {lab_pin.sym} 820 630 0 0 {name=p60 lab=vss}
+C {lab_pin.sym} 820 600 0 0 {name=p61 lab=vss}
+T {switch driver} 860 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M13 l=6e-06 w=5e-07 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
+C {lab_pin.sym} 1220 570 0 0 {name=p62 lab=vdd}
+C {lab_pin.sym} 1180 600 0 0 {name=p63 lab=rst_shaper}
+C {lab_pin.sym} 1220 630 0 0 {name=p64 lab=reset_gate}
+C {lab_pin.sym} 1220 600 0 0 {name=p65 lab=vdd}
+T {Weak pull-up, so that M11 opens over a few ns while out is driven. A fast edge kicked the output by 20 mV at the release through C2} 1260 540 0 0 0.2 0.2 {}

@@ -79,19 +79,23 @@ set sizes(shaper_amp) {
     {mos M5  nmos tail bn vss vss 60 2 6}
     {mos M8  nmos bn bn vss vss 10 2 1}
     {mos M7  nmos out bn vss vss 120 2 12}
+    {mos M12 nmos reset_gate rst_shaper vss vss 1 0.13 1}
     {res R1  rppd 0.5 5 0 {second zero 1}}
     {mos M9  pmos ib ib vdd vdd 12 1 2}
     {mos M10 pmos bn ib vdd vdd 12 1 2}
     {mos M3  pmos first first vdd vdd 48 0.75 6}
     {mos M4  pmos second first vdd vdd 48 0.75 6}
     {mos M6  pmos out second vdd vdd 140 0.5 14}
+    {mos M13 pmos reset_gate rst_shaper vdd vdd 0.5 6 1}
+    {mos M11 pmos out reset_gate reset_plate vdd 4 0.13 1}
     {cap C1  15.5 1 {zero out 1}}
+    {cap C2  18.5 1 {zero reset_plate 1}}
 }
 
 set ports(csa_feedback) {vdd vss in out rst_amp}
 set ports(csa_amp) {vdd vss in out ib}
 set ports(shaper_network) {vdd vss csa sum out rst_shaper}
-set ports(shaper_amp) {vdd vss inp inn out ib}
+set ports(shaper_amp) {vdd vss inp inn out ib rst_shaper}
 
 # Track order from the bottom of the channel up. The reset gates run as a
 # matched pair at the top, above a vss shield track.

@@ -12,7 +12,7 @@ xfeedback vdd vss in csa rst_amp csa_feedback
 
 * SHAPER
 xnetwork vdd vss csa sum shaper rst_shaper shaper_network
-xopamp vdd vss vbl sum shaper ib_shaper shaper_amp
+xopamp vdd vss vbl sum shaper ib_shaper rst_shaper shaper_amp
 
 * DISCRIMINATORS
 * The upper gate is released by the lower comparator, so an event that
