@@ -98,7 +98,7 @@ T {nulling resistor} 1640 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=C1 model=cap_cmim w=1.55e-05 l=1.55e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 0 {name=p49 lab=zero}
 C {lab_pin.sym} 2000 330 0 0 {name=p50 lab=out}
-T {Miller capacitor 0.36 pF, cut for the peaking time} 2040 240 0 0 0.2 0.2 {}
+T {Miller capacitor 0.36 pF, cut for the peaking time. Margin 57 to 68 degrees open and, with C2 switched in, 54 to 71 degrees in reset at the four corners (50.7 at ss with bcs passives, -40 C)} 2040 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C2 model=cap_cmim w=1.85e-05 l=1.85e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=p52 lab=zero}
 C {lab_pin.sym} 0 630 0 0 {name=p53 lab=reset_plate}

@@ -359,3 +359,44 @@ Notes
   nominal threshold errors.
 - ``settle_us`` is 0 at every crossing because the bias settles before the
   10 us supply ramp ends, and the bench reports that as 0.
+
+Shaper reset at the slow crossing
+---------------------------------
+
+With S2 and S3 closed the shaper op-amp runs in unity feedback and drives C1
+through S2, so its margin there was the lowest of any loop (20.1 degrees at
+ss_bcs_1v08_m40 in the table above). A second Miller capacitor of 0.51 pF
+(``C2`` in ``shaper_amp``) now joins C1 through a PMOS switch at the output
+while ``rst_shaper`` is asserted. The open loop is unchanged. We ran the
+shaper's two figures at that crossing once on commit 2770658, with the core
+simulated from its extracted layout. The scratch configuration
+``build/crossings/crossings.toml`` was written by ``write_scratch`` in
+``bench/crossings.tcl`` alone, without the rest of the script:
+
+.. code-block:: sh
+
+   signoff sim build/crossings/crossings.toml event_100fc --corner ss_bcs_1v08_m40
+   signoff sim build/crossings/crossings.toml shaper_loop --corner ss_bcs_1v08_m40
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Value
+   * - shaper_loop
+     - ``phase_margin_reset_deg``
+     - 50.7 (at 91.5 MHz)
+   * - shaper_loop
+     - ``phase_margin_deg``
+     - 55.3
+   * - event_100fc
+     - ``recovery_ns``
+     - 91.8
+   * - event_100fc
+     - ``release_step_mv``
+     - 1.4
+
+After S2 and S3 close the output overshoots its baseline by 10.8 mV once and
+settles within 1 mV by 68 ns, without ringing. The event was run with
+``--samples 0``. Only these two benches were rerun at the crossing.
