@@ -38,15 +38,37 @@ iprobe 0 csa dc 0 ac 0
 erst_amp rst_amp 0 vdd 0 0
 erst_shaper rst_shaper 0 vdd 0 0
 
+* S1 BOOST
+* The operating point cannot charge the boost capacitor, so S1's gate is held at 0.8 vdd
+* above sw in the reset runs (0.85 V at ss_1v08_m40 in the event transients). rboost
+* stays at 1 Tohm while the switches are open.
+vboost boost_source xfeedback.sw {0.8*vdd}
+rboost boost_source xfeedback.gate 1e12
+
+* SINK PROBE
+* Extracted devices are renumbered, so the sink's current and saturation margin are
+* read from a copy of M6 whose gate and drain follow vbnf and sink.
+esink_gate probe_gate 0 xamp.vbnf 0 1
+esink_drain probe_drain 0 xamp.sink 0 1
+xsink_probe probe_drain probe_gate 0 0 sg13_lv_nmos w=216u l=2u ng=18 m=1
++ as=44.64p ad=41.04p ps=247.4u pd=222.8u
+
 .control
 set num_threads=1
+* With every switch closed the operating point at ss_1v08_m40 converges only by the
+* transient fallback, whose default 10 us leaves the 8 us bias filters unsettled.
+optran 1 1 1 100n 100u 0
 set sweep = ( dec 40 10 10g )
 save v(csa) v(amp_out) i(vprobe) i(vbias) v(in) v(xfeedback.gate)
 
 * SWITCHES OPEN
 op
 let bias_ua = i(vbias)*1e6
+let sink_ua = @n.xsink_probe.nsg13_lv_nmos[ids]*1e6
+let sink_margin_mv = (@n.xsink_probe.nsg13_lv_nmos[vds] - @n.xsink_probe.nsg13_lv_nmos[vdss])*1e3
 echo "bias_ua = $&bias_ua"
+echo "sink_ua = $&sink_ua"
+echo "sink_margin_mv = $&sink_margin_mv"
 ac $sweep
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
@@ -55,8 +77,7 @@ ac $sweep
 * SWITCHES CLOSED
 alter @erst_amp[gain] = 1
 alter @erst_shaper[gain] = 1
-* The operating point cannot charge the boost capacitor, so S1 is weaker here than in a
-* transient. The gate drive that the AC runs see is printed.
+alter @rboost[resistance] = 1
 op
 let reset_switch_vgs_op = v(xfeedback.gate) - v(in)
 echo "reset_switch_vgs_op = $&reset_switch_vgs_op"

@@ -57,7 +57,7 @@ C {lab_pin.sym} 2520 -30 0 0 {name=p26 lab=sink}
 C {lab_pin.sym} 2520 30 0 0 {name=p27 lab=vss}
 C {lab_pin.sym} 2480 0 0 0 {name=p28 lab=vbnf}
 C {lab_pin.sym} 2520 0 0 0 {name=p29 lab=vss}
-T {Output sink, 23 to 44 uA over corners. It is the only pull-down of out, so its current at ss_1v08_m40 sets how fast the reset loop returns in after the shaper recharges C1.} 2560 -20 0 0 0 0.2 0.2 {}
+T {Output sink, 42 to 167 uA over corners. It is the only pull-down of out, so its current at ss_1v08_m40 sets how fast the reset loop returns in after the shaper recharges C1.} 2560 -20 0 0 0 0.2 0.2 {}
 T {BIAS} -400 420 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M7 l=0.3u w=3.2e-06 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -75,22 +75,22 @@ C {lab_pin.sym} 520 530 0 0 {name=p39 lab=vbn}
 C {lab_pin.sym} 480 500 0 0 {name=p40 lab=ib}
 C {lab_pin.sym} 520 500 0 0 {name=p41 lab=vdd}
 T {10 uA to the sink diode} 560 480 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=M9 l=2u w=36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=M9 l=2u w=36u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=12.24p ad=12.24p ps=72.68u pd=72.68u}
+as=8.64p ad=8.64p ps=49.44u pd=49.44u}
 C {lab_pin.sym} 1020 470 0 0 {name=p42 lab=vbn}
 C {lab_pin.sym} 1020 530 0 0 {name=p43 lab=vss}
 C {lab_pin.sym} 980 500 0 0 {name=p44 lab=vbn}
 C {lab_pin.sym} 1020 500 0 0 {name=p45 lab=vss}
-T {sink diode} 1060 480 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=M10 l=2u w=18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {Sink diode, drawn as three fingers of 12 um like M6. The kit model gives a wide single finger about twice the current per width near threshold, which would halve the mirror.} 1060 480 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=M10 l=2u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.12p ad=6.12p ps=36.68u pd=36.68u}
+as=4.08p ad=4.08p ps=24.68u pd=24.68u}
 C {lab_pin.sym} 1520 470 0 0 {name=p46 lab=vcp}
 C {lab_pin.sym} 1520 530 0 0 {name=p47 lab=vss}
-C {lab_pin.sym} 1480 500 0 0 {name=p48 lab=vbn}
+C {lab_pin.sym} 1480 500 0 0 {name=p48 lab=vbnf}
 C {lab_pin.sym} 1520 500 0 0 {name=p49 lab=vss}
-T {5 uA for the cascode bias} 1560 480 0 0 0 0.2 0.2 {}
+T {5 uA for the cascode bias, one 12 um finger, from the filtered gate so that a step of the bias current does not reach vcp} 1560 480 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=M11 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -104,9 +104,9 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.748p ad=0.748p ps=5.08u pd=5.08u}
 C {lab_pin.sym} 20 720 0 0 {name=p54 lab=vdd}
 C {lab_pin.sym} 20 780 0 0 {name=p55 lab=vcn}
-C {lab_pin.sym} -20 750 0 0 {name=p56 lab=ib}
+C {lab_pin.sym} -20 750 0 0 {name=p56 lab=vbpf}
 C {lab_pin.sym} 20 750 0 0 {name=p57 lab=vdd}
-T {5 uA for the cascode bias} 60 730 0 0 0 0.2 0.2 {}
+T {5 uA for the cascode bias. M12 and M14 take the filtered vbpf, because on ib a supply step moved vcn and vcs at the shaper frequencies.} 60 730 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=M13 l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -120,26 +120,26 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.748p ad=0.748p ps=5.08u pd=5.08u}
 C {lab_pin.sym} 1020 720 0 0 {name=p62 lab=vdd}
 C {lab_pin.sym} 1020 780 0 0 {name=p63 lab=vcs}
-C {lab_pin.sym} 980 750 0 0 {name=p64 lab=ib}
+C {lab_pin.sym} 980 750 0 0 {name=p64 lab=vbpf}
 C {lab_pin.sym} 1020 750 0 0 {name=p65 lab=vdd}
 T {5 uA for the sink cascode} 1060 730 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=M15 l=0.5u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.255p ad=0.255p ps=2.18u pd=2.18u}
 C {lab_pin.sym} 1520 720 0 0 {name=p66 lab=vcs}
 C {lab_pin.sym} 1520 780 0 0 {name=p67 lab=vss}
 C {lab_pin.sym} 1480 750 0 0 {name=p68 lab=vcs}
 C {lab_pin.sym} 1520 750 0 0 {name=p69 lab=vss}
-T {Replica of the sink cascode at the same length and ten times its current density. The sink node then follows the cascode threshold over corners instead of a fixed diode level.} 1560 730 0 0 0 0.2 0.2 {}
+T {Replica of the sink cascode at the same length and about 40 times its current density. It holds the sink node 15 to 37 mV above the saturation voltage of M6 over the corners. The hot corners leave too little room below the output for both devices, so M5 gives way there.} 1560 730 0 0 0 0.2 0.2 {}
 T {BIAS FILTERS} -400 1000 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=R1 w=0.5e-6 l=676e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=R1 w=0.5e-6 l=234e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 970 0 0 {name=p70 lab=ib}
 C {lab_pin.sym} 0 1030 0 0 {name=p71 lab=vbpf}
-T {2 Mohm, 20 kHz with C3} 40 980 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1000 0 0 {name=C3 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+T {0.64 Mohm, 21 kHz with C3} 40 980 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1000 0 0 {name=C3 model=cap_cmim w=51.6e-6 l=154.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 970 0 0 {name=p72 lab=vdd}
 C {lab_pin.sym} 500 1030 0 0 {name=p73 lab=vbpf}
-T {4 pF} 540 980 0 0 0 0.2 0.2 {}
+T {12 pF. M3 copies every millivolt between vbpf and vdd into the folding node, and the input referred error returns at the output 26 times larger. M3 gate-drain and the wiring put about 100 fF against C3, so C3 sets the CSA supply rejection.} 540 980 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1000 1000 0 0 {name=R2 w=0.5e-6 l=676e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 970 0 0 {name=p74 lab=vbn}
 C {lab_pin.sym} 1000 1030 0 0 {name=p75 lab=vbnf}

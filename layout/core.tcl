@@ -40,20 +40,20 @@ set sizes(csa_amp) {
     {mos M2  nmos fold vcn drain vss 200 0.2 20}
     {mos M5  nmos out vcs sink vss 80 0.5 8}
     {mos M6  nmos sink vbnf vss vss 216 2 18}
-    {mos M9  nmos vbn vbn vss vss 36 2 1}
-    {mos M10 nmos vcp vbn vss vss 18 2 1}
+    {mos M9  nmos vbn vbn vss vss 36 2 3}
+    {mos M10 nmos vcp vbnf vss vss 12 2 1}
     {mos M13 nmos vcn vcn vss vss 1 3 1}
-    {mos M15 nmos vcs vcs vss vss 2 0.5 1}
-    {res R1  rhigh 0.5 26 0 {ib vbpf 26}}
+    {mos M15 nmos vcs vcs vss vss 0.75 0.5 1}
+    {res R1  rhigh 0.5 26 0 {ib vbpf 9}}
     {res R2  rhigh 0.5 26 0 {vbn vbnf 26}}
     {mos M3  pmos fold vbpf vdd vdd 240 0.3 24}
     {mos M4  pmos out vcp fold vdd 80 0.4 8}
     {mos M7  pmos ib ib vdd vdd 3.2 0.3 1}
     {mos M8  pmos vbn ib vdd vdd 4.4 0.3 1}
     {mos M11 pmos vcp vcp vdd vdd 1 2 1}
-    {mos M12 pmos vcn ib vdd vdd 2.2 0.3 1}
-    {mos M14 pmos vcs ib vdd vdd 2.2 0.3 1}
-    {cap C3  25.8 2 {vdd vbpf 2}}
+    {mos M12 pmos vcn vbpf vdd vdd 2.2 0.3 1}
+    {mos M14 pmos vcs vbpf vdd vdd 2.2 0.3 1}
+    {cap C3  25.8 2 {vdd vbpf 6}}
     {cap C4  25.8 2 {vbnf vss 2}}
     {cap C5  25.8 2 {vdd vcp 2}}
     {cap C6  25.8 2 {vcn vss 2}}

@@ -16,7 +16,8 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `core_noise.spice` | Noise charge of the core with both discriminators as load | CI, `core.toml` |
 | `thresholds.spice` | Both thresholds against 1.5 and 3.5 fC from a slow current ramp into the summing node, 30 mismatch samples | CI, `channel.toml` |
 | `power.spice` | Supply power over 1 us with one 20 fC event | CI, `channel.toml` |
-| `csa_loop.spice` | CSA loop phase margin (Tian probe), open and in reset, biased from the bias cell | CI, `channel.toml` |
+| `csa_loop.spice` | CSA loop phase margin (Tian probe), open and in reset with S1's gate at its bootstrapped drive, biased from the bias cell, and the output sink's current and margin to saturation | CI, `channel.toml` |
+| `supply_step.spice` | Idle channel with its sequencer, a 20 mV step on vdd up and then down with a 1 ns edge, hits after each step and the largest move of the shaper and the CSA output from their baselines | CI, `channel.toml` |
 | `shaper_loop.spice` | Shaper op-amp loop phase margin (Tian probe), open and in reset, biased from the bias cell | CI, `channel.toml` |
 | `bias_startup.spice` | Bias settling after a 10 us supply ramp, with a diode load on every output | CI, `channel.toml` |
 | `../model/front_end.spice` | CSA and shaper after 5 fC with every switch open, in the channel's wiring, for the model's CSA and shaper parameters | CI, through the `model` bench |
@@ -34,5 +35,6 @@ The files `fixture.spice`, `fixture_channel.spice`, `fixture_sequencer.spice` an
 ## Notes
 
 - Recovery moves in 5 ns steps with the clock edge that first sees `cmp_upper`, so the two phases of `event_5fc` bound the worst phase to within 2.5 ns.
-- The loop benches take the operating point with S1's boost capacitor uncharged, so the reset margin of `csa_loop` is taken with a weaker S1 than in a transient. Each run prints the gate drive (`reset_switch_vgs_op`) and the bias current (`bias_ua`) that it used.
+- The operating point cannot charge S1's boost capacitor, so `csa_loop` holds S1's gate at 0.8 vdd above `sw` in its reset runs, close to the 0.85 V that the event transients reach at ss_1v08_m40. Each run prints the gate drive (`reset_switch_vgs_op`) and the bias current (`bias_ua`) that it used.
+- `csa_loop` reads the output sink's current and its margin to saturation (`sink_ua`, `sink_margin_mv`, drain-source voltage less the model's saturation voltage) from a probe copy of M6 whose gate and drain follow `vbnf` and `sink`, because extracted devices are renumbered and give no operating-point figures by name.
 - `widths` takes the 5 fC peak from a run with the reset disabled, because closing S2 and S3 can cut the peak short or dip below it.
