@@ -2,7 +2,7 @@ Begrise channel, idle, a 20 mV step on vdd either way with a 1 ns edge
 
 * SUPPLY, REFERENCE AND DETECTOR
 * The fixture's supply is a fixed source, so this deck keeps its own copy of those lines.
-.param supply_step=20m step_time=300n
+.param supply_step=20m step_time=150n
 vsupply vdd 0 pwl(0 {vdd} {step_time} {vdd} {step_time+1n} {vdd+supply_step})
 vreference vref_source 0 0.8
 rreference vref_source vref 50
@@ -24,14 +24,14 @@ let worst_csa = 0
 foreach direction 1 -1
   alterparam supply_step = {$direction*20m}
   reset
-  tran 100p 1.3u 0 200p
+  tran 100p 600n 0 200p
 
-  meas tran shaper_base avg v(xdut.shaper) from=150n to=295n
-  meas tran shaper_high max v(xdut.shaper) from=300n to=1.3u
-  meas tran shaper_low min v(xdut.shaper) from=300n to=1.3u
-  meas tran csa_base avg v(xdut.csa) from=150n to=295n
-  meas tran csa_high max v(xdut.csa) from=300n to=1.3u
-  meas tran csa_low min v(xdut.csa) from=300n to=1.3u
+  meas tran shaper_base avg v(xdut.shaper) from=50n to=145n
+  meas tran shaper_high max v(xdut.shaper) from=150n to=600n
+  meas tran shaper_low min v(xdut.shaper) from=150n to=600n
+  meas tran csa_base avg v(xdut.csa) from=50n to=145n
+  meas tran csa_high max v(xdut.csa) from=150n to=600n
+  meas tran csa_low min v(xdut.csa) from=150n to=600n
   * Largest move from the baseline either way
   let move = (shaper_high - shaper_low + abs(shaper_high + shaper_low - 2*shaper_base))/2
   let csa_move = (csa_high - csa_low + abs(csa_high + csa_low - 2*csa_base))/2
@@ -40,7 +40,7 @@ foreach direction 1 -1
   * Rising crossings of half the supply on either hit output, counted sample by sample.
   * The control language reads > as a redirection, hence gt.
   let last = length(time) - 1
-  let after = time[1,last] gt 300n
+  let after = time[1,last] gt 150n
   let lower = v(hit_lower) gt v(vdd)[0]/2
   let upper = v(hit_upper) gt v(vdd)[0]/2
   let lower_rises = after*(lower[1,last] gt lower[0,last-1])

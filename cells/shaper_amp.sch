@@ -99,10 +99,10 @@ C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=C1 model=cap_cmim w=1.55e-05 l=1.5
 C {lab_pin.sym} 2000 270 0 0 {name=p49 lab=zero}
 C {lab_pin.sym} 2000 330 0 0 {name=p50 lab=out}
 T {Miller capacitor 0.36 pF, cut for the peaking time. Margin 57 to 68 degrees open and, with C2 switched in, 54 to 71 degrees in reset at the four corners (50.7 at ss with bcs passives, -40 C)} 2040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C2 model=cap_cmim w=1.85e-05 l=1.85e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C2 model=cap_cmim w=1.55e-05 l=1.55e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=p52 lab=zero}
 C {lab_pin.sym} 0 630 0 0 {name=p53 lab=reset_plate}
-T {Reset Miller capacitor 0.51 pF, joined to C1 while S2 and S3 are closed. It shares the nulling resistor, because a plate on second puts the zero in the right half plane. 0.72 pF slowed the reset at ss_1v08_m40 until S1 opened on a 12 mV CSA step, and 0.36 pF left 48 degrees at ff_1v32_125} 40 540 0 0 0.2 0.2 {}
+T {Reset Miller capacitor 0.36 pF, joined to C1 while S2 and S3 are closed. It shares the nulling resistor, because a plate on second puts the zero in the right half plane. It gives 48 degrees at ff_1v32_125. 0.51 pF slowed the slewing op-amp at ss_1v08_m40 so that S1 needed 7 cycles after 100 fC instead of 6} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M11 l=1.3e-07 w=4e-06 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}

@@ -89,7 +89,7 @@ set sizes(shaper_amp) {
     {mos M13 pmos reset_gate rst_shaper vdd vdd 0.5 6 1}
     {mos M11 pmos out reset_gate reset_plate vdd 4 0.13 1}
     {cap C1  15.5 1 {zero out 1}}
-    {cap C2  18.5 1 {zero reset_plate 1}}
+    {cap C2  15.5 1 {zero reset_plate 1}}
 }
 
 set ports(csa_feedback) {vdd vss in out rst_amp}
