@@ -357,3 +357,102 @@ worst charge is then 2.3% and 1.8% off. Attempts that did not hold:
 - The shaper fitted again on each new ``tau_r``: the fits moved the lag into
   the op-amp's pole and drifted apart (5 fC 2%, 20 fC 12 to 20% long).
 - The width fit with 5 fC weighted ten times: 5 fC still 5.6% short.
+
+Shaper reset loop ringing under the mask
+----------------------------------------
+
+After 100 fC at ss_1v08_m40 the shaper overshot 60 mV 10 ns after S2 and S3
+closed, undershot to 6.4 mV below its baseline and rang at about 100 MHz for
+30 ns under the mask. ``shaper_loop`` gave 28 to 43 degrees in reset.
+
+Cause: the Miller capacitor had been cut to 0.36 pF for the peaking time, and
+in reset the op-amp drives C1 through S2 and S3 in unity feedback.
+
+Fix: a second Miller capacitor joins C1 through a PMOS switch at the output,
+which rests at 0.8 V and so conducts at ss_1v08_m40, while ``rst_shaper`` is
+high. On the way:
+
+- A plate on ``second`` instead of ``zero`` put the zero in the right half
+  plane and lost margin.
+- 0.72 pF slowed the slewing op-amp at ss_1v08_m40 so far that S1 opened
+  while current still flowed, leaving a 12 mV CSA step and 236.6 ns of
+  recovery. 0.51 pF gave 54 to 71 degrees, but with the shorter sequence S1
+  then needed 7 cycles there (6 gave 202 ns). 0.36 pF gives 48 to 64 degrees
+  and settles in 6 cycles (``doc/reset_sweep.rst``).
+- A fast driver on the switch kicked the output 20 mV down at the release,
+  through the capacitor into the first stage. Half-size dummies brought it to
+  16.5 mV, and a weak pull-up (PMOS 0.5/6) to 3.4 mV.
+- The weak pull-up at 0.3 um width failed DRC on Metal1 area; it is 0.5 um.
+
+CSA output sink starved at the cold slow corner
+-----------------------------------------------
+
+At ss_1v08_m40 the output sink M6 carried 17 uA instead of its 6 to 1 share.
+
+Cause: the sink diode M9 was one 36 um finger, and the kit's model gives a
+single wide finger 1.6 to 2.4 times the current per width of 12 um fingers
+near threshold. The replica M15 also held the sink node at the edge of
+saturation.
+
+Fix: M9 and M10 are drawn in 12 um fingers like M6, and M15 is 0.75/0.5 um,
+which lifts the sink node 15 to 37 mV above M6's saturation voltage. The sink
+now carries 42 to 167 uA over the corners. At the hot corners the output sits
+at 265 to 324 mV, which leaves room for M6 but not for the cascode M5 as
+well, so M5 gives way. A current switched on only during the reset was not
+added, because its switching off at the S1 release would step the CSA output
+by tens of millivolts.
+
+Supply step reaching the CSA output
+-----------------------------------
+
+A 30 mV step on vdd with a 1 ns edge moved the idle CSA output by 8.7 mV and
+fired the lower discriminator.
+
+Cause: the folding source's gate filter followed vdd only to within 2%, and
+that error reaches the output 26 times larger. The cascode bias sources
+followed the bias current, which moves with vdd. The two partly cancelled.
+
+Fix: the cascode bias sources take their gates from the filtered ``vbpf``,
+the filter capacitor to vdd is 12 pF and its rhigh 0.64 Mohm (with 2 Mohm the
+operating point at ss_1v08_m40 did not converge). The CSA output moves 2.5 to
+5.0 mV for 20 mV. The shaper still moves 11 to 13 mV, through the shaper
+op-amp's own supply response near 100 MHz, which is not mended yet
+(``signoff/pending``).
+
+Sequencer left in an unknown state in d_cosim
+---------------------------------------------
+
+With the clock gated, rst_amp rose at 7.3 ns with no event in the channel
+benches.
+
+Cause: Verilator starts with rst_n at 0, so no falling edge resets the state,
+and the zero-initialised state reads Armed, which keeps the gate closed.
+
+Fix: the clock gate is also open while rst_n is low.
+
+Sequencer idle power read from the wrong activity
+-------------------------------------------------
+
+OpenSTA's report with the inputs held gave 228 uW for the gated sequencer,
+because it treats the gated clock as free-running. A gate-level run in Icarus
+then gave 100 uW, because the clock tree put seven buf_4 cells ahead of the
+gate to balance its insertion delay.
+
+Fix: idle and 1 MHz power come from VCD files of gate-level runs of the routed
+netlist, and the clock tree is built without insertion delay from buf_1
+cells: 45.1 uW idle, of which the two synchroniser flops draw 25.6 uW.
+
+Mask hold of two cycles
+-----------------------
+
+With the mask held 2 cycles after S2 and S3, the logic bench passed two
+misencoded events that the rejection rule accepts (a 10 fC charge 2.5 ns
+before S2 and S3 open as a 10.9 ns pair, 100 fC just after S1 opens as
+16.1 ns), and the straddle deck gave 2 hits at both slow corners.
+
+Cause: a charge that arrives as S2 and S3 open reaches the lower threshold
+13.7 ns later at ss_1v08_m40, later than a 10 ns hold, so a partly cleared
+charge is released as a new event.
+
+Fix: the hold is 3 cycles. The logic bench counts no misencoded event that
+the rule accepts, and the straddle event sits 11 ns before the mask release.

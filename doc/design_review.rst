@@ -5,7 +5,9 @@ The plan was reviewed before design work started, a second set of cases
 was raised later by reading the plan and the specification, and the first
 channel was reviewed again from runs at corners that CI did not cover (R11
 to R16) and from the plan for the fourth corner and the drawn core (R17 to
-R21). R22 and R23 came from the logic testbench around the model. Each finding is listed with the case that fails, how serious it is,
+R21). R22 and R23 came from the logic testbench around the model. R24 to
+R35 come from a review of the signed-off channel, partly from runs outside CI
+and partly from reading the plan for the array. Each finding is listed with the case that fails, how serious it is,
 what was done, and the bench or run that covers it. Bench names refer to
 ``signoff/channel.toml`` and ``signoff/core.toml``; every analog bench there runs at
 tt_1v20_27, ss_1v08_m40, ss_1v08_125 and ff_1v32_125 under ``signoff run``,
@@ -224,8 +226,12 @@ in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
        the release, like a smaller event, so no mask or latch can tell it
        apart; a mask held 4 or 5 cycles after S2 and S3 (tried on copies of
        the RTL) still let it through. The cases are counted apart from the
-       failures and listed in ``signoff/pending``.
-     - ``logic`` (``dead_time_misses``) and the rate record (doc/rate.md)
+       failures and listed in ``signoff/pending``. A time-to-digital
+       converter rejects them by one rule: a pair longer than 20.9 ns, or a
+       lower hit with no upper hit, is not an event. With the mask held 3
+       cycles after S2 and S3 the rule rejects every one of them.
+     - ``logic`` (``dead_time_misses``, own row logic_misencoded) and the
+       rate record (doc/rate.md)
    * - R23
      - Model, tt: a 100 fC charge 3 ns before S2 and S3 open crosses the
        upper threshold 6.6 ns after they open, later than the synchronised
@@ -237,4 +243,93 @@ in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
        repeat itself with a larger charge, which crosses in time.
      - ``logic`` (late events) and ``late_events``, own row
        late_event_recovery
-
+   * - R24
+     - ss_1v08_m40, 100 fC: the shaper overshoots 60 mV after S2 and S3 close,
+       undershoots to 6.4 mV below its baseline and rings for 30 ns under the
+       mask; ``shaper_loop`` gives 28 to 43 degrees in reset.
+     - Holds the sequence long; a crossing could fire the lower comparator
+       under the mask
+     - A 0.36 pF Miller capacitor switched in at the op-amp's output during
+       the reset, with a slow switch driver (``doc/design_failures.rst``).
+     - ``shaper_loop``, own row shaper_reset_margin at four corners;
+       ``event_100fc`` at ss_bcs_1v08_m40 once (``doc/crossings.rst``)
+   * - R25
+     - ss_1v08_m40: the CSA's output sink carries 17 uA at the edge of
+       saturation, so S1 needs 7 cycles after 100 fC.
+     - Blocks a shorter sequence
+     - Sink diode drawn in the output's finger width and a lower replica, so
+       the sink is in saturation at every corner (42 to 167 uA). No boost
+       during the reset, because its release would step the CSA output. The
+       shaper op-amp's slewing, not the sink, now sets S1 at 6 cycles, so the
+       width stays 7 and ShaperLag 3.
+     - ``csa_loop`` (``sink_ua``, own row csa_sink_saturation); the reset
+       sweep (``doc/reset_sweep.rst``)
+   * - R26
+     - ``csa_loop`` takes the reset margin with S1's boost capacitor
+       uncharged (0.51 V of gate drive at ss_1v08_m40).
+     - The margin is not shown
+     - The bench holds S1's gate at 0.8 vdd above ``sw`` and settles the
+       operating point with a 100 us transient.
+     - ``csa_loop``, own row csa_reset_margin at four corners
+   * - R27
+     - Idle, a 30 mV supply step with a 1 ns edge moves the CSA output 8.7 mV
+       and the shaper 20 mV, and fires the lower comparator.
+     - Blocks an array on a shared supply
+     - The CSA's bias gates follow vdd through filtered nodes, which halves
+       the CSA's move. The shaper op-amp's output stage still follows vdd
+       near 100 MHz. Open in ``signoff/pending``.
+     - ``supply_step``, own rows supply_step_hits and supply_step_move at
+       four corners
+   * - R28
+     - ff, 1.08 V, 125 C: the lower comparator trips 4.5 mV below the
+       baseline instead of 8 mV, and with mismatch one sample is high at
+       idle.
+     - Dead channels inside the specified range
+     - The discriminator's output stage trips at the conversion stage's
+       mirror voltage at every corner. The spread under mismatch at that
+       crossing stays wide (``signoff/pending``).
+     - ``thresholds``: own rows threshold_lower_nominal and
+       threshold_upper_nominal at four corners, comparators_idle on 30
+       samples at tt; the 30 samples at the crossing (``doc/crossings.rst``)
+   * - R29
+     - The routed sequencer draws 194 uW with the channel idle.
+     - Power with the sequencer over 1.8 mW
+     - The state machine is clocked through ``sg13g2_lgcp_1`` while it is
+       not armed and quiet; the synchroniser stays clocked.
+     - ``flow``, own row flow_idle_power; ``logic`` and ``rtltest``
+   * - R30
+     - A test pulse through a switch on ``in``.
+     - Blocks the array's test pulse
+     - Planned for the array: the test capacitor stays on ``in`` and its far
+       plate is switched.
+     - The array's crosstalk and test-pulse benches, later work
+   * - R31
+     - CI time of the eight-channel runs.
+     - Blocks the 30-minute aim
+     - Planned for the array: trim from the slow-ramp bench, crosstalk on
+       three channels in CI.
+     - The time of ``.ci/run`` once the array is built
+   * - R32
+     - Trim range and step, and the test capacitor's tolerance.
+     - Blocks the trim aim
+     - Planned for the array: 5 bits per discriminator.
+     - The trim bench, later work
+   * - R33
+     - The op-amp's loads not interdigitated, no dummy units round C1 and C2,
+       the input device's source on the shared ``vss``.
+     - Threshold spread and the quiet of ``in`` on silicon
+     - Planned with the drawing of the whole channel.
+     - Threshold rows on the extracted core, later work
+   * - R34
+     - ss_1v08_m40: width 1 recovers in 374 ns; the README gives no valid
+       range.
+     - Documentation
+     - README and datasheet give the widths that settle at every corner and
+       what a shorter one does.
+     - The reset sweep (``doc/reset_sweep.rst``)
+   * - R35
+     - The model's widths run 13 to 21% long from 10 to 100 fC at tt.
+     - The transfer curve and the rate record rest on one charge
+     - The delay laws are fitted to the channel's own crossings, and the CSA
+       rise, a slew limit and the shaper gain to the widths at every charge.
+     - ``model``, own row model_widths at four corners; ``make rate``
