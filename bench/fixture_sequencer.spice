@@ -1,10 +1,10 @@
 * Clock and reset sequencer for the fixture, co-simulated through d_cosim
 
 * RESET PINS
-* Delay 0 starts the reset on the synchronised edge, five cycles earlier than
-* the plan's one cycle of delay. Width 6 still settled at both ss corners after
-* 100 fC, so 7 keeps one cycle of margin. A deck that runs without the reset
-* sets its own width of 0.
+* Delay 0 starts the reset on the clock edge after the synchronised crossing.
+* Width 6 is the shortest that settles after 100 fC at ss_1v08_m40
+* (doc/reset_sweep.rst), so 7 keeps one cycle of margin. A deck that runs
+* without the reset sets its own width of 0.
 .param delay=0
 .param reset_width=7
 .csparam reset_cycles={reset_width}

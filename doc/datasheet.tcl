@@ -194,16 +194,17 @@ proc datasheet::row_line {corners row entries status} {
     return "| $name | [limit $row] | [join $cells { | }] | [number [tcl::mathfunc::min {*}$all]] | $typical | [number [tcl::mathfunc::max {*}$all]] | [source $netlists $row] | $status |"
 }
 
-# The sequencer's power from the flow bench's own log: {default idle}
+# The sequencer's power from the flow bench's own log: {default idle 1mhz}
 proc datasheet::flow_power {} {
     foreach path [glob -nocomplain [file join $::root build signoff channel spec flow * command.log]] {
         set text [spice::read_text $path]
         if {[regexp -line {^power_uw = ([-+0-9.eE]+)$} $text -> power]
-                && [regexp -line {^power_idle_uw = ([-+0-9.eE]+)$} $text -> idle]} {
-            return [list $power $idle]
+                && [regexp -line {^power_idle_uw = ([-+0-9.eE]+)$} $text -> idle]
+                && [regexp -line {^power_1mhz_uw = ([-+0-9.eE]+)$} $text -> events]} {
+            return [list $power $idle $events]
         }
     }
-    error "no power_uw and power_idle_uw in the flow bench's log"
+    error "no power_uw, power_idle_uw and power_1mhz_uw in the flow bench's log"
 }
 
 # PLOTS
@@ -297,7 +298,7 @@ proc datasheet::main {} {
     lappend lines "| clk | digital input | vdd/vss | 200 MHz bench clock of the sequencer |"
     lappend lines "| rst_n | digital input | vdd/vss | asynchronous, active low |"
     lappend lines "| delay\[3:0\] | digital input | vdd/vss | [dict get $pins delay] cycles from the synchronised upper crossing to the reset |"
-    lappend lines "| width\[3:0\] | digital input | vdd/vss | [dict get $pins reset_width] cycles of S1; 0 disables the reset and the mask |"
+    lappend lines "| width\[3:0\] | digital input | vdd/vss | [dict get $pins reset_width] cycles of S1; 0 disables the reset and the mask; see Reset settings |"
     lappend lines "| hit_lower, hit_upper | digital output | vdd/vss | discriminator outputs after the mask |"
     lappend lines "| cmp_upper | digital output | vdd/vss | upper comparator before the mask, to the sequencer |"
     lappend lines ""
@@ -328,18 +329,47 @@ proc datasheet::main {} {
     }
     lappend lines ""
     set channelPower [lindex [dict get $values(channel) power] 0 1]
-    lassign [flow_power] flowPower idlePower
+    set cornerPowers [lmap entry [dict get $values(channel) power_every_corner] {lindex $entry 1}]
+    set greatest [tcl::mathfunc::max {*}$cornerPowers]
+    foreach entry [dict get $values(channel) power_every_corner] {
+        if {[lindex $entry 1] == $greatest} {
+            set greatestWhere [lindex [lindex $entry 0] 0]
+        }
+    }
+    lassign [flow_power] flowPower idlePower eventPower
     lappend lines "## Power"
     lappend lines ""
-    lappend lines [format "The channel draws %.2f mW at 1.2 V and tt_1v20_27 in the \`power\` bench, in which" $channelPower]
-    lappend lines "the sequencer is co-simulated and draws no supply current. The stock flow's power report"
-    lappend lines "for the routed sequencer at 200 MHz and typical Liberty gives [format %.0f $idlePower] uW with its inputs held,"
-    lappend lines "which is the clock tree and the flops' clock pins, and [format %.0f $flowPower] uW at OpenSTA's default"
-    lappend lines "activity of 0.1 transitions per cycle on every input, which is far more switching than"
-    lappend lines "a channel with an event every microsecond sees. With the sequencer the channel draws"
-    lappend lines [format "%.2f mW idle and %.2f mW at the default activity, against the specification's" \
-        [expr {$channelPower + $idlePower / 1000.0}] [expr {$channelPower + $flowPower / 1000.0}]]
-    lappend lines "1.8 mW, which the \`power\` row judges on the transistors of the channel alone."
+    lappend lines [format "The channel draws %.2f mW at 1.2 V and tt_1v20_27 in the \`power\` bench, over 1 us with" $channelPower]
+    lappend lines "one 20 fC event, in which the sequencer is co-simulated and draws no supply current."
+    lappend lines "The routed sequencer, simulated at gate level in Icarus and read by OpenSTA at typical"
+    lappend lines [format "Liberty, draws %.1f uW idle (armed, no crossing, clock gated) and %.1f uW with an event" $idlePower $eventPower]
+    lappend lines [format "every microsecond. With its sequencer the channel draws %.2f mW idle and %.2f mW at" \
+        [expr {$channelPower + $idlePower / 1000.0}] [expr {$channelPower + $eventPower / 1000.0}]]
+    lappend lines "1 MHz, against the specification's 1.8 mW, which the \`power\` row judges on the transistors"
+    lappend lines [format "of the channel alone. OpenSTA's default activity gives %.0f uW, far more switching than" $flowPower]
+    lappend lines "a channel sees."
+    lappend lines ""
+    lappend lines "The bias current follows the fast process and the low rppd, so the supply must be sized for"
+    lappend lines [format "%.2f mW a channel, the greatest of the four corners (%s), as the row" $greatest $greatestWhere]
+    lappend lines "power_every_corner shows. It is printed only, because the specification sets power at"
+    lappend lines "typical."
+    lappend lines ""
+    lappend lines "## Reset settings"
+    lappend lines ""
+    lappend lines "The sequencer holds S1 for the width pins' count of 5 ns cycles, S2 and S3 3 cycles"
+    lappend lines "longer and the mask 3 cycles after that. After 100 fC a width of 6 is the shortest"
+    lappend lines "that settles at ss_1v08_m40 and 4 at ss_1v08_125, the shortest swept there"
+    lappend lines "([reset_sweep.rst](reset_sweep.rst), made outside CI). A shorter width opens S1"
+    lappend lines "before the shaper op-amp has recharged C1, which leaves the CSA stepped: at ss_1v08_m40"
+    lappend lines "width 5 recovers in about 235 ns and width 4 in about 305 ns with a 16 mV step toward the"
+    lappend lines "thresholds at the mask release. The benches use [dict get $pins reset_width], one cycle above the shortest that"
+    lappend lines "settles. tt_1v20_27 and ff_1v32_125 were not swept."
+    lappend lines ""
+    lappend lines "A time-to-digital converter behind the channel must reject a lower hit with no upper"
+    lappend lines "hit and a pair wider than 20.9 ns (the longest 5 fC width at the four corners with"
+    lappend lines "a trimmed threshold spread). Charges that arrive in the last few nanoseconds before"
+    lappend lines "S2 and S3 open are partly cleared and come out as exactly such events"
+    lappend lines "(\`logic\` bench, \`dead_time_misses\`)."
     lappend lines ""
     lappend lines "## Plots"
     lappend lines ""

@@ -14,7 +14,8 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `straddle.spice` | A 10 fC event straddling the mask release after a 100 fC event, hits after its arrival | CI, `channel.toml` |
 | `noise.spice` | Noise charge from `.noise` at the quiescent point of the whole channel | CI, `channel.toml` |
 | `core_noise.spice` | Noise charge of the core with both discriminators as load | CI, `core.toml` |
-| `thresholds.spice` | Both thresholds against 1.5 and 3.5 fC from a slow current ramp into the summing node, 30 mismatch samples | CI, `channel.toml` |
+| `thresholds.spice` | Both thresholds against 1.5 and 3.5 fC from a slow current ramp into the summing node, and the comparators that are high before the ramp; nominal at four corners and 30 mismatch samples at tt | CI, `channel.toml` |
+| `supply_step.spice` | Idle channel with its sequencer, vdd stepped by +20 mV and by -20 mV with a 1 ns edge: hits after the step and the largest move of the shaper and of the CSA output | CI, `channel.toml` |
 | `power.spice` | Supply power over 1 us with one 20 fC event | CI, `channel.toml` |
 | `csa_loop.spice` | CSA loop phase margin (Tian probe), open and in reset with S1's gate at its bootstrapped drive, biased from the bias cell, and the output sink's current and margin to saturation | CI, `channel.toml` |
 | `supply_step.spice` | Idle channel with its sequencer, a 20 mV step on vdd up and then down with a 1 ns edge, hits after each step and the largest move of the shaper and the CSA output from their baselines | CI, `channel.toml` |
@@ -26,11 +27,12 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `csa_step.spice` | CSA step response, Rf*Cf decay and the charge left at `in` by the S1 release | Design time, by hand |
 | `shaper_step.spice` | Shaper step response and release step from a stand-in CSA source | Design time, by hand |
 | `disc_trip.spice` | Discriminator trip points, delays at small overdrive and the mask latch | Design time, by hand |
+| `reset_sweep.tcl` | Runs `event_100fc` at both slow corners for S1 widths 4 to 7 and ShaperLag 2 and 3, each lag from its own d_cosim library (`make sweep`, `doc/reset_sweep.rst`) | By hand, when the reset or its counts change |
 | `crossings.tcl` | Runs the shortest bench of each block at the crossings of the supply, temperature and passive corners (`make crossings`) | By hand, before the corners are closed |
 
 The `model` bench (`model/characterise.tcl`) writes its three decks into its run folder with the corner's models and cells that `signoff` gives it, fits the model's parameters to their waveforms (`measure/fit.tcl`) and runs the model at 5 fC. The `logic` bench (`model/logic.tcl`) and the `flow` bench (`flow/run.tcl`) run no ngspice and have no corner.
 
-The files `fixture.spice`, `fixture_channel.spice`, `fixture_sequencer.spice` and `event_runs.spice` are included by the channel decks and are not run alone. The fixture injects the test charge through a cap_cmim from a step with a 1 ns edge, scaled by the corner's MIM capacitance so that the charge is exact, and co-simulates the sequencer through d_cosim with a 200 MHz clock whose first edge is at 2 ns. The reset pins are set once in `fixture_sequencer.spice` (delay 0, width 7), and a deck that runs without the reset sets its own width of 0.
+The files `fixture.spice`, `fixture_channel.spice`, `fixture_sequencer.spice` and `event_runs.spice` are included by the channel decks and are not run alone. The fixture injects the test charge through a cap_cmim from a step with a 1 ns edge, scaled by the corner's MIM capacitance so that the charge is exact, and co-simulates the sequencer through d_cosim with a 200 MHz clock whose first edge is at 2 ns. The reset pins are set once in `fixture_sequencer.spice` (delay 0, width 7), and the other counts of the sequencer are the defaults of `rtl/sequencer.sv` (ShaperLag 3, MaskHold 3), and a deck that runs without the reset sets its own width of 0.
 
 ## Notes
 
