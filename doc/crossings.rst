@@ -365,18 +365,18 @@ Shaper reset at the slow crossing
 
 With S2 and S3 closed the shaper op-amp runs in unity feedback and drives C1
 through S2, so its margin there was the lowest of any loop (20.1 degrees at
-ss_bcs_1v08_m40 in the table above). A second Miller capacitor of 0.51 pF
+ss_bcs_1v08_m40 in the table above). A second Miller capacitor of 0.36 pF
 (``C2`` in ``shaper_amp``) now joins C1 through a PMOS switch at the output
 while ``rst_shaper`` is asserted. The open loop is unchanged. We ran the
-shaper's two figures at that crossing once on commit 2770658, with the core
-simulated from its extracted layout. The scratch configuration
+shaper's two figures at that crossing once on commit 97499b2, with the core
+simulated from its extracted layout and the sequence of the benches (S1 7
+cycles, S2 and S3 3 more, mask 3 more). The scratch configuration
 ``build/crossings/crossings.toml`` was written by ``write_scratch`` in
 ``bench/crossings.tcl`` alone, without the rest of the script:
 
 .. code-block:: sh
 
-   signoff sim build/crossings/crossings.toml event_100fc --corner ss_bcs_1v08_m40
-   signoff sim build/crossings/crossings.toml shaper_loop --corner ss_bcs_1v08_m40
+   signoff sim -j 2 build/crossings/crossings.toml event_100fc shaper_loop --corner ss_bcs_1v08_m40 --samples 0
 
 .. list-table::
    :header-rows: 1
@@ -386,17 +386,55 @@ simulated from its extracted layout. The scratch configuration
      - Value
    * - shaper_loop
      - ``phase_margin_reset_deg``
-     - 50.7 (at 91.5 MHz)
+     - 41.2 (at 97.0 MHz)
    * - shaper_loop
      - ``phase_margin_deg``
-     - 55.3
+     - 55.4
    * - event_100fc
      - ``recovery_ns``
-     - 91.8
+     - 86.8
    * - event_100fc
      - ``release_step_mv``
-     - 1.4
+     - 0.94
 
-After S2 and S3 close the output overshoots its baseline by 10.8 mV once and
-settles within 1 mV by 68 ns, without ringing. The event was run with
-``--samples 0``. Only these two benches were rerun at the crossing.
+The reset margin there is below the 45 degrees that the own row holds at
+the four corners. A first cut with 0.51 pF gave 50.7 degrees at this crossing
+but needed a longer S1 at ss_1v08_m40 (``doc/design_failures.rst``), so the
+crossing stands in ``signoff/pending``. The event itself recovers as at the
+corners. Only these two benches were rerun at the crossing.
+
+Thresholds at fast process, low supply and hot
+----------------------------------------------
+
+At ff_1v32_125 with the supply at 1.08 V the lower discriminator used to trip
+4.5 mV below the baseline instead of about 8 mV, and one of the 30 mismatch
+samples had its lower comparator high at idle. The discriminator's output
+stage now trips at its conversion stage's mirror voltage (``doc/design_failures.rst``).
+We ran the thresholds bench there with its 30 fixed-seed samples once, on
+commit 97499b2, the bias, ladder and discriminators from their schematics and
+the core from its layout:
+
+.. code-block:: sh
+
+   signoff sim -j 4 signoff/channel.toml thresholds --corner ff_1v32_125 --at vdd=1.08
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - 30 samples, 3 sigma about the mean
+   * - ``lower_error_fc``
+     - -0.10
+     - -2.06 to +1.84
+   * - ``upper_error_fc``
+     - +0.12
+     - -1.26 to +1.52
+   * - ``idle_high``
+     - 0
+     - 0 in every sample
+
+No comparator is high at idle in any sample. The spread is twice that at tt,
+because the preamplifier's first stage has a gain near 1 at this crossing: the
+cascode gate of its input pair would need to sit above vdd. It stands in
+``signoff/pending``.

@@ -7,7 +7,7 @@ shaper baseline, 30% and 70% of the 5 fC peak at the typical corner. The time
 between their rising edges encodes the charge, from about 12.5 ns at 5 fC down
 to under 1.5 ns at 100 fC. Once the upper discriminator has fired, a
 SystemVerilog sequencer shorts the CSA and shaper capacitors and masks both
-discriminators, so the channel is ready again 90 to 125 ns after the charge
+discriminators, so the channel is ready again 87 to 117 ns after the charge
 instead of waiting for the 380 ns tail of a time-invariant shaper. The
 method follows "Time-Variant Front-End Read-Out Electronics for High-Data-Rate
 Detectors" (Sharifi et al., Electronics, 2021), Sections 3.1 and 3.2.
@@ -32,66 +32,82 @@ The charge amplifier and the shaper (`csa_amp`, `csa_feedback`,
 (`layout/core.tcl`). The bias, the ladder and the discriminators are not drawn
 yet and are simulated from their schematics with estimated wire loads, so
 `signoff` labels these figures "on the schematic". They come from
-`signoff run signoff/channel.toml` and `signoff run signoff/core.toml` inside
-`.ci/run` on a clean clone of commit d08da99, read from
-`build/signoff/channel/spec/values.csv` and the benches' logs (the run of
-799b65f gave the same values). The datasheet (`doc/datasheet.md`) was built
-by `make datasheet` from that run and gives every row with its least,
-typical and greatest figure and where each comes from.
+`signoff run signoff/channel.toml` on commit 5007d33 (19.3 minutes on 8
+cores, 121 CPU minutes), read from `build/signoff/channel/spec/values.csv`.
+It ended SIGNOFF OPEN: 37 of 39 rows met, and the two open rows are the
+supply-step rows of `signoff/pending`. The datasheet (`doc/datasheet.md`),
+built by `make datasheet` from the clean-clone `.ci/run` named there, gives
+every row with its least, typical and greatest figure.
 
 | Figure | Limit | tt_1v20_27 | ss_1v08_m40 | ss_1v08_125 | ff_1v32_125 |
 |---|---|---|---|---|---|
-| Recovery after 5 fC, worse of two clock phases (ns) | at most 150 | 114.3 | 124.3 | 121.8 | 109.3 |
-| Recovery after 100 fC (ns) | at most 150 | 91.8 | 96.8 | 96.8 | 91.8 |
-| Pair width error, 20 fC 200 ns apart (%) | at most 5 | 0.08 | 0.44 | 0.29 | 0.02 |
-| Peaking time, 20 fC, no reset (ns) | 36 to 68 | 50.4 | 63.0 | 62.4 | 40.4 |
-| Noise charge, .noise estimate (fC rms) | at most 0.25 | 0.163 | 0.159 | 0.193 | 0.199 |
-| Core noise, `core_noise` (fC rms) | at most 0.25 | 0.163 | 0.159 | 0.193 | 0.199 |
-| Lower threshold error, mean less and plus 3 sigma of 30 samples (fC) | within 1 | -0.78 to 0.47 | | | |
-| Upper threshold error, mean less and plus 3 sigma of 30 samples (fC) | within 1 | -0.77 to 0.59 | | | |
+| Recovery after 5 fC, worse of two clock phases (ns) | at most 150 | 104.3 | 116.8 | 114.3 | 104.3 |
+| Recovery after 100 fC (ns) | at most 150 | 86.8 | 86.8 | 86.8 | 86.8 |
+| Pair width error, 20 fC 200 ns apart (%) | at most 5 | 0.68 | 0.75 | 1.41 | 0.98 |
+| Peaking time, 20 fC, no reset (ns) | 36 to 68 | 50.1 | 61.9 | 62.2 | 40.8 |
+| Noise charge, .noise estimate (fC rms) | at most 0.25 | 0.153 | 0.144 | 0.184 | 0.188 |
+| Lower threshold error, 3 sigma about the mean of 30 samples (fC) | within 1 | -0.79 to 0.72 | | | |
+| Upper threshold error, 3 sigma about the mean of 30 samples (fC) | within 1 | -0.54 to 0.63 | | | |
 | Falling width steps, 5 to 50 fC | at least 3 | 3 | 3 | 3 | 3 |
-| Width at 5 fC (ns) | 11.25 to 13.75 | 12.40 | | | |
+| Width at 5 fC (ns) | 11.25 to 13.75 | 12.64 | | | |
 | Events encoded of 5 | 5 | 5 | 5 | 5 | 5 |
-| Supply power at 1.2 V (mW) | at most 1.8 | 1.55 | | | |
-| CSA phase margin (deg) | at least 45 | 89.8 | 91.8 | 90.4 | 95.2 |
-| Shaper phase margin (deg) | at least 45 | 57.0 | 61.1 | 67.7 | 57.1 |
+| Supply power at 1.2 V (mW) | at most 1.8 | 1.56 | | | |
+| CSA phase margin (deg) | at least 45 | 90.0 | 91.4 | 91.5 | 104.7 |
+| Shaper phase margin (deg) | at least 45 | 57.2 | 61.4 | 67.9 | 57.5 |
 | Bias settling after a 10 us ramp (us) | at most 10 | 0 | 0 | 0 | 0 |
-| Model 5 fC width against the transistors (%) | at most 5 | 0.97 | 0.30 | 0.38 | 1.74 |
+| Model 5 fC width against the transistors (%) | at most 5 | 2.73 | 2.27 | 2.41 | 2.24 |
 | Failures of the sequencer testbench around the model | 0 | 0 | | | |
 | Unknown outputs after reset in Icarus | 0 | 0 | | | |
 | Routing and antenna violations, stock flow | 0 | 0 | | | |
-| Setup and hold slack, slow Liberty, 5% derate (ns) | at least 0 | 1.67 and 0.29 | | | |
-| Setup and hold slack, fast Liberty, 5% derate (ns) | at least 0 | 1.87 and 0.12 | | | |
-| Recovery after a 100 fC event in the release (ns) | at most 150 (own row) | 87.8 | 92.8 | 92.8 | 87.8 |
+| Setup and hold slack, slow Liberty, 5% derate (ns) | at least 0 | 1.67 and 0.12 | | | |
+| Setup and hold slack, fast Liberty, 5% derate (ns) | at least 0 | 1.87 and 0.06 | | | |
+| Shaper phase margin with S2 and S3 closed (deg) | at least 45 (own row) | 54.5 | 52.6 | 64.0 | 48.3 |
+| CSA phase margin with S1 closed and boosted (deg) | at least 45 (own row) | 76.9 | 77.6 | 76.4 | 74.3 |
+| CSA output sink, margin to saturation (mV) | at least 10 (own row) | 33.1 | 37.4 | 31.3 | 15.6 |
+| Nominal lower threshold error (fC) | within 0.5 (own row) | -0.07 | 0.06 | -0.10 | 0.00 |
+| Nominal upper threshold error (fC) | within 0.5 (own row) | 0.01 | 0.36 | 0.25 | 0.16 |
+| Model widths at 5 to 100 fC, worst charge (%) | at most 5 (own row) | 3.68 | 3.78 | 3.22 | 2.45 |
+| Hits after a 20 mV supply step | 0 (own row, open) | 0 | 0 | 1 | 0 |
+| Shaper move after a 20 mV supply step (mV) | at most 4 (own row, open) | 12.0 | 12.6 | 13.0 | 11.4 |
+| Sequencer idle power, gate level (uW) | at most 60 (own row) | 45.1 | | | |
+| Misencoded events that the rejection rule accepts | 0 (own row) | 0 | | | |
+| Recovery after a 100 fC event in the release (ns) | at most 150 (own row) | 87.8 | 87.8 | 87.8 | 92.8 |
 | Hits from an event straddling the mask release | 0 (own row) | 0 | 0 | 0 | 0 |
-| 5 fC peak beyond the upper tap (%) | at least 10 (own row) | 29.9 | 23.1 | 25.6 | 33.0 |
-| Release step after 5 fC (mV) | within 5 (own row) | -0.90 | -0.92 | -1.21 | -1.44 |
-| Release step after 100 fC (mV) | within 5 (own row) | -0.97 | -0.95 | -1.20 | -1.53 |
-| Recovery after 5 fC, 10 mismatch samples (ns) | at most 150 each (own row) | 111.8 to 116.8 | | | |
+| 5 fC peak beyond the upper tap (%) | at least 10 (own row) | 30.2 | 23.6 | 25.7 | 27.1 |
+| Release step after 5 fC (mV) | within 5 (own row) | 0.77 | 2.40 | 1.65 | -0.16 |
+| Release step after 100 fC (mV) | within 5 (own row) | 0.70 | 2.70 | 1.61 | -0.23 |
+| Recovery after 5 fC, 10 mismatch samples (ns) | at most 150 each (own row) | 101.8 to 106.8 | | | |
+| Supply power at every corner (mW) | 1.8 (stretch, printed) | 1.56 | 0.75 | 1.51 | 3.24 |
 
-The threshold rows take 30 fixed-seed mismatch samples at tt_1v20_27 and show
-3 sigma about the mean. Power and the 5 fC width are judged at tt_1v20_27 only,
-as the specification sets them. The power row covers the channel's
-transistors; the routed sequencer adds 194 uW idle or 440 uW at the flow's
-default activity (`doc/datasheet.md`). The logic and flow rows have no analog
-corner and are printed under tt_1v20_27. The stretch rows are printed and gate nothing:
-recovery within 100 ns is met after 100 fC at every corner and missed after
-5 fC at every corner (109 to 124 ns), and the width falls through 100 fC in
-all 10 mismatch samples. The core's DRC, LVS and extraction pass
-(`SIGNOFF PASS core`). That `.ci/run` took 22.8 minutes on 8 cores and 143 CPU
-minutes in all, against the specification's aim of 30 minutes.
+The threshold rows take 30 fixed-seed mismatch samples at tt_1v20_27, and
+no comparator is high at idle in any of them. Power and the 5 fC width are
+judged at tt_1v20_27 only, as the specification sets them. The logic and flow
+rows have no analog corner and are printed under tt_1v20_27. The routed
+sequencer draws 45.1 uW idle and 59.0 uW with an event every microsecond in
+gate-level runs, so the channel with its sequencer draws 1.60 and 1.62 mW at
+tt. The supply must be sized for 3.24 mW a channel at ff_1v32_125, where the
+bias current follows the fast process and the low rppd. The stretch rows are
+printed and gate nothing: recovery within 100 ns is met after 100 fC at every
+corner and missed after 5 fC at every corner (104 to 117 ns), and the width
+falls through 100 fC in all 10 mismatch samples. The core's DRC, LVS and
+extraction pass (`SIGNOFF PASS core`).
+
+The reset runs S1 for the width pins' count of 5 ns cycles (7 in the
+benches), S2 and S3 3 cycles longer and the mask 3 cycles after them. After
+100 fC a width of 6 is the shortest that settles at ss_1v08_m40 and 4 at
+ss_1v08_125, the shortest swept there (`doc/reset_sweep.rst`, made by `make
+sweep` outside CI). A shorter width opens S1 before the shaper op-amp has
+recharged C1 and leaves the CSA stepped: at ss_1v08_m40 width 5 recovers in
+about 235 ns and width 4 in about 305 ns. tt_1v20_27 and ff_1v32_125 were
+not swept. A time-to-digital converter behind the channel must reject a
+lower hit with no upper hit and a pair wider than 20.9 ns; charges that
+arrive just before S2 and S3 open come out as such events.
 
 The amplifiers' share of the peaking time is the peak less the RC product of
 the passive network alone. The RC products come from a scratch deck that
 drives the network from an ideal step into an ideal amplifier, which is not
-kept in the repository. The share spreads by 2.0 from the fast to the slow
-cold corner, against a design aim of 1.5 (see `doc/design_failures.rst`).
-
-| | tt_1v20_27 | ss_1v08_m40 | ss_1v08_125 | ff_1v32_125 |
-|---|---|---|---|---|
-| RC product alone (ns) | 39.2 | 46.9 | 48.3 | 32.4 |
-| Peaking time, extracted core (ns) | 50.4 | 63.0 | 62.4 | 40.4 |
-| Amplifiers' share (ns) | 11.3 | 16.1 | 14.1 | 8.1 |
+kept in the repository. The share spreads by about 2 from the fast to the
+slow cold corner, against a design aim of 1.5 (see `doc/design_failures.rst`).
 
 ## Use
 
@@ -102,8 +118,9 @@ These commands do all the set-up and checking on a machine of this kind:
 | `make` | Netlists the xschem leaves into `build/cells/`, builds the sequencer's d_cosim library with `ngspice vlnggen`, and draws the core with Magic into `build/layout/fixed/` |
 | `make channel CORNER=tt_1v20_27` | Runs the event, pair and width benches at one corner in one `signoff sim` call and prints their figures |
 | `make core CORNER=tt_1v20_27` | Draws the core, renders `doc/core_layout.png`, runs `signoff run signoff/core.toml` (DRC, LVS, extraction, core noise) and the event benches on the extracted core |
+| `make sweep` | Runs `event_100fc` at both slow corners for S1 widths 4 to 7 and ShaperLag 2 and 3 and writes `doc/reset_sweep.rst`, outside CI |
 | `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive corners, outside CI (`doc/crossings.rst`) |
-| `make model CORNER=tt_1v20_27` | Characterises the real-number model at one corner from block runs and prints its parameters and its 5 fC width against the transistors (`doc/model.rst`) |
+| `make model CORNER=tt_1v20_27` | Characterises the real-number model at one corner from block runs and prints its parameters and its widths at 5 to 100 fC against the transistors (`doc/model.rst`) |
 | `make rate` | Characterises the model at tt_1v20_27, runs seeded Poisson trains through it with the reset and without, and writes `doc/rate.md`, `doc/rate.png` and `doc/transfer.png`, outside CI |
 | `make logic` | Runs the self-checking sequencer testbench around the model, its reset test, and the stock OpenROAD flow on the sequencer |
 | `make datasheet` | Builds `doc/datasheet.md` and `doc/event_5fc.png` from the last `signoff run` of each configuration and the rate record |
@@ -142,10 +159,16 @@ plots with gnuplot from Debian's packages (`gnuplot-nox`).
 | `rst_n` | input | Asynchronous reset, active low |
 | `cmp_upper` | input | Raw upper comparator, synchronised in two stages |
 | `delay[3:0]` | input | Cycles from the synchronised edge to the reset. The benches use 0 |
-| `width[3:0]` | input | Cycles for which S1 is closed. 0 disables reset and mask. The benches use 7. A scratch run with 6 still settled after 100 fC at both ss corners on the schematic, so 7 leaves one cycle of margin |
+| `width[3:0]` | input | Cycles for which S1 is closed. 0 disables reset and mask. The benches use 7, one above the shortest that settles at ss_1v08_m40 |
 | `rst_amp` | output | Closes S1 |
-| `rst_shaper` | output | Closes S2 and S3, four cycles longer than `rst_amp` |
+| `rst_shaper` | output | Closes S2 and S3, three cycles longer than `rst_amp` |
 | `mask` | output | Holds both hit outputs low, three cycles longer than `rst_shaper` |
+
+At delay 0 the reset starts on the clock edge after the synchronised crossing.
+The state machine is clocked through the kit's gating cell `sg13g2_lgcp_1`,
+which is open whenever the sequencer is not armed and quiet; the synchroniser
+is clocked always. The counts after S1 are the parameters `ShaperLag` and
+`MaskHold` of `rtl/sequencer.sv`.
 
 If `cmp_upper` is still high when the mask is due to fall, the reset is
 repeated under the same mask. A new event is accepted only after `cmp_upper`
