@@ -359,7 +359,7 @@ proc datasheet::main {} {
     lappend lines "The sequencer holds S1 for the width pins' count of 5 ns cycles, S2 and S3 3 cycles"
     lappend lines "longer and the mask 3 cycles after that. After 100 fC a width of 6 is the shortest"
     lappend lines "that settles at ss_1v08_m40 and 4 at ss_1v08_125, the shortest swept there"
-    lappend lines "([reset_sweep.rst](reset_sweep.rst), made outside CI). A shorter width opens S1"
+    lappend lines "(\[reset_sweep.rst\](reset_sweep.rst), made outside CI). A shorter width opens S1"
     lappend lines "before the shaper op-amp has recharged C1, which leaves the CSA stepped: at ss_1v08_m40"
     lappend lines "width 5 recovers in about 235 ns and width 4 in about 305 ns with a 16 mV step toward the"
     lappend lines "thresholds at the mask release. The benches use [dict get $pins reset_width], one cycle above the shortest that"

@@ -105,46 +105,48 @@ which the project's ``model_widths`` row holds to 5% at every corner.
 Agreement
 ---------
 
-In the clean-clone ``.ci/run`` of d08da99 the ``model`` bench gave:
+In the ``signoff run`` of commit 5007d33 the ``model`` bench gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - 5 fC width, transistors (ns)
-     - Model against transistors (%)
+     - 5 fC width, model against transistors (%)
+     - Worst of 5 to 100 fC (%)
      - Undershoot after 5 fC, transistors and model (mV)
    * - tt_1v20_27
-     - 12.40
-     - 0.97
-     - 1.49 and 1.35
+     - 12.64
+     - 2.73
+     - 3.68
+     - 1.49 and 1.36
    * - ss_1v08_m40
-     - 18.88
-     - 0.30
-     - 1.05 and 0.86
+     - 18.41
+     - 2.27
+     - 3.77
+     - 1.04 and 0.87
    * - ss_1v08_125
-     - 17.97
-     - 0.38
-     - 1.45 and 1.29
+     - 18.63
+     - 2.41
+     - 3.22
+     - 1.45 and 1.28
    * - ff_1v32_125
-     - 9.38
-     - 1.74
-     - 2.16 and 2.02
+     - 11.49
+     - 2.24
+     - 2.45
+     - 1.84 and 1.73
 
 Limits
 ------
 
-The model is held to the transistors at 5 fC, where both thresholds are
-crossed well up the pulse. At larger charges the lower threshold is crossed
-within the first few nanoseconds. There the transistor pulse lags: at
-tt_1v20_27 it reaches 1.5% of its peak 3.1 ns after the charge and then rises
-much like an ideal CR-RC, while the model's pulse, made of poles alone, starts
-at once. The model's widths therefore come out 13 to 21% long from 10 to
-100 fC at tt_1v20_27 (doc/rate.md), and the rate record, which holds every
-event to the model's own isolated width, is not affected. A fit with a
-transport delay ahead of the shaper, to the crossing times of the rise from
-1.5% to 100% of the peak, was tried on the same runs at tt_1v20_27. It brought
-10 to 100 fC within 5 to 9% but left 5 fC 2.9% short, and was not taken.
+The CSA's rise, its slew limit and the shaper gain are fitted to five widths,
+so the model holds the transfer curve at the charges that the bench runs and
+between them, but its pulse shape in the first nanoseconds is a fit, not the
+transistors' own. The undershoot figures come from the waveform fit, before
+the shaper gain is scaled. The delay laws are fitted to the crossings of
+single events, so a pulse that rides on the tail of an earlier one is timed
+by the same law. The rate record holds every event to the model's own
+isolated width and does not depend on that.
 
 We first fitted the delay as ``d_fast + k / sqrt(S)``, which missed the
 measured delays by up to 0.35 ns, and the shaper without weighting, which left

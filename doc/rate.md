@@ -10,49 +10,49 @@ gives no lower and then upper hit before the next event arrives. This record is 
 outside CI.
 
 The model's parameters come from a fresh run of the `model` bench at tt_1v20_27 in the same
-`make rate`, on commit 799b65f. Command: `make rate` (seed 1, 1000 events a rate).
+`make rate`, on commit e7e2e03. Command: `make rate` (seed 1, 1000 events a rate).
 
 | Rate (MHz) | Good, reset | Lost, reset | Good, width 0 | Lost, width 0 |
 |---|---|---|---|---|
-| 0.1 | 0.989 | 0.010 | 0.820 | 0.030 |
-| 0.2 | 0.977 | 0.020 | 0.653 | 0.062 |
-| 0.5 | 0.948 | 0.045 | 0.323 | 0.167 |
-| 1 | 0.895 | 0.091 | 0.129 | 0.291 |
-| 2 | 0.801 | 0.173 | 0.064 | 0.439 |
-| 5 | 0.624 | 0.337 | 0.034 | 0.629 |
-| 10 | 0.428 | 0.512 | 0.028 | 0.755 |
+| 0.1 | 0.989 | 0.009 | 0.847 | 0.029 |
+| 0.2 | 0.979 | 0.018 | 0.718 | 0.061 |
+| 0.5 | 0.952 | 0.041 | 0.447 | 0.167 |
+| 1 | 0.911 | 0.077 | 0.225 | 0.286 |
+| 2 | 0.831 | 0.149 | 0.115 | 0.437 |
+| 5 | 0.652 | 0.308 | 0.079 | 0.625 |
+| 10 | 0.465 | 0.464 | 0.038 | 0.754 |
 
-Rising-edge width at tt_1v20_27 from the model and from the transistors of the `widths`
-bench in the same run. The model is held to the transistors at 5 fC only. Above that
-the lower threshold is crossed in the first few nanoseconds of the pulse, where the
-model's pulse starts earlier than the transistors' (doc/model.rst), so its widths
-come out long there.
+Rising-edge width at tt_1v20_27 from the model and from the whole channel on transistors, with
+the charge amplifier and the shaper extracted from their layout, both from the same `model`
+run. The CSA rise, its slew limit and the shaper gain are fitted to these five widths
+(doc/model.rst).
 
 | Charge (fC) | Model (ns) | Transistors (ns) | Model against transistors |
 |---|---|---|---|
-| 5 | 12.518 | 12.399 | +1.0% |
-| 10 | 5.451 | 4.819 | +13.1% |
-| 20 | 3.060 | 2.538 | +20.6% |
-| 50 | 1.699 | 1.431 | +18.7% |
-| 100 | 1.183 | 1.024 | +15.6% |
+| 5 | 12.291 | 12.637 | -2.7% |
+| 10 | 4.927 | 4.800 | +2.6% |
+| 20 | 2.615 | 2.534 | +3.2% |
+| 50 | 1.423 | 1.448 | -1.7% |
+| 100 | 1.015 | 1.054 | -3.7% |
 
 Model parameters:
 
 | Parameter | Value |
 |---|---|
-| CsaGain | 2.49215e+12 |
-| CsaRiseNs | 4.23743 |
-| CsaDecayNs | 2070.43 |
-| ShaperGain | 4.58522 |
-| ShaperCrNs | 61.1307 |
-| ShaperRcNs | 35.6874 |
-| ShaperAmpNs | 0.00933335 |
+| CsaGain | 2.49716e+12 |
+| CsaRiseNs | 1.77522 |
+| CsaDecayNs | 2066.47 |
+| ShaperGain | 4.63565 |
+| ShaperCrNs | 60.2104 |
+| ShaperRcNs | 36.2616 |
+| ShaperAmpNs | 0.217659 |
 | BaselineV | 0.797935 |
-| LowerTripV | 0.790691 |
-| LowerDelayNs | 1.1881 |
-| LowerSpreadNs | 2.37227 |
-| LowerKnee | 2.95121 |
-| UpperTripV | 0.779699 |
-| UpperDelayNs | 1.67356 |
-| UpperSpreadNs | 2.0826 |
-| UpperKnee | 3.01995 |
+| LowerTripV | 0.790345 |
+| UpperTripV | 0.779367 |
+| LowerDelayNs | 2.96929 |
+| LowerSpreadNs | 2.71979 |
+| LowerKnee | 1.47911 |
+| UpperDelayNs | 3.35483 |
+| UpperSpreadNs | 2.60182 |
+| UpperKnee | 1.90546 |
+| CsaSlewVPerNs | 0.400944 |
