@@ -32,12 +32,15 @@ The charge amplifier and the shaper (`csa_amp`, `csa_feedback`,
 (`layout/core.tcl`). The bias, the ladder and the discriminators are not drawn
 yet and are simulated from their schematics with estimated wire loads, so
 `signoff` labels these figures "on the schematic". They come from
-`signoff run signoff/channel.toml` on commit 5007d33 (19.3 minutes on 8
-cores, 121 CPU minutes), read from `build/signoff/channel/spec/values.csv`.
-It ended SIGNOFF OPEN: 37 of 39 rows met, and the two open rows are the
-supply-step rows of `signoff/pending`. The datasheet (`doc/datasheet.md`),
-built by `make datasheet` from the clean-clone `.ci/run` named there, gives
-every row with its least, typical and greatest figure.
+`.ci/run` on a clean clone of commit e7e2e03 with an empty HOME, read from
+`build/signoff/channel/spec/values.csv` (an earlier `signoff run` of 5007d33
+gave the same values). It ended SIGNOFF OPEN on channel, 37 of 39 rows met
+with the two supply-step rows of `signoff/pending` open, and SIGNOFF PASS on
+core. That `.ci/run` took 23.1 minutes on 8 cores and about 130 CPU minutes
+in all, against the specification's aim of 30 minutes; on 2 cores we expect
+about 70 minutes. The datasheet (`doc/datasheet.md`), built by `make
+datasheet` from that run, gives every row with its least, typical and
+greatest figure.
 
 | Figure | Limit | tt_1v20_27 | ss_1v08_m40 | ss_1v08_125 | ff_1v32_125 |
 |---|---|---|---|---|---|

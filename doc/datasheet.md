@@ -31,64 +31,98 @@ ready for the next event long before the tail of a time-invariant shaper has dec
 | clk | digital input | vdd/vss | 200 MHz bench clock of the sequencer |
 | rst_n | digital input | vdd/vss | asynchronous, active low |
 | delay[3:0] | digital input | vdd/vss | 0 cycles from the synchronised upper crossing to the reset |
-| width[3:0] | digital input | vdd/vss | 7 cycles of S1; 0 disables the reset and the mask |
+| width[3:0] | digital input | vdd/vss | 7 cycles of S1; 0 disables the reset and the mask; see Reset settings |
 | hit_lower, hit_upper | digital output | vdd/vss | discriminator outputs after the mask |
 | cmp_upper | digital output | vdd/vss | upper comparator before the mask, to the sequencer |
 
 ## Figures
 
-Every figure below comes from `signoff run signoff/channel.toml` (SIGNOFF PASS)
+Every figure below comes from `signoff run signoff/channel.toml` (SIGNOFF OPEN)
 and `signoff run signoff/core.toml` (SIGNOFF PASS), and every input that the two runs
-hashed matches commit dae1531. The charge amplifier and the shaper are simulated as
+hashed matches commit 304287c. The charge amplifier and the shaper are simulated as
 extracted from their layout, and the bias, ladder and discriminators from their schematics.
 The source column says which, and noise is a .noise estimate at the quiescent point.
 The status is signoff's own word for the row.
 
 | Row | Limit | tt_1v20_27 | ss_1v08_m40 | ss_1v08_125 | ff_1v32_125 | Min | Typ | Max | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| recovery_5fc | at most 150 ns | 114.3 | 124.3 | 121.8 | 109.3 | 109.3 | 114.3 | 124.3 | core extracted, other blocks schematic | met on the schematic |
-| recovery_100fc | at most 150 ns | 91.77 | 96.77 | 96.81 | 91.79 | 91.77 | 91.77 | 96.81 | core extracted, other blocks schematic | met on the schematic |
-| pair_width | at most 5 % | 0.0751 | 0.438 | 0.288 | 0.0197 | 0.0197 | 0.0751 | 0.438 | core extracted, other blocks schematic | met on the schematic |
-| peaking_time | 36 to 68 ns | 50.45 | 62.98 | 62.39 | 40.44 | 40.44 | 50.45 | 62.98 | core extracted, other blocks schematic | met on the schematic |
-| noise | at most 0.25 fC | 0.163 | 0.159 | 0.193 | 0.199 | 0.159 | 0.163 | 0.199 | core extracted, other blocks schematic, .noise estimate at the quiescent point | met on the schematic |
-| threshold_lower | -1 to 1 fC | -0.778 to 0.471 |  |  |  | -0.778 | -0.778 to 0.471 | 0.471 | core extracted, other blocks schematic | met on the schematic |
-| threshold_upper | -1 to 1 fC | -0.773 to 0.586 |  |  |  | -0.773 | -0.773 to 0.586 | 0.586 | core extracted, other blocks schematic | met on the schematic |
+| recovery_5fc | at most 150 ns | 104.3 | 116.8 | 114.3 | 104.3 | 104.3 | 104.3 | 116.8 | core extracted, other blocks schematic | met on the schematic |
+| recovery_100fc | at most 150 ns | 86.77 | 86.77 | 86.78 | 86.78 | 86.77 | 86.77 | 86.78 | core extracted, other blocks schematic | met on the schematic |
+| pair_width | at most 5 % | 0.678 | 0.746 | 1.41 | 0.984 | 0.678 | 0.678 | 1.41 | core extracted, other blocks schematic | met on the schematic |
+| peaking_time | 36 to 68 ns | 50.05 | 61.88 | 62.21 | 40.77 | 40.77 | 50.05 | 62.21 | core extracted, other blocks schematic | met on the schematic |
+| noise | at most 0.25 fC | 0.153 | 0.144 | 0.184 | 0.188 | 0.144 | 0.153 | 0.188 | core extracted, other blocks schematic, .noise estimate at the quiescent point | met on the schematic |
+| threshold_lower | -1 to 1 fC | -0.787 to 0.72 |  |  |  | -0.787 | -0.787 to 0.72 | 0.72 | core extracted, other blocks schematic | met on the schematic |
+| threshold_upper | -1 to 1 fC | -0.543 to 0.629 |  |  |  | -0.543 | -0.543 to 0.629 | 0.629 | core extracted, other blocks schematic | met on the schematic |
 | width_falling | at least 3 | 3.00 | 3.00 | 3.00 | 3.00 | 3.00 | 3.00 | 3.00 | core extracted, other blocks schematic | met on the schematic |
-| power | at most 1.8 mW | 1.55 |  |  |  | 1.55 | 1.55 | 1.55 | core extracted, other blocks schematic | met on the schematic |
-| width_5fc_typical | 11.25 to 13.75 ns | 12.40 |  |  |  | 12.40 | 12.40 | 12.40 | core extracted, other blocks schematic | met on the schematic |
+| power | at most 1.8 mW | 1.56 |  |  |  | 1.56 | 1.56 | 1.56 | core extracted, other blocks schematic | met on the schematic |
+| width_5fc_typical | 11.25 to 13.75 ns | 12.64 |  |  |  | 12.64 | 12.64 | 12.64 | core extracted, other blocks schematic | met on the schematic |
 | events_encoded | at least 5 | 5.00 | 5.00 | 5.00 | 5.00 | 5.00 | 5.00 | 5.00 | core extracted, other blocks schematic | met on the schematic |
-| csa_phase_margin | at least 45 deg | 89.79 | 91.81 | 90.44 | 95.16 | 89.79 | 89.79 | 95.16 | core extracted, other blocks schematic | met on the schematic |
-| shaper_phase_margin | at least 45 deg | 57.04 | 61.14 | 67.65 | 57.13 | 57.04 | 57.04 | 67.65 | core extracted, other blocks schematic | met on the schematic |
+| csa_phase_margin | at least 45 deg | 90.02 | 91.38 | 91.47 | 104.7 | 90.02 | 90.02 | 104.7 | core extracted, other blocks schematic | met on the schematic |
+| shaper_phase_margin | at least 45 deg | 57.23 | 61.36 | 67.88 | 57.53 | 57.23 | 57.23 | 67.88 | core extracted, other blocks schematic | met on the schematic |
 | bias_startup | at most 10 us | 0 | 0 | 0 | 0 | 0 | 0 | 0 | core extracted, other blocks schematic | met on the schematic |
-| model_agreement | at most 5 % | 0.967 | 0.303 | 0.377 | 1.74 | 0.303 | 0.967 | 1.74 | model against the transistors | met on the schematic |
+| model_agreement | at most 5 % | 2.73 | 2.27 | 2.41 | 2.24 | 2.24 | 2.73 | 2.73 | model against the transistors | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  |  | 0 | 0 | 0 | model and RTL in Icarus | met |
 | logic_reset | at most 0 | 0 |  |  |  | 0 | 0 | 0 | model and RTL in Icarus | met |
 | flow_violations | at most 0 | 0 |  |  |  | 0 | 0 | 0 | routed sequencer, stock flow | met |
 | flow_setup_slow | at least 0 ns | 1.67 |  |  |  | 1.67 | 1.67 | 1.67 | routed sequencer, stock flow | met |
-| flow_hold_slow | at least 0 ns | 0.291 |  |  |  | 0.291 | 0.291 | 0.291 | routed sequencer, stock flow | met |
+| flow_hold_slow | at least 0 ns | 0.124 |  |  |  | 0.124 | 0.124 | 0.124 | routed sequencer, stock flow | met |
 | flow_setup_fast | at least 0 ns | 1.87 |  |  |  | 1.87 | 1.87 | 1.87 | routed sequencer, stock flow | met |
-| flow_hold_fast | at least 0 ns | 0.124 |  |  |  | 0.124 | 0.124 | 0.124 | routed sequencer, stock flow | met |
+| flow_hold_fast | at least 0 ns | 0.055 |  |  |  | 0.055 | 0.055 | 0.055 | routed sequencer, stock flow | met |
 | width_monotonic_mismatch (stretch) | at least 4 | 4.00 to 4.00 |  |  |  | 4.00 | 4.00 to 4.00 | 4.00 | core extracted, other blocks schematic | met on the schematic (stretch) |
-| recovery_5fc_stretch (stretch) | at most 100 ns | 114.3 | 124.3 | 121.8 | 109.3 | 109.3 | 114.3 | 124.3 | core extracted, other blocks schematic | missed on the schematic (stretch) |
-| recovery_100fc_stretch (stretch) | at most 100 ns | 91.77 | 96.77 | 96.81 | 91.79 | 91.77 | 91.77 | 96.81 | core extracted, other blocks schematic | met on the schematic (stretch) |
-| late_event_recovery | at most 150 ns | 87.77 | 92.77 | 92.77 | 87.80 | 87.77 | 87.77 | 92.77 | core extracted, other blocks schematic | met on the schematic |
+| recovery_5fc_stretch (stretch) | at most 100 ns | 104.3 | 116.8 | 114.3 | 104.3 | 104.3 | 104.3 | 116.8 | core extracted, other blocks schematic | missed on the schematic (stretch) |
+| recovery_100fc_stretch (stretch) | at most 100 ns | 86.77 | 86.77 | 86.78 | 86.78 | 86.77 | 86.77 | 86.78 | core extracted, other blocks schematic | met on the schematic (stretch) |
+| late_event_recovery | at most 150 ns | 87.77 | 87.77 | 87.77 | 92.81 | 87.77 | 87.77 | 92.81 | core extracted, other blocks schematic | met on the schematic |
 | straddle_hits | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | core extracted, other blocks schematic | met on the schematic |
-| upper_clearance | at least 10 % | 29.92 | 23.09 | 25.63 | 33.01 | 23.09 | 29.92 | 33.01 | core extracted, other blocks schematic | met on the schematic |
-| release_step_5fc | -5 to 5 mV | -0.897 | -0.917 | -1.21 | -1.44 | -1.44 | -0.897 | -0.897 | core extracted, other blocks schematic | met on the schematic |
-| release_step_100fc | -5 to 5 mV | -0.967 | -0.949 | -1.20 | -1.53 | -1.53 | -0.967 | -0.949 | core extracted, other blocks schematic | met on the schematic |
-| release_mismatch | at most 150 ns | 111.8 to 116.8 |  |  |  | 111.8 | 111.8 to 116.8 | 116.8 | core extracted, other blocks schematic | met on the schematic |
-| core_noise | at most 0.25 fC | 0.163 | 0.159 | 0.193 | 0.199 | 0.159 | 0.163 | 0.199 | core extracted, .noise estimate at the quiescent point | met |
+| upper_clearance | at least 10 % | 30.24 | 23.59 | 25.67 | 27.09 | 23.59 | 30.24 | 30.24 | core extracted, other blocks schematic | met on the schematic |
+| release_step_5fc | -5 to 5 mV | 0.766 | 2.40 | 1.65 | -0.158 | -0.158 | 0.766 | 2.40 | core extracted, other blocks schematic | met on the schematic |
+| release_step_100fc | -5 to 5 mV | 0.701 | 2.70 | 1.61 | -0.233 | -0.233 | 0.701 | 2.70 | core extracted, other blocks schematic | met on the schematic |
+| shaper_reset_margin | at least 45 deg | 54.50 | 52.63 | 64.03 | 48.29 | 48.29 | 54.50 | 64.03 | core extracted, other blocks schematic | met on the schematic |
+| release_mismatch | at most 150 ns | 101.8 to 106.8 |  |  |  | 101.8 | 101.8 to 106.8 | 106.8 | core extracted, other blocks schematic | met on the schematic |
+| threshold_lower_nominal | -0.5 to 0.5 fC | -0.0666 | 0.0618 | -0.102 | 0.00257 | -0.102 | -0.0666 | 0.0618 | core extracted, other blocks schematic | met on the schematic |
+| threshold_upper_nominal | -0.5 to 0.5 fC | 0.0105 | 0.359 | 0.248 | 0.164 | 0.0105 | 0.0105 | 0.359 | core extracted, other blocks schematic | met on the schematic |
+| comparators_idle | at most 0 | 0 to 0 |  |  |  | 0 | 0 to 0 | 0 | core extracted, other blocks schematic | met on the schematic |
+| model_widths | at most 5 % | 3.68 | 3.77 | 3.22 | 2.45 | 2.45 | 3.68 | 3.77 | model against the transistors | met on the schematic |
+| power_every_corner (stretch) | at most 1.8 mW | 1.56 | 0.753 | 1.51 | 3.24 | 0.753 | 1.56 | 3.24 | core extracted, other blocks schematic | missed on the schematic (stretch) |
+| flow_idle_power | at most 60 uW | 45.10 |  |  |  | 45.10 | 45.10 | 45.10 | routed sequencer, stock flow | met |
+| logic_misencoded | at most 0 | 0 |  |  |  | 0 | 0 | 0 | model and RTL in Icarus | met |
+| csa_reset_margin | at least 45 deg | 76.85 | 77.59 | 76.37 | 74.27 | 74.27 | 76.85 | 77.59 | core extracted, other blocks schematic | met on the schematic |
+| csa_sink_saturation | at least 10 mV | 33.15 | 37.37 | 31.26 | 15.60 | 15.60 | 33.15 | 37.37 | core extracted, other blocks schematic | met on the schematic |
+| supply_step_hits | at most 0 | 0 | 0 | 1.00 | 0 | 0 | 0 | 1.00 | core extracted, other blocks schematic | missed on the schematic |
+| supply_step_move | at most 4 mV | 11.96 | 12.56 | 13.02 | 11.45 | 11.45 | 11.96 | 13.02 | core extracted, other blocks schematic | missed on the schematic |
+| core_noise | at most 0.25 fC | 0.153 | 0.144 | 0.184 | 0.188 | 0.144 | 0.153 | 0.188 | core extracted, .noise estimate at the quiescent point | met |
 
 ## Power
 
-The channel draws 1.55 mW at 1.2 V and tt_1v20_27 in the `power` bench, in which
-the sequencer is co-simulated and draws no supply current. The stock flow's power report
-for the routed sequencer at 200 MHz and typical Liberty gives 194 uW with its inputs held,
-which is the clock tree and the flops' clock pins, and 440 uW at OpenSTA's default
-activity of 0.1 transitions per cycle on every input, which is far more switching than
-a channel with an event every microsecond sees. With the sequencer the channel draws
-1.75 mW idle and 1.99 mW at the default activity, against the specification's
-1.8 mW, which the `power` row judges on the transistors of the channel alone.
+The channel draws 1.56 mW at 1.2 V and tt_1v20_27 in the `power` bench, over 1 us with
+one 20 fC event, in which the sequencer is co-simulated and draws no supply current.
+The routed sequencer, simulated at gate level in Icarus and read by OpenSTA at typical
+Liberty, draws 45.1 uW idle (armed, no crossing, clock gated) and 59.0 uW with an event
+every microsecond. With its sequencer the channel draws 1.60 mW idle and 1.62 mW at
+1 MHz, against the specification's 1.8 mW, which the `power` row judges on the transistors
+of the channel alone. OpenSTA's default activity gives 403 uW, far more switching than
+a channel sees.
+
+The bias current follows the fast process and the low rppd, so the supply must be sized for
+3.24 mW a channel, the greatest of the four corners (ff_1v32_125), as the row
+power_every_corner shows. It is printed only, because the specification sets power at
+typical.
+
+## Reset settings
+
+The sequencer holds S1 for the width pins' count of 5 ns cycles, S2 and S3 3 cycles
+longer and the mask 3 cycles after that. After 100 fC a width of 6 is the shortest
+that settles at ss_1v08_m40 and 4 at ss_1v08_125, the shortest swept there
+([reset_sweep.rst](reset_sweep.rst), made outside CI). A shorter width opens S1
+before the shaper op-amp has recharged C1, which leaves the CSA stepped: at ss_1v08_m40
+width 5 recovers in about 235 ns and width 4 in about 305 ns with a 16 mV step toward the
+thresholds at the mask release. The benches use 7, one cycle above the shortest that
+settles. tt_1v20_27 and ff_1v32_125 were not swept.
+
+A time-to-digital converter behind the channel must reject a lower hit with no upper
+hit and a pair wider than 20.9 ns (the longest 5 fC width at the four corners with
+a trimmed threshold spread). Charges that arrive in the last few nanoseconds before
+S2 and S3 open are partly cleared and come out as exactly such events
+(`logic` bench, `dead_time_misses`).
 
 ## Plots
 
