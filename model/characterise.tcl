@@ -10,7 +10,6 @@ namespace eval characterise {
     variable charge 5e-15
     variable charges {5 10 20 50 100}  ;# fC, as in model/channel_widths.spice
     variable rise_iterations 60
-    variable width_weights {1 1 1 1 1}
 }
 
 proc characterise::figure {name value} {
@@ -24,8 +23,7 @@ proc characterise::front_end {directory} {
     return [front_end_fit $directory]
 }
 
-# A given rise replaces the fitted one in the shaper's drive.
-proc characterise::front_end_fit {directory {rise {}}} {
+proc characterise::front_end_fit {directory} {
     variable step
     variable charge
     set table [channel::load [file join $directory front_end.dat]]
@@ -37,9 +35,6 @@ proc characterise::front_end_fit {directory {rise {}}} {
     set quiescent [wave::mean $times $csa [expr {$arrival - 10}] [expr {$arrival - 1}]]
     set samples [lmap value [fit::resample $times $csa $step $arrival $end] {expr {$value - $quiescent}}]
     lassign [fit::csa $samples $charge $step] csaGain csaRise csaDecay
-    if {$rise ne {}} {
-        set csaRise $rise
-    }
 
     # The shaper is fitted over the first 400 ns, its pulse and the start of
     # its undershoot, on the same grid as the whole run.
@@ -167,6 +162,14 @@ proc characterise::errors_pct {model transistors} {
 # the peak, where 0.3 mV of height moves it by half a nanosecond. The slew is
 # searched on a log scale, and the cost is the fourth power of each error, so
 # that the worst charge weighs most.
+proc characterise::with_rise {parameters point} {
+    lassign $point rise slew scale
+    dict set parameters CsaRiseNs $rise
+    dict set parameters CsaSlewVPerNs [expr {10.0 ** $slew}]
+    dict set parameters ShaperGain [expr {$scale * [dict get $parameters ShaperGain]}]
+    return $parameters
+}
+
 proc characterise::fit_rise {directory parameters transistors} {
     variable rise_iterations
     set cost [list apply {{directory parameters transistors point} {
@@ -174,24 +177,17 @@ proc characterise::fit_rise {directory parameters transistors} {
         if {$rise <= 0.1 || $slew < -3.0 || $slew > 1.0 || $scale < 0.8 || $scale > 1.2} {
             return 1e30
         }
-        dict set parameters CsaRiseNs $rise
-        dict set parameters CsaSlewVPerNs [expr {10.0 ** $slew}]
-        dict set parameters ShaperGain [expr {$scale * [dict get $parameters ShaperGain]}]
+        set widths [characterise::model_widths $directory [characterise::with_rise $parameters $point]]
         set sum 0.0
-        foreach error [characterise::errors_pct [characterise::model_widths $directory $parameters] $transistors] \
-                weight $characterise::width_weights {
-            set sum [expr {$sum + $weight * $error ** 4}]
+        foreach error [characterise::errors_pct $widths $transistors] {
+            set sum [expr {$sum + $error ** 4}]
         }
         return $sum
     }} $directory $parameters $transistors]
     set start [list [dict get $parameters CsaRiseNs] -0.5 1.0]
     set scales [list [expr {-0.4 * [lindex $start 0]}] -0.5 0.02]
     lassign [fit::minimise $cost $start $scales $rise_iterations] best
-    lassign $best rise slew scale
-    dict set parameters CsaRiseNs $rise
-    dict set parameters CsaSlewVPerNs [expr {10.0 ** $slew}]
-    dict set parameters ShaperGain [expr {$scale * [dict get $parameters ShaperGain]}]
-    return $parameters
+    return [with_rise $parameters $best]
 }
 
 proc characterise::main {} {
@@ -214,7 +210,6 @@ proc characterise::main {} {
             dict set parameters $name $value
         }
     }
-    dict set parameters CsaSlewVPerNs 1.0
     set parameters [fit_rise [file join $directory rise] $parameters $transistors]
     set model [model_widths [file join $directory model] $parameters]
     set errors [errors_pct $model $transistors]
