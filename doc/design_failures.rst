@@ -419,6 +419,38 @@ operating point at ss_1v08_m40 did not converge). The CSA output moves 2.5 to
 op-amp's own supply response near 100 MHz, which is not mended yet
 (``signoff/pending``).
 
+Shaper op-amp hearing vdd through its output device
+---------------------------------------------------
+
+The Miller op-amp's PMOS output device M6 follows vdd near 100 MHz, where the
+shaper loop has no gain left to hold it: with an AC source on vdd the op-amp
+alone carries 0.93 V/V to the shaper output at 89 MHz (schematic op-amp in
+the channel's wiring, ss_1v08_125).
+
+We tried compensation that does not tie M6's gate to its drain. NMOS
+cascodes (27/0.3 um) above the input pair, their gate held at 0.85 V by an
+ideal source, with the Miller capacitor on the source of the output-side
+cascode and no nulling resistor. In ``supply_step`` at ss_1v08_125, with this
+op-amp from its schematic in place of the drawn one, the shaper moved
+6.0 mV, against 12.7 mV for the schematic of the present op-amp and 4 mV
+allowed. At ss_1v08_m40 it moved 5.0 mV. The variants that moved least also
+slowed the loop, to a unity-gain frequency of 18 MHz against 49 MHz, and a
+cascode gate from a real bias would only add to the move. The change was
+not kept.
+
+Cause: the gate node of M6 is held by the PMOS mirror and M6's own gate
+capacitance, which in the cascoded variant followed vdd only to within 5.5%
+at 40 MHz. M6's large
+transconductance turns that error into output current wherever the
+compensation capacitor returns. With the op-amp's supply held ideal, the
+shaper still moved 2.4 mV, and 2.1 mV with the CSA's supply ideal as well,
+so the op-amp may add no more than about 1.6 mV.
+
+Fix, not made yet: an output device whose source sits on vss, an NMOS common
+source stage with a PMOS current-source load, driven from a first stage
+referred to vss. The rows stay open in ``signoff/pending`` after three
+attempts.
+
 Sequencer left in an unknown state in d_cosim
 ---------------------------------------------
 

@@ -15,7 +15,6 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `noise.spice` | Noise charge from `.noise` at the quiescent point of the whole channel | CI, `channel.toml` |
 | `core_noise.spice` | Noise charge of the core with both discriminators as load | CI, `core.toml` |
 | `thresholds.spice` | Both thresholds against 1.5 and 3.5 fC from a slow current ramp into the summing node, and the comparators that are high before the ramp; nominal at four corners and 30 mismatch samples at tt | CI, `channel.toml` |
-| `supply_step.spice` | Idle channel with its sequencer, vdd stepped by +20 mV and by -20 mV with a 1 ns edge: hits after the step and the largest move of the shaper and of the CSA output | CI, `channel.toml` |
 | `power.spice` | Supply power over 1 us with one 20 fC event | CI, `channel.toml` |
 | `csa_loop.spice` | CSA loop phase margin (Tian probe), open and in reset with S1's gate at its bootstrapped drive, biased from the bias cell, and the output sink's current and margin to saturation | CI, `channel.toml` |
 | `supply_step.spice` | Idle channel with its sequencer, a 20 mV step on vdd up and then down with a 1 ns edge, hits after each step and the largest move of the shaper and the CSA output from their baselines | CI, `channel.toml` |
