@@ -432,8 +432,9 @@ cascodes (27/0.3 um) above the input pair, their gate held at 0.85 V by an
 ideal source, with the Miller capacitor on the source of the output-side
 cascode and no nulling resistor. In ``supply_step`` at ss_1v08_125, with this
 op-amp from its schematic in place of the drawn one, the shaper moved
-6.0 mV, against 12.7 mV for the schematic of the present op-amp and 4 mV
-allowed. At ss_1v08_m40 it moved 5.0 mV. The variants that moved least also
+6.1 mV, against 12.7 mV for the schematic of the present op-amp and 4 mV
+allowed. At ss_1v08_m40 it moved 5.0 mV. Gates of 0.8 and 0.9 V gave 6.0 and
+6.8 mV at ss_1v08_125, the first with one lower hit. The variants that moved least also
 slowed the loop, to a unity-gain frequency of 18 MHz against 49 MHz, and a
 cascode gate from a real bias would only add to the move. The change was
 not kept.
