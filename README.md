@@ -32,13 +32,13 @@ The charge amplifier and the shaper (`csa_amp`, `csa_feedback`,
 (`layout/core.tcl`). The bias, the ladder and the discriminators are not drawn
 yet and are simulated from their schematics with estimated wire loads, so
 `signoff` labels these figures "on the schematic". They come from
-`.ci/run` on a clean clone of commit e7e2e03 with an empty HOME, read from
-`build/signoff/channel/spec/values.csv` (an earlier `signoff run` of 5007d33
+`.ci/run` on a clean clone of commit 9c0bf5c with an empty HOME, read from
+`build/signoff/channel/spec/values.csv` (the runs of e7e2e03 and 5007d33
 gave the same values). It ended SIGNOFF OPEN on channel, 37 of 39 rows met
 with the two supply-step rows of `signoff/pending` open, and SIGNOFF PASS on
-core. That `.ci/run` took 23.1 minutes on 8 cores and about 130 CPU minutes
-in all, against the specification's aim of 30 minutes; on 2 cores we expect
-about 70 minutes. The datasheet (`doc/datasheet.md`), built by `make
+core. That `.ci/run` took 23.0 minutes on 8 cores and 142 CPU minutes in
+all, against the specification's aim of 30 minutes; on 2 cores we expect
+about 75 minutes. The datasheet (`doc/datasheet.md`), built by `make
 datasheet` from that run, gives every row with its least, typical and
 greatest figure.
 
@@ -93,7 +93,11 @@ bias current follows the fast process and the low rppd. The stretch rows are
 printed and gate nothing: recovery within 100 ns is met after 100 fC at every
 corner and missed after 5 fC at every corner (104 to 117 ns), and the width
 falls through 100 fC in all 10 mismatch samples. The core's DRC, LVS and
-extraction pass (`SIGNOFF PASS core`).
+extraction pass (`SIGNOFF PASS core`). The two supply-step rows stay open after
+three attempts. The shaper op-amp's PMOS output device follows vdd near
+100 MHz, and the best of them, indirect compensation, still moved the shaper
+5.0 to 6.1 mV at the slow corners with that op-amp from its schematic
+(`doc/design_failures.rst`).
 
 The reset runs S1 for the width pins' count of 5 ns cycles (7 in the
 benches), S2 and S3 3 cycles longer and the mask 3 cycles after them. After

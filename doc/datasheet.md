@@ -39,7 +39,7 @@ ready for the next event long before the tail of a time-invariant shaper has dec
 
 Every figure below comes from `signoff run signoff/channel.toml` (SIGNOFF OPEN)
 and `signoff run signoff/core.toml` (SIGNOFF PASS), and every input that the two runs
-hashed matches commit 304287c. The charge amplifier and the shaper are simulated as
+hashed matches commit 9c0bf5c. The charge amplifier and the shaper are simulated as
 extracted from their layout, and the bias, ladder and discriminators from their schematics.
 The source column says which, and noise is a .noise estimate at the quiescent point.
 The status is signoff's own word for the row.
