@@ -434,18 +434,17 @@ cascode and no nulling resistor. In ``supply_step`` at ss_1v08_125, with this
 op-amp from its schematic in place of the drawn one, the shaper moved
 6.1 mV, against 12.7 mV for the schematic of the present op-amp and 4 mV
 allowed. At ss_1v08_m40 it moved 5.0 mV. Gates of 0.8 and 0.9 V gave 6.0 and
-6.8 mV at ss_1v08_125, the first with one lower hit. The variants that moved least also
-slowed the loop, to a unity-gain frequency of 18 MHz against 49 MHz, and a
-cascode gate from a real bias would only add to the move. The change was
-not kept.
+6.8 mV at ss_1v08_125, the first with one lower hit. These variants also
+slowed the loop, to a unity-gain frequency of 12 to 26 MHz against 49 MHz,
+and a cascode gate from a real bias would only add to the move. The change
+was not kept.
 
 Cause: the gate node of M6 is held by the PMOS mirror and M6's own gate
 capacitance, which in the cascoded variant followed vdd only to within 5.5%
-at 40 MHz. M6's large
-transconductance turns that error into output current wherever the
-compensation capacitor returns. With the op-amp's supply held ideal, the
-shaper still moved 2.4 mV, and 2.1 mV with the CSA's supply ideal as well,
-so the op-amp may add no more than about 1.6 mV.
+at 40 MHz. M6's large transconductance turns that error into output current
+wherever the compensation capacitor returns. With the op-amp's supply held
+ideal, the shaper still moved 2.4 mV at ss_1v08_125, and 2.1 mV with the
+CSA's supply ideal as well, which leaves the op-amp about 1.6 mV of the 4 mV.
 
 Fix, not made yet: an output device whose source sits on vss, an NMOS common
 source stage with a PMOS current-source load, driven from a first stage

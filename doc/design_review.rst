@@ -278,7 +278,7 @@ in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
      - The CSA's bias gates follow vdd through filtered nodes, which halves
        the CSA's move. The shaper op-amp's output stage still follows vdd
        near 100 MHz. Indirect compensation through NMOS cascodes, the third
-       attempt, left 5.0 to 6.0 mV and was not kept. Open in
+       attempt, left 5.0 to 6.1 mV and was not kept. Open in
        ``signoff/pending`` until the op-amp's output device sits on vss.
      - ``supply_step``, own rows supply_step_hits and supply_step_move at
        four corners
