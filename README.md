@@ -69,7 +69,7 @@ greatest figure.
 | CSA output sink, margin to saturation (mV) | at least 10 (own row) | 33.1 | 37.4 | 31.3 | 15.6 |
 | Nominal lower threshold error (fC) | within 0.5 (own row) | -0.07 | 0.06 | -0.10 | 0.00 |
 | Nominal upper threshold error (fC) | within 0.5 (own row) | 0.01 | 0.36 | 0.25 | 0.16 |
-| Model widths at 5 to 100 fC, worst charge (%) | at most 5 (own row) | 3.68 | 3.78 | 3.22 | 2.45 |
+| Model widths at 5 to 100 fC, worst charge (%) | at most 5 (own row) | 3.68 | 3.77 | 3.22 | 2.45 |
 | Hits after a 20 mV supply step | 0 (own row, open) | 0 | 0 | 1 | 0 |
 | Shaper move after a 20 mV supply step (mV) | at most 4 (own row, open) | 12.0 | 12.6 | 13.0 | 11.4 |
 | Sequencer idle power, gate level (uW) | at most 60 (own row) | 45.1 | | | |
