@@ -37,8 +37,11 @@ yet and are simulated from their schematics with estimated wire loads, so
 gave the same values). It ended SIGNOFF OPEN on channel, 37 of 39 rows met
 with the two supply-step rows of `signoff/pending` open, and SIGNOFF PASS on
 core. That `.ci/run` took 23.0 minutes on 8 cores and 142 CPU minutes in
-all, against the specification's aim of 30 minutes; on 2 cores we expect
-about 75 minutes. The datasheet (`doc/datasheet.md`), built by `make
+all. Two later clean-clone runs on the same circuits, of d675ccc and
+a4f4e4f, took 21.2 minutes with 127 CPU minutes and 30.2 minutes with 191
+CPU minutes on the same 8-core host, against the specification's aim of 30
+minutes. At the slowest of them we expect about 100 minutes on 2 cores,
+inside CI's 120. The datasheet (`doc/datasheet.md`), built by `make
 datasheet` from that run, gives every row with its least, typical and
 greatest figure.
 
