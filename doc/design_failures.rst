@@ -488,3 +488,48 @@ charge is released as a new event.
 
 Fix: the hold is 3 cycles. The logic bench counts no misencoded event that
 the rule accepts, and the straddle event sits 11 ns before the mask release.
+
+Channel ground step against the bench's reference
+-------------------------------------------------
+
+We stepped the channel's ground by 20 mV against the bench's ground with a
+1 ns edge, the supply riding on it, the detector returned to the channel's
+ground and the reference, the clock and the sequencer left on the bench's
+ground (``supply_step`` on commit 9525487 at ss_1v08_125). The shaper moved
+51.9 mV against vbl, the CSA output 23 mV, and the discriminators gave two
+hits. With the reference source returned to the channel's ground as well, the
+same step moved the shaper 0.11 mV and gave no hit (a scratch copy of that
+deck, same corner, not committed).
+
+Cause: vbl sits one 100 ohm ladder unit below ``vref``, so it stays on the
+bench's ground while the channel's ground moves. The shaper network's C1 sees
+the step between the CSA output, which moves with the channel's ground, and
+the summing node, which the op-amp holds at vbl, and the shaper answers it
+as it would a step of the CSA output, about 2.5 times larger.
+
+Fix, not made yet: the reference must be returned to the channel's ground,
+or filtered to it inside the channel. The datasheet says how ``vref`` is to
+be returned, ``supply_step`` prints the figures (``ground_move_mv``,
+``ground_hits``), and the row stands in ``signoff/pending``. The array's
+reference, with its output impedance, is modelled with the array.
+
+Slow power-up through the feedback resistor
+-------------------------------------------
+
+From a 10 us supply ramp the idle channel's baseline settles within 1 mV
+17.5 us (ff_1v32_125) to 61.0 us (ss_1v08_m40) after the ramp ends
+(``power_up`` on commit 9525487 with this deck uncommitted). The own row
+allows 100 us and the aim is 20 us.
+
+Cause: the input node starts near vss on the 10 pF detector and reaches the
+input device's Vgs only through Rf, about 45 us for the whole swing. At
+ss_1v08_m40 the CSA output stays low for about 25 us after the ramp while the
+filtered gates of its folding source and sink settle (the folding source's
+gate falls from 0.95 V at the ramp's end to 0.59 V 30 us later, against
+0.53 V final), and then rails at vdd while the input charges (a scratch copy
+of the deck that saves those nodes).
+
+Fix, not made yet: a power-on reset that holds S1 closed while the bias
+settles would charge the input through the switch in well under a
+microsecond. It changes the sequencer's reset state and the release order
+after ``rst_n`` rises, so the aim stays open in ``signoff/pending``.

@@ -17,9 +17,10 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `thresholds.spice` | Both thresholds against 1.5 and 3.5 fC from a slow current ramp into the summing node, and the comparators that are high before the ramp; nominal at four corners and 30 mismatch samples at tt | CI, `channel.toml` |
 | `power.spice` | Supply power over 1 us with one 20 fC event | CI, `channel.toml` |
 | `csa_loop.spice` | CSA loop phase margin (Tian probe), open and in reset with S1's gate at its bootstrapped drive, biased from the bias cell, and the output sink's current and margin to saturation | CI, `channel.toml` |
-| `supply_step.spice` | Idle channel with its sequencer, a 20 mV step on vdd up and then down with a 1 ns edge, hits after each step and the largest move of the shaper and the CSA output from their baselines | CI, `channel.toml` |
+| `supply_step.spice` | Idle channel with its sequencer: a 20 mV step on vdd up and then down, and a 20 mV step of the channel's ground with its supply riding on it against the bench's reference and clock, each with a 1 ns edge; hits after each step and the largest move of the shaper (against vbl for the ground step) and of the CSA output | CI, `channel.toml` |
 | `shaper_loop.spice` | Shaper op-amp loop phase margin (Tian probe), open and in reset, biased from the bias cell | CI, `channel.toml` |
 | `bias_startup.spice` | Bias settling after a 10 us supply ramp, with a diode load on every output | CI, `channel.toml` |
+| `power_up.spice` | The whole channel from a 10 us supply ramp, idle with the reset pins and the mask held low, time after the ramp until the shaper stays within 1 mV of its final baseline with both comparators low | CI, `channel.toml` |
 | `../model/front_end.spice` | CSA and shaper after 5 fC with every switch open, in the channel's wiring, for the model's CSA and shaper parameters | CI, through the `model` bench |
 | `../model/discriminators.spice` | Both discriminators with the bias and the ladder, trip levels from a slow ramp and delays at six input slopes (0.25 to 25 mV/ns) | CI, through the `model` bench |
 | `../model/channel_widths.spice` | The whole channel with its sequencer at 5, 10, 20, 50 and 100 fC, the transistor widths that the model is held to and the discriminators' delays in the channel | CI, through the `model` bench |
