@@ -41,12 +41,14 @@ erst_shaper rst_shaper 0 vdd 0 0
 .control
 set num_threads=1
 set sweep = ( dec 40 1k 2g )
-save v(drive) i(vprobe) i(vbias)
+save v(drive) i(vprobe) i(vbias) v(xopamp.reset_plate)
 
 * SWITCHES OPEN
 op
 let bias_ua = i(vbias)*1e6
+let reset_plate_offset_mv = (v(xopamp.reset_plate) - v(drive))*1e3
 echo "bias_ua = $&bias_ua"
+echo "reset_plate_offset_mv = $&reset_plate_offset_mv"
 ac $sweep
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1

@@ -75,20 +75,27 @@ set sizes(shaper_network) {
 }
 
 set sizes(shaper_amp) {
-    {pair M1 M2 nmos first inn second inp tail vss 54 1 6}
+    {pair M1 M2 nmos fold_inn inn fold_inp inp tail vss 54 1 6}
     {mos M5  nmos tail bn vss vss 60 2 6}
     {mos M8  nmos bn bn vss vss 10 2 1}
-    {mos M7  nmos out bn vss vss 120 2 12}
+    {mos M16 nmos mirror mirror vss vss 8 0.5 2}
+    {mos M17 nmos first mirror vss vss 8 0.5 2}
+    {mos M6  nmos out first vss vss 40 0.5 10}
+    {mos M19 nmos cascode cascode vss vss 12 0.5 2}
     {mos M12 nmos reset_gate rst_shaper vss vss 1 0.13 1}
-    {res R1  rppd 0.5 5 0 {second zero 1}}
+    {res R1  rppd 0.5 5 0 {first zero 1}}
+    {res R2  rhigh 0.5 33 0 {reset_plate inp 44}}
     {mos M9  pmos ib ib vdd vdd 12 1 2}
     {mos M10 pmos bn ib vdd vdd 12 1 2}
-    {mos M3  pmos first first vdd vdd 48 0.75 6}
-    {mos M4  pmos second first vdd vdd 48 0.75 6}
-    {mos M6  pmos out second vdd vdd 140 0.5 14}
+    {mos M18 pmos cascode ib vdd vdd 12 1 2}
+    {mos M3  pmos fold_inn ib vdd vdd 72 1 12}
+    {mos M4  pmos fold_inp ib vdd vdd 72 1 12}
+    {mos M14 pmos mirror cascode fold_inn vdd 24 0.3 4}
+    {mos M15 pmos first cascode fold_inp vdd 24 0.3 4}
+    {mos M7  pmos out ib vdd vdd 180 1 30}
     {mos M13 pmos reset_gate rst_shaper vdd vdd 0.5 6 1}
     {mos M11 pmos out reset_gate reset_plate vdd 4 0.13 1}
-    {cap C1  15.5 1 {zero out 1}}
+    {cap C1  16.5 1 {zero out 1}}
     {cap C2  15.5 1 {zero reset_plate 1}}
 }
 
