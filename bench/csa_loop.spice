@@ -45,13 +45,18 @@ erst_shaper rst_shaper 0 vdd 0 0
 vboost boost_source xfeedback.sw {0.8*vdd}
 rboost boost_source xfeedback.gate 1e12
 
-* SINK PROBE
-* Extracted devices are renumbered, so the sink's current and saturation margin are
-* read from a copy of M6 whose gate and drain follow vbnf and sink.
+* SINK PROBES
+* Extracted devices are renumbered, so the sink's current and the saturation margins
+* of the sink and its cascode are read from copies of M6 and M5 whose terminals follow
+* the cell's nodes.
 esink_gate probe_gate 0 xamp.vbnf 0 1
 esink_drain probe_drain 0 xamp.sink 0 1
-xsink_probe probe_drain probe_gate 0 0 sg13_lv_nmos w=216u l=2u ng=18 m=1
-+ as=44.64p ad=41.04p ps=247.4u pd=222.8u
+xsink_probe probe_drain probe_gate 0 0 sg13_lv_nmos w=648u l=2u ng=54 m=1
++ as=126.7p ad=123.1p ps=693.1u pd=668.5u
+ecascode_gate cascode_gate 0 xamp.vcs 0 1
+ecascode_drain cascode_drain 0 amp_out 0 1
+xcascode_probe cascode_drain cascode_gate probe_drain 0 sg13_lv_nmos w=240u l=0.4u ng=24 m=1
++ as=48.6p ad=45.6p ps=269.7u pd=249.1u
 
 .control
 set num_threads=1
@@ -65,11 +70,18 @@ save v(csa) v(amp_out) i(vprobe) i(vbias) v(in) v(xfeedback.gate)
 op
 let bias_ua = i(vbias)*1e6
 let sink_ua = @n.xsink_probe.nsg13_lv_nmos[ids]*1e6
-let sink_margin_mv = (@n.xsink_probe.nsg13_lv_nmos[vds] - @n.xsink_probe.nsg13_lv_nmos[vdss])*1e3
+let sink_device_margin_mv = (@n.xsink_probe.nsg13_lv_nmos[vds] - @n.xsink_probe.nsg13_lv_nmos[vdss])*1e3
+let sink_cascode_margin_mv = (@n.xcascode_probe.nsg13_lv_nmos[vds] - @n.xcascode_probe.nsg13_lv_nmos[vdss])*1e3
+let sink_margin_mv = (sink_device_margin_mv + sink_cascode_margin_mv - abs(sink_device_margin_mv - sink_cascode_margin_mv))/2
 echo "bias_ua = $&bias_ua"
 echo "sink_ua = $&sink_ua"
+echo "sink_device_margin_mv = $&sink_device_margin_mv"
+echo "sink_cascode_margin_mv = $&sink_cascode_margin_mv"
 echo "sink_margin_mv = $&sink_margin_mv"
 ac $sweep
+let open_gain = -v(amp_out)/v(in)
+meas ac gain_1mhz find vm(open_gain) at=1meg
+let open_gain_1mhz = gain_1mhz
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac $sweep
@@ -113,6 +125,7 @@ meas ac phase_reset find loop_phase at=unity_reset
 let phase_margin_reset_deg = 180 + phase_reset
 let unity_gain_reset_mhz = unity_reset/1e6
 
+echo "open_gain_1mhz = $&ac1.open_gain_1mhz"
 echo "phase_margin_deg = $&ac1.phase_margin_deg"
 echo "unity_gain_mhz = $&ac1.unity_gain_mhz"
 echo "phase_margin_reset_deg = $&ac3.phase_margin_reset_deg"

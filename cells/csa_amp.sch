@@ -10,14 +10,14 @@ C {ipin.sym} -400 -460 0 0 {name=p3 lab=in}
 C {opin.sym} -400 -440 0 0 {name=p4 lab=out}
 C {iopin.sym} -400 -420 0 0 {name=p5 lab=ib}
 T {SIGNAL PATH} -400 -380 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.42u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.42u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=48.6p ad=45.6p ps=269.7u pd=249.1u}
+as=22p ad=19p ps=124.4u pd=103.8u}
 C {lab_pin.sym} 20 -30 0 0 {name=p6 lab=drain}
 C {lab_pin.sym} 20 30 0 0 {name=p7 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=p8 lab=in}
 C {lab_pin.sym} 20 0 0 0 {name=p9 lab=vss}
-T {input device, gm 9 mS, area for 1/f} 60 -20 0 0 0 0.2 0.2 {}
+T {Input device, 0.61 mA, gm/Id 12.8, Vds - Vdsat 0.31 V at tt. 100 um sets its Vgs, and with it the rest level of out, 0.36 V at ff_1v32_125, high enough for the sink pair.} 60 -20 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2 l=0.2u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=41p ad=38p ps=228.2u pd=207.6u}
@@ -26,14 +26,14 @@ C {lab_pin.sym} 520 30 0 0 {name=p11 lab=drain}
 C {lab_pin.sym} 480 0 0 0 {name=p12 lab=vcn}
 C {lab_pin.sym} 520 0 0 0 {name=p13 lab=vss}
 T {Input cascode. The input device alone has gm/gds near 15, which would split its signal current at the folding node.} 560 -20 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M3 l=0.3u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M3 l=0.6u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=48.6p ad=45.6p ps=269.7u pd=249.1u}
 C {lab_pin.sym} 1020 -30 0 0 {name=p14 lab=vdd}
 C {lab_pin.sym} 1020 30 0 0 {name=p15 lab=fold}
 C {lab_pin.sym} 980 0 0 0 {name=p16 lab=vbpf}
 C {lab_pin.sym} 1020 0 0 0 {name=p17 lab=vdd}
-T {folding source, 75x the diode} 1060 -20 0 0 0 0.2 0.2 {}
+T {Folding source, 75x the diode, 0.69 mA, gm/Id 8.6, Vds - Vdsat 0.12 V at tt. 0.6 um long so that its noise current stays below that of the input device.} 1060 -20 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M4 l=0.4u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=18.2p ad=15.2p ps=103.6u pd=83.04u}
@@ -42,32 +42,32 @@ C {lab_pin.sym} 1520 30 0 0 {name=p19 lab=out}
 C {lab_pin.sym} 1480 0 0 0 {name=p20 lab=vcp}
 C {lab_pin.sym} 1520 0 0 0 {name=p21 lab=vdd}
 T {cascode, gm sets fold pole} 1560 -20 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M5 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M5 l=0.4u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=18.2p ad=15.2p ps=103.6u pd=83.04u}
+as=48.6p ad=45.6p ps=269.7u pd=249.1u}
 C {lab_pin.sym} 2020 -30 0 0 {name=p22 lab=out}
 C {lab_pin.sym} 2020 30 0 0 {name=p23 lab=sink}
 C {lab_pin.sym} 1980 0 0 0 {name=p24 lab=vcs}
 C {lab_pin.sym} 2020 0 0 0 {name=p25 lab=vss}
-T {sink cascode} 2060 -20 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=M6 l=2u w=216u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
+T {Sink cascode, 82 uA, gm/Id 27, Vds - Vdsat 0.11 V at tt. Wide for weak inversion, where the saturation voltage is about 4 kT/q.} 2060 -20 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=M6 l=2u w=648u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=44.64p ad=41.04p ps=247.4u pd=222.8u}
+as=126.7p ad=123.1p ps=693.1u pd=668.5u}
 C {lab_pin.sym} 2520 -30 0 0 {name=p26 lab=sink}
 C {lab_pin.sym} 2520 30 0 0 {name=p27 lab=vss}
 C {lab_pin.sym} 2480 0 0 0 {name=p28 lab=vbnf}
 C {lab_pin.sym} 2520 0 0 0 {name=p29 lab=vss}
-T {Output sink, 42 to 167 uA over corners. It is the only pull-down of out, so its current at ss_1v08_m40 sets how fast the reset loop returns in after the shaper recharges C1.} 2560 -20 0 0 0 0.2 0.2 {}
+T {Output sink, 82 uA, gm/Id 25, Vds - Vdsat 37 mV at tt, 41 to 171 uA over the corners. Weak inversion keeps its saturation voltage at 0.16 V at 125 C. It is the only pull-down of out, so its current at ss_1v08_m40 sets how fast the reset loop returns in after the shaper recharges C1.} 2560 -20 0 0 0 0.2 0.2 {}
 T {BIAS} -400 420 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M7 l=0.3u w=3.2e-06 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M7 l=0.6u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.088e-12 ad=1.088e-12 ps=7.08e-06 pd=7.08e-06}
+as=1.088p ad=1.088p ps=7.08u pd=7.08u}
 C {lab_pin.sym} 20 470 0 0 {name=p34 lab=vdd}
 C {lab_pin.sym} 20 530 0 0 {name=p35 lab=ib}
 C {lab_pin.sym} -20 500 0 0 {name=p36 lab=ib}
 C {lab_pin.sym} 20 500 0 0 {name=p37 lab=vdd}
 T {Receives the 10 uA sink. 3.2 um sets the folding source at 75 times, 0.7 mA at tt, to cut the CSA share of the peaking time} 60 480 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 500 0 0 {name=M8 l=0.3u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 500 0 0 {name=M8 l=0.6u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.496p ad=1.496p ps=9.48u pd=9.48u}
 C {lab_pin.sym} 520 470 0 0 {name=p38 lab=vdd}
@@ -75,22 +75,22 @@ C {lab_pin.sym} 520 530 0 0 {name=p39 lab=vbn}
 C {lab_pin.sym} 480 500 0 0 {name=p40 lab=ib}
 C {lab_pin.sym} 520 500 0 0 {name=p41 lab=vdd}
 T {10 uA to the sink diode} 560 480 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=M9 l=2u w=36u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=M9 l=2u w=108u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.64p ad=8.64p ps=49.44u pd=49.44u}
+as=22.32p ad=22.32p ps=123.7u pd=123.7u}
 C {lab_pin.sym} 1020 470 0 0 {name=p42 lab=vbn}
 C {lab_pin.sym} 1020 530 0 0 {name=p43 lab=vss}
 C {lab_pin.sym} 980 500 0 0 {name=p44 lab=vbn}
 C {lab_pin.sym} 1020 500 0 0 {name=p45 lab=vss}
-T {Sink diode, drawn as three fingers of 12 um like M6. The kit model gives a wide single finger about twice the current per width near threshold, which would halve the mirror.} 1060 480 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=M10 l=2u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {Sink diode, drawn as nine fingers of 12 um like M6. The kit model gives a wide single finger about twice the current per width near threshold, which would halve the mirror.} 1060 480 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=M10 l=2u w=36u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+as=8.64p ad=8.64p ps=49.44u pd=49.44u}
 C {lab_pin.sym} 1520 470 0 0 {name=p46 lab=vcp}
 C {lab_pin.sym} 1520 530 0 0 {name=p47 lab=vss}
 C {lab_pin.sym} 1480 500 0 0 {name=p48 lab=vbnf}
 C {lab_pin.sym} 1520 500 0 0 {name=p49 lab=vss}
-T {5 uA for the cascode bias, one 12 um finger, from the filtered gate so that a step of the bias current does not reach vcp} 1560 480 0 0 0 0.2 0.2 {}
+T {5 uA for the cascode bias, three 12 um fingers, from the filtered gate so that a step of the bias current does not reach vcp} 1560 480 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=M11 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 2020 530 0 0 {name=p51 lab=vcp}
 C {lab_pin.sym} 1980 500 0 0 {name=p52 lab=vcp}
 C {lab_pin.sym} 2020 500 0 0 {name=p53 lab=vdd}
 T {weak diode, folding source Vds 0.3 V} 2060 480 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=M12 l=0.3u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=M12 l=0.6u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.748p ad=0.748p ps=5.08u pd=5.08u}
 C {lab_pin.sym} 20 720 0 0 {name=p54 lab=vdd}
@@ -107,15 +107,15 @@ C {lab_pin.sym} 20 780 0 0 {name=p55 lab=vcn}
 C {lab_pin.sym} -20 750 0 0 {name=p56 lab=vbpf}
 C {lab_pin.sym} 20 750 0 0 {name=p57 lab=vdd}
 T {5 uA for the cascode bias. M12 and M14 take the filtered vbpf, because on ib a supply step moved vcn and vcs at the shaper frequencies.} 60 730 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=M13 l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=M13 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 520 720 0 0 {name=p58 lab=vcn}
-C {lab_pin.sym} 520 780 0 0 {name=p59 lab=vss}
+C {lab_pin.sym} 520 780 0 0 {name=p59 lab=input_replica}
 C {lab_pin.sym} 480 750 0 0 {name=p60 lab=vcn}
 C {lab_pin.sym} 520 750 0 0 {name=p61 lab=vss}
-T {weak diode, input Vds 0.18 V} 560 730 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 750 0 0 {name=M14 l=0.3u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {Replica of the input cascode, stacked on M16 so that vcn follows the Vgs of M1. M1 keeps at least 0.2 V above its saturation voltage at every corner.} 560 730 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 750 0 0 {name=M14 l=0.6u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.748p ad=0.748p ps=5.08u pd=5.08u}
 C {lab_pin.sym} 1020 720 0 0 {name=p62 lab=vdd}
@@ -123,14 +123,22 @@ C {lab_pin.sym} 1020 780 0 0 {name=p63 lab=vcs}
 C {lab_pin.sym} 980 750 0 0 {name=p64 lab=vbpf}
 C {lab_pin.sym} 1020 750 0 0 {name=p65 lab=vdd}
 T {5 uA for the sink cascode} 1060 730 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=M15 l=0.5u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=M15 l=0.25u w=1.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.255p ad=0.255p ps=2.18u pd=2.18u}
+as=0.561p ad=0.561p ps=3.98u pd=3.98u}
 C {lab_pin.sym} 1520 720 0 0 {name=p66 lab=vcs}
 C {lab_pin.sym} 1520 780 0 0 {name=p67 lab=vss}
 C {lab_pin.sym} 1480 750 0 0 {name=p68 lab=vcs}
 C {lab_pin.sym} 1520 750 0 0 {name=p69 lab=vss}
-T {Replica of the sink cascode at the same length and about 40 times its current density. It holds the sink node 15 to 37 mV above the saturation voltage of M6 over the corners. The hot corners leave too little room below the output for both devices, so M5 gives way there.} 1560 730 0 0 0 0.2 0.2 {}
+T {Short replica of the sink cascode. Its threshold falls faster with temperature than that of M5, so the sink node sits 23 to 46 mV above the saturation voltage of M6 and M5 keeps at least 20 mV at the hot corners.} 1560 730 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 750 0 0 {name=M16 l=0.42u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2020 720 0 0 {name=p84 lab=input_replica}
+C {lab_pin.sym} 2020 780 0 0 {name=p85 lab=vss}
+C {lab_pin.sym} 1980 750 0 0 {name=p86 lab=input_replica}
+C {lab_pin.sym} 2020 750 0 0 {name=p87 lab=vss}
+T {replica of the input device at its current density} 2060 730 0 0 0 0.2 0.2 {}
 T {BIAS FILTERS} -400 1000 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=R1 w=0.5e-6 l=234e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 970 0 0 {name=p70 lab=ib}
@@ -143,7 +151,7 @@ T {12 pF. M3 copies every millivolt between vbpf and vdd into the folding node, 
 C {sg13g2_pr/rhigh.sym} 1000 1000 0 0 {name=R2 w=0.5e-6 l=676e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 970 0 0 {name=p74 lab=vbn}
 C {lab_pin.sym} 1000 1030 0 0 {name=p75 lab=vbnf}
-T {2 Mohm, 20 kHz with C4} 1040 980 0 0 0 0.2 0.2 {}
+T {2 Mohm, under 20 kHz with C4} 1040 980 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=C4 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 970 0 0 {name=p76 lab=vbnf}
 C {lab_pin.sym} 1500 1030 0 0 {name=p77 lab=vss}

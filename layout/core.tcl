@@ -36,23 +36,24 @@ set sizes(csa_feedback) {
 }
 
 set sizes(csa_amp) {
-    {mos M1  nmos drain in vss vss 240 0.42 24}
+    {mos M1  nmos drain in vss vss 100 0.42 10}
     {mos M2  nmos fold vcn drain vss 200 0.2 20}
-    {mos M5  nmos out vcs sink vss 80 0.5 8}
-    {mos M6  nmos sink vbnf vss vss 216 2 18}
-    {mos M9  nmos vbn vbn vss vss 36 2 3}
-    {mos M10 nmos vcp vbnf vss vss 12 2 1}
-    {mos M13 nmos vcn vcn vss vss 1 3 1}
-    {mos M15 nmos vcs vcs vss vss 0.75 0.5 1}
+    {mos M5  nmos out vcs sink vss 240 0.4 24}
+    {mos M6  nmos sink vbnf vss vss 648 2 54}
+    {mos M9  nmos vbn vbn vss vss 108 2 9}
+    {mos M10 nmos vcp vbnf vss vss 36 2 3}
+    {mos M13 nmos vcn vcn input_replica vss 2 0.2 1}
+    {mos M16 nmos input_replica input_replica vss vss 1 0.42 1}
+    {mos M15 nmos vcs vcs vss vss 1.65 0.25 1}
     {res R1  rhigh 0.5 26 0 {ib vbpf 9}}
     {res R2  rhigh 0.5 26 0 {vbn vbnf 26}}
-    {mos M3  pmos fold vbpf vdd vdd 240 0.3 24}
+    {mos M3  pmos fold vbpf vdd vdd 240 0.6 24}
     {mos M4  pmos out vcp fold vdd 80 0.4 8}
-    {mos M7  pmos ib ib vdd vdd 3.2 0.3 1}
-    {mos M8  pmos vbn ib vdd vdd 4.4 0.3 1}
+    {mos M7  pmos ib ib vdd vdd 3.2 0.6 1}
+    {mos M8  pmos vbn ib vdd vdd 4.4 0.6 1}
     {mos M11 pmos vcp vcp vdd vdd 1 2 1}
-    {mos M12 pmos vcn vbpf vdd vdd 2.2 0.3 1}
-    {mos M14 pmos vcs vbpf vdd vdd 2.2 0.3 1}
+    {mos M12 pmos vcn vbpf vdd vdd 2.2 0.6 1}
+    {mos M14 pmos vcs vbpf vdd vdd 2.2 0.6 1}
     {cap C3  25.8 2 {vdd vbpf 6}}
     {cap C4  25.8 2 {vbnf vss 2}}
     {cap C5  25.8 2 {vdd vcp 2}}
