@@ -107,14 +107,14 @@ C {lab_pin.sym} 20 780 0 0 {name=p55 lab=vcn}
 C {lab_pin.sym} -20 750 0 0 {name=p56 lab=vbpf}
 C {lab_pin.sym} 20 750 0 0 {name=p57 lab=vdd}
 T {5 uA for the cascode bias. M12 and M14 take the filtered vbpf, because on ib a supply step moved vcn and vcs at the shaper frequencies.} 60 730 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=M13 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=M13 l=0.2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 520 720 0 0 {name=p58 lab=vcn}
 C {lab_pin.sym} 520 780 0 0 {name=p59 lab=input_replica}
 C {lab_pin.sym} 480 750 0 0 {name=p60 lab=vcn}
 C {lab_pin.sym} 520 750 0 0 {name=p61 lab=vss}
-T {Replica of the input cascode, stacked on M16 so that vcn follows the Vgs of M1. M1 keeps at least 0.2 V above its saturation voltage at every corner.} 560 730 0 0 0 0.2 0.2 {}
+T {Wide replica of the input cascode, stacked on R4 and M16 so that vcn follows the Vgs of M1. M1 keeps 148 mV above its saturation voltage at ff_1v32_125, and M12 keeps 59 mV at ss_1v08_m40. With M12 in triode, vcn followed the supply and a 20 mV supply step moved out by 4 mV.} 560 730 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 750 0 0 {name=M14 l=0.6u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.748p ad=0.748p ps=5.08u pd=5.08u}
@@ -131,14 +131,18 @@ C {lab_pin.sym} 1520 780 0 0 {name=p67 lab=vss}
 C {lab_pin.sym} 1480 750 0 0 {name=p68 lab=vcs}
 C {lab_pin.sym} 1520 750 0 0 {name=p69 lab=vss}
 T {Short replica of the sink cascode. Its threshold falls faster with temperature than that of M5, so the sink node sits 23 to 46 mV above the saturation voltage of M6 and M5 keeps at least 20 mV at the hot corners.} 1560 730 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 750 0 0 {name=M16 l=0.42u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 750 0 0 {name=M16 l=0.42u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2020 720 0 0 {name=p84 lab=input_replica}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 2020 720 0 0 {name=p84 lab=replica_foot}
 C {lab_pin.sym} 2020 780 0 0 {name=p85 lab=vss}
-C {lab_pin.sym} 1980 750 0 0 {name=p86 lab=input_replica}
+C {lab_pin.sym} 1980 750 0 0 {name=p86 lab=replica_foot}
 C {lab_pin.sym} 2020 750 0 0 {name=p87 lab=vss}
-T {replica of the input device at its current density} 2060 730 0 0 0 0.2 0.2 {}
+T {replica of the input device} 2060 730 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2500 750 0 0 {name=R4 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2500 720 0 0 {name=p88 lab=input_replica}
+C {lab_pin.sym} 2500 780 0 0 {name=p89 lab=replica_foot}
+T {20 kohm. Its drop grows with the bias current and lifts vcn more at the hot corners, where M1 needs the room, than at ss_1v08_m40, where M12 does.} 2540 730 0 0 0 0.2 0.2 {}
 T {BIAS FILTERS} -400 1000 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=R1 w=0.5e-6 l=234e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 970 0 0 {name=p70 lab=ib}

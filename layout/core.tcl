@@ -42,11 +42,12 @@ set sizes(csa_amp) {
     {mos M6  nmos sink vbnf vss vss 648 2 54}
     {mos M9  nmos vbn vbn vss vss 108 2 9}
     {mos M10 nmos vcp vbnf vss vss 36 2 3}
-    {mos M13 nmos vcn vcn input_replica vss 2 0.2 1}
-    {mos M16 nmos input_replica input_replica vss vss 1 0.42 1}
+    {mos M13 nmos vcn vcn input_replica vss 8 0.2 1}
+    {mos M16 nmos replica_foot replica_foot vss vss 8 0.42 1}
     {mos M15 nmos vcs vcs vss vss 1.65 0.25 1}
     {res R1  rhigh 0.5 26 0 {ib vbpf 9}}
     {res R2  rhigh 0.5 26 0 {vbn vbnf 26}}
+    {res R4  rppd 0.5 20 0 {input_replica replica_foot 2}}
     {mos M3  pmos fold vbpf vdd vdd 240 0.6 24}
     {mos M4  pmos out vcp fold vdd 80 0.4 8}
     {mos M7  pmos ib ib vdd vdd 3.2 0.6 1}
