@@ -62,77 +62,45 @@ C {lab_pin.sym} 1520 30 0 0 {name=p31 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=p32 lab=nbias}
 C {lab_pin.sym} 1520 0 0 0 {name=p33 lab=vss}
 T {20 uA} 1540 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MBC l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 20 170 0 0 {name=p34 lab=vdd}
-C {lab_pin.sym} 20 230 0 0 {name=p35 lab=vcas}
-C {lab_pin.sym} -20 200 0 0 {name=p36 lab=ib}
-C {lab_pin.sym} 20 200 0 0 {name=p37 lab=vdd}
-T {2.5 uA into MCB} 40 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MCB l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 320 170 0 0 {name=p38 lab=vcas}
-C {lab_pin.sym} 320 230 0 0 {name=p39 lab=tail1}
-C {lab_pin.sym} 280 200 0 0 {name=p40 lab=vcas}
-C {lab_pin.sym} 320 200 0 0 {name=p41 lab=vss}
-T {Cascode gate sits one long-device Vgs above the tail, so the input pair keeps about 0.15 V across it at every corner and input level} 340 150 0 0 0.2 0.2 {}
 T {PREAMPLIFIER} -40 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M1 l=1u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=25.52p ad=25.52p ps=142.4u pd=142.4u}
-C {lab_pin.sym} 20 370 0 0 {name=p42 lab=drain_sig}
+C {lab_pin.sym} 20 370 0 0 {name=p42 lab=stage1_sig}
 C {lab_pin.sym} 20 430 0 0 {name=p43 lab=tail1}
 C {lab_pin.sym} -20 400 0 0 {name=p44 lab=sig}
 C {lab_pin.sym} 20 400 0 0 {name=p45 lab=vss}
-T {128 um2 for the offset. L is 1u because a 2u channel lags the input by about 1 ns.} 40 350 0 0 0.2 0.2 {}
+T {128 um2 for the offset. L is 1u because a 2u channel lags the input by about 1 ns. 34 uA, gm/Id 22, Vds - Vdsat 56 mV at ss_1v08_125 and 77 mV at ff, 1.08 V, 125 C} 40 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M2 l=1u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=25.52p ad=25.52p ps=142.4u pd=142.4u}
-C {lab_pin.sym} 320 370 0 0 {name=p46 lab=drain_thr}
+C {lab_pin.sym} 320 370 0 0 {name=p46 lab=stage1_thr}
 C {lab_pin.sym} 320 430 0 0 {name=p47 lab=tail1}
 C {lab_pin.sym} 280 400 0 0 {name=p48 lab=thr}
 C {lab_pin.sym} 320 400 0 0 {name=p49 lab=vss}
 T {matched to M1} 340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MC1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.64p ad=3.64p ps=21.82u pd=21.82u}
-C {lab_pin.sym} 620 370 0 0 {name=p50 lab=stage1_sig}
-C {lab_pin.sym} 620 430 0 0 {name=p51 lab=drain_sig}
-C {lab_pin.sym} 580 400 0 0 {name=p52 lab=vcas}
-C {lab_pin.sym} 620 400 0 0 {name=p53 lab=vss}
-T {Cascode keeps the drain and overlap capacitance of M1 off R1} 640 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MC2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.64p ad=3.64p ps=21.82u pd=21.82u}
-C {lab_pin.sym} 920 370 0 0 {name=p54 lab=stage1_thr}
-C {lab_pin.sym} 920 430 0 0 {name=p55 lab=drain_thr}
-C {lab_pin.sym} 880 400 0 0 {name=p56 lab=vcas}
-C {lab_pin.sym} 920 400 0 0 {name=p57 lab=vss}
-T {matched to MC1} 940 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R1 w=1e-6 l=57.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 370 0 0 {name=p58 lab=vdd}
+C {lab_pin.sym} 1200 370 0 0 {name=p58 lab=stage1_cm}
 C {lab_pin.sym} 1200 430 0 0 {name=p59 lab=stage1_sig}
-T {15 kohm, gain about 11} 1230 350 0 0 0.2 0.2 {}
+T {15 kohm to the common-mode node, gain 6 to 8} 1230 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=R2 w=1e-6 l=57.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 370 0 0 {name=p60 lab=vdd}
+C {lab_pin.sym} 1500 370 0 0 {name=p60 lab=stage1_cm}
 C {lab_pin.sym} 1500 430 0 0 {name=p61 lab=stage1_thr}
 T {matched to R1} 1530 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M3 l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M3 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.18p ad=3.18p ps=19.06u pd=19.06u}
+as=13.36p ad=13.36p ps=75.34u pd=75.34u}
 C {lab_pin.sym} 20 570 0 0 {name=p62 lab=vdd}
 C {lab_pin.sym} 20 630 0 0 {name=p63 lab=stage1_sig}
-C {lab_pin.sym} -20 600 0 0 {name=p64 lab=ib}
+C {lab_pin.sym} -20 600 0 0 {name=p64 lab=load_gate}
 C {lab_pin.sym} 20 600 0 0 {name=p65 lab=vdd}
-T {Carries half of the branch current so that R1 drops only 0.22 V and the cascode stays saturated at ff_1v32_125} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M4 l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {Load gates sit one rppd drop below the common mode of the outputs, so the outputs rest about 0.1 V above a diode load and M1 stays saturated at 1.08 V and 125 C. Moderate inversion keeps Vdsat near 0.2 V at ff. 40 uA, gm/Id 12, Vds - Vdsat 19 mV at ff_1v32_125} 40 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M4 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.18p ad=3.18p ps=19.06u pd=19.06u}
+as=13.36p ad=13.36p ps=75.34u pd=75.34u}
 C {lab_pin.sym} 320 570 0 0 {name=p66 lab=vdd}
 C {lab_pin.sym} 320 630 0 0 {name=p67 lab=stage1_thr}
-C {lab_pin.sym} 280 600 0 0 {name=p68 lab=ib}
+C {lab_pin.sym} 280 600 0 0 {name=p68 lab=load_gate}
 C {lab_pin.sym} 320 600 0 0 {name=p69 lab=vdd}
 T {matched to M3} 340 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M5 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -151,14 +119,26 @@ C {lab_pin.sym} 920 630 0 0 {name=p75 lab=tail2}
 C {lab_pin.sym} 880 600 0 0 {name=p76 lab=stage1_thr}
 C {lab_pin.sym} 920 600 0 0 {name=p77 lab=vss}
 T {matched to M5} 940 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R3 w=1e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R3 w=1e-6 l=69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 570 0 0 {name=p78 lab=vdd}
 C {lab_pin.sym} 1200 630 0 0 {name=p79 lab=stage2_sig}
-T {25 kohm} 1230 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=R4 w=1e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {18 kohm, so that M5 stays saturated when stage 1 rests high at ff_1v32_125} 1230 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=R4 w=1e-6 l=69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 0 {name=p80 lab=vdd}
 C {lab_pin.sym} 1500 630 0 0 {name=p81 lab=stage2_thr}
 T {matched to R3} 1530 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 400 0 0 {name=R5 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 370 0 0 {name=p178 lab=stage1_cm}
+C {lab_pin.sym} 1800 430 0 0 {name=p179 lab=load_gate}
+T {1.6 kohm level shift} 1830 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MT4 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.06p ad=1.06p ps=7.06u pd=7.06u}
+C {lab_pin.sym} 1820 570 0 0 {name=p180 lab=load_gate}
+C {lab_pin.sym} 1820 630 0 0 {name=p181 lab=vss}
+C {lab_pin.sym} 1780 600 0 0 {name=p182 lab=nbias}
+C {lab_pin.sym} 1820 600 0 0 {name=p183 lab=vss}
+T {10 uA through R5 and half through each of R1 and R2. Both drops follow the bias, which rises at fast process where the shift is needed most.} 1840 550 0 0 0.2 0.2 {}
 T {CONVERSION} -40 740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M7 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
