@@ -70,7 +70,7 @@ C {lab_pin.sym} 20 370 0 0 {name=p42 lab=stage1_sig}
 C {lab_pin.sym} 20 430 0 0 {name=p43 lab=tail1}
 C {lab_pin.sym} -20 400 0 0 {name=p44 lab=sig}
 C {lab_pin.sym} 20 400 0 0 {name=p45 lab=vss}
-T {128 um2 for the offset. L is 1u because a 2u channel lags the input by about 1 ns. 34 uA, gm/Id 22, Vds - Vdsat 56 mV at ss_1v08_125 and 77 mV at ff, 1.08 V, 125 C} 40 350 0 0 0.2 0.2 {}
+T {128 um2 for the offset. L is 1u because a 2u channel lags the input by about 1 ns. No cascode, because at fast process, 1.08 V and 125 C the tail sits only 0.49 V under vdd. tt: 34 uA, gm/Id 25, Vds - Vdsat 218 mV. ss_1v08_125: 56 mV. ff, 1.08 V, 125 C: 53 uA, gm/Id 18, 77 mV} 40 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M2 l=1u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=25.52p ad=25.52p ps=142.4u pd=142.4u}
@@ -82,7 +82,7 @@ T {matched to M1} 340 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R1 w=1e-6 l=57.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=p58 lab=stage1_cm}
 C {lab_pin.sym} 1200 430 0 0 {name=p59 lab=stage1_sig}
-T {15 kohm to the common-mode node, gain 6 to 8} 1230 350 0 0 0.2 0.2 {}
+T {15 kohm to the common-mode node. It carries only the shift current, so its mismatch adds little offset. Stage gain 6.1 to 7.7 over the corners} 1230 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=R2 w=1e-6 l=57.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 370 0 0 {name=p60 lab=stage1_cm}
 C {lab_pin.sym} 1500 430 0 0 {name=p61 lab=stage1_thr}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 20 570 0 0 {name=p62 lab=vdd}
 C {lab_pin.sym} 20 630 0 0 {name=p63 lab=stage1_sig}
 C {lab_pin.sym} -20 600 0 0 {name=p64 lab=load_gate}
 C {lab_pin.sym} 20 600 0 0 {name=p65 lab=vdd}
-T {Load gates sit one rppd drop below the common mode of the outputs, so the outputs rest about 0.1 V above a diode load and M1 stays saturated at 1.08 V and 125 C. Moderate inversion keeps Vdsat near 0.2 V at ff. 40 uA, gm/Id 12, Vds - Vdsat 19 mV at ff_1v32_125} 40 550 0 0 0.2 0.2 {}
+T {Gates sit about 0.1 V below the common mode of the outputs, so the outputs rest above a diode load and M1 stays saturated at 1.08 V and 125 C. 64/1 keeps Vdsat near 0.2 V at ff. tt: 40 uA, gm/Id 13, Vds - Vdsat 199 mV. ff, 1.08 V, 125 C: 45 mV. ff_1v32_125: 19 mV, the least of the stage} 40 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M4 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=13.36p ad=13.36p ps=75.34u pd=75.34u}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1820 570 0 0 {name=p180 lab=load_gate}
 C {lab_pin.sym} 1820 630 0 0 {name=p181 lab=vss}
 C {lab_pin.sym} 1780 600 0 0 {name=p182 lab=nbias}
 C {lab_pin.sym} 1820 600 0 0 {name=p183 lab=vss}
-T {10 uA through R5 and half through each of R1 and R2. Both drops follow the bias, which rises at fast process where the shift is needed most.} 1840 550 0 0 0.2 0.2 {}
+T {Two tail units (12 uA at tt) through R5 and half through each of R1 and R2. The shift follows the bias current, which rises at fast process where the outputs need it most.} 1840 550 0 0 0.2 0.2 {}
 T {CONVERSION} -40 740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M7 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
