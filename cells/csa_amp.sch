@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=p6 lab=drain}
 C {lab_pin.sym} 20 30 0 0 {name=p7 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=p8 lab=in}
 C {lab_pin.sym} 20 0 0 0 {name=p9 lab=vss}
-T {Input device, 0.61 mA, gm/Id 12.8, Vds - Vdsat 0.31 V at tt. 100 um sets its Vgs, and with it the rest level of out, 0.36 V at ff_1v32_125, high enough for the sink pair.} 60 -20 0 0 0 0.2 0.2 {}
+T {Input device, 0.61 mA, gm/Id 12.8, Vds - Vdsat 0.22 V at tt. 100 um sets its Vgs, and with it the rest level of out, 0.36 V at ff_1v32_125, high enough for the sink pair.} 60 -20 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2 l=0.2u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=41p ad=38p ps=228.2u pd=207.6u}
