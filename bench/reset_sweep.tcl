@@ -15,7 +15,7 @@ set parallel 4
 # bounds of the recovery and release-step rows. With "record" as its argument
 # the script writes the record again from the logs of the last sweep.
 set lags {2 3}
-set widths {4 5 6 7}
+set widths {2 3 4 5 6 7}
 set corners {ss_1v08_m40 ss_1v08_125}
 set step_limit 5.0
 set recovery_limit 150.0

@@ -128,7 +128,7 @@ These commands do all the set-up and checking on a machine of this kind:
 | `make` | Netlists the xschem leaves into `build/cells/`, builds the sequencer's d_cosim library with `ngspice vlnggen`, and draws the core with Magic into `build/layout/fixed/` |
 | `make channel CORNER=tt_1v20_27` | Runs the event, pair and width benches at one corner in one `signoff sim` call and prints their figures |
 | `make core CORNER=tt_1v20_27` | Draws the core, renders `doc/core_layout.png`, runs `signoff run signoff/core.toml` (DRC, LVS, extraction, core noise) and the event benches on the extracted core |
-| `make sweep` | Runs `event_100fc` at both slow corners for S1 widths 4 to 7 and ShaperLag 2 and 3 and writes `doc/reset_sweep.rst`, outside CI |
+| `make sweep` | Runs `event_100fc` at both slow corners for S1 widths 2 to 7 and ShaperLag 2 and 3 and writes `doc/reset_sweep.rst`, outside CI |
 | `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive corners, outside CI (`doc/crossings.rst`) |
 | `make model CORNER=tt_1v20_27` | Characterises the real-number model at one corner from block runs and prints its parameters and its widths at 5 to 100 fC against the transistors (`doc/model.rst`) |
 | `make rate` | Characterises the model at tt_1v20_27, runs seeded Poisson trains through it with the reset and without, and writes `doc/rate.md`, `doc/rate.png` and `doc/transfer.png`, outside CI |

@@ -27,7 +27,7 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `csa_step.spice` | CSA step response, Rf*Cf decay and the charge left at `in` by the S1 release | Design time, by hand |
 | `shaper_step.spice` | Shaper step response and release step from a stand-in CSA source | Design time, by hand |
 | `disc_trip.spice` | Discriminator trip points, delays at small overdrive and the mask latch | Design time, by hand |
-| `reset_sweep.tcl` | Runs `event_100fc` at both slow corners for S1 widths 4 to 7 and ShaperLag 2 and 3, each lag from its own d_cosim library (`make sweep`, `doc/reset_sweep.rst`) | By hand, when the reset or its counts change |
+| `reset_sweep.tcl` | Runs `event_100fc` at both slow corners for S1 widths 2 to 7 and ShaperLag 2 and 3, each lag from its own d_cosim library (`make sweep`, `doc/reset_sweep.rst`) | By hand, when the reset or its counts change |
 | `crossings.tcl` | Runs the shortest bench of each block at the crossings of the supply, temperature and passive corners (`make crossings`) | By hand, before the corners are closed |
 
 The `model` bench (`model/characterise.tcl`) writes its three decks into its run folder with the corner's models and cells that `signoff` gives it, fits the model's parameters to their waveforms (`measure/fit.tcl`) and runs the model at 5 fC. The `logic` bench (`model/logic.tcl`) and the `flow` bench (`flow/run.tcl`) run no ngspice and have no corner.
