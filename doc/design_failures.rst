@@ -533,3 +533,84 @@ Fix, not made yet: a power-on reset that holds S1 closed while the bias
 settles would charge the input through the switch in well under a
 microsecond. It changes the sequencer's reset state and the release order
 after ``rst_n`` rises, so the aim stays open in ``signoff/pending``.
+
+Folded op-amp with its cascode gate referred to vdd
+---------------------------------------------------
+
+The first cut of the folded shaper op-amp took the gate of its PMOS
+cascodes from a weak PMOS diode referred to vdd. At ff_1v32_125 that gate
+followed a vdd step by only 15 to 20%, and the NMOS source under the diode
+was in triode. The folding nodes then moved with vdd, the input device's
+gate-drain capacitance carried the step into ``sum``, and the shaper dipped
+4.5 mV about 3 ns after the edge (schematic runs of ``supply_step``).
+
+Cause: a cascode gate that neither follows its sources' rail nor holds
+still turns every supply step into a step on the folding nodes.
+
+Fix: the cascode gate comes from an NMOS diode referred to vss (M19), at the
+mirror's current density. The dip fell to about 2 mV and the op-amp now adds
+about 0.2 mV to the shaper's move at tt (extracted core, commit 8c7e657).
+
+Peaking time of the faster shaper loop
+--------------------------------------
+
+The folded op-amp's loop reached 83 to 101 MHz against 67 MHz before, which
+brought the peak at ff_1v32_125 to 39.6 ns, under the 4 ns margin above
+the 36 ns limit. With the Miller capacitor at 0.45 pF, ``event_100fc`` at
+ss_1v08_m40 stopped with "Too many iterations without convergence".
+
+Fix: C1 is 0.41 pF (cap_cmim 16.5 um), which gives 40.0 ns at ff_1v32_125 and
+runs cleanly at every corner (schematic runs of commit 8c7e657).
+
+Discriminator loads that followed the PMOS threshold
+----------------------------------------------------
+
+With the cascodes removed, diode-connected PMOS loads whose gates sat at the
+midpoint of R1 and R2 left M1 9 mV below saturation at ss_1v08_125 and short
+again at fast process, 1.08 V and 125 C. The outputs rest one PMOS Vsg below
+vdd, and at the hot corners the PMOS threshold is well above the NMOS one.
+A common-mode amplifier referred to ``thr`` instead peaked by about 5 dB, and
+a capacitor on the load gates or on the common-mode node made the peaking
+worse, because the large load gates put a second pole near the loop's
+crossover. With the first stage resting higher, M5 of the second stage fell
+below saturation at ff_1v32_125 with R3 and R4 at 25 kohm.
+
+Fix: the load gates sit R5 (rppd, about 1.6 kohm) below the common-mode node
+of R1 and R2, pulled by MT4 (two tail units), so the outputs rest about
+0.1 V above a diode load and the shift grows at fast process. The loop needs
+no compensation. R3 and R4 are 18 kohm (schematic runs of commit 3983659).
+
+Two sink devices under a 0.27 V output at 125 C
+-----------------------------------------------
+
+A sink current that does not follow the bias could not mend ff_1v32_125
+alone: at 125 C the kit's model gives each device about 4.3 kT/q of
+saturation voltage even in weak inversion, so M5 and M6 together need about
+0.30 V, against an output that rested at 0.266 V.
+
+Fix: the input device is 100/0.42 um instead of 240/0.42 um, so its larger
+Vgs raises ``in`` and with it the output's rest level by 60 to 95 mV at the
+hot corners (0.358 V at ff_1v32_125), and M5 and M6 are wide enough for weak
+inversion. The smaller input device raised the noise at ff_1v32_125 from
+0.184 to 0.215 fC on the schematic. The folding source at 0.6 um instead of
+0.3 um lowers its gm/Id and brought it back to 0.190 fC extracted. The
+narrower input device lowered the CSA's loop bandwidth from about 61 to
+43 MHz at tt and moved the peak at ss_1v08_125 to 64.2 ns (runs of commit
+e8bae62 on the extracted core).
+
+Input cascode bias of the narrower CSA input
+--------------------------------------------
+
+With the old diode for ``vcn`` the narrower input device went into triode at
+ss_1v08_m40 (Vds 93 mV against 121 mV). A replica stack mended it, but its
+first version put ``vcn`` at 0.98 V, which pushed M12 into triode, so
+``vcn`` followed the supply and the CSA output's move after a 20 mV step
+rose from 1.54 to 3.97 mV at ss_1v08_m40. A replica of the sink cascode at
+the same length as M5 left only 13 mV of margin at ss_1v08_m40.
+
+Fix: ``vcn`` comes from M13 (8/0.2 um) on a replica of the input device
+(M16) lifted by R4 (rppd, 20 kohm), whose drop grows with the bias current.
+M12 keeps 59 mV of margin cold and M1 148 mV hot. The sink cascode's
+replica is short (1.65/0.25 um), so its threshold falls faster with
+temperature than that of M5, and M6 keeps 23 to 47 mV at the four corners
+(schematic and extracted runs of commit e8bae62).
