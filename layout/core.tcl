@@ -111,6 +111,13 @@ set ports(shaper_amp) {vdd vss inp inn out ib rst_shaper}
 set order(shaper_network) {vdd vss csa out rst_shaper shield switch_gate dummy_gate}
 set shielded(shaper_network) {switch_gate dummy_gate}
 
+# The reset drive runs below the rails, away from the compensation and
+# folding nets. On a track beside zero it put 17 fF on the Miller node and
+# kicked the output by 4 mV at every release. The folding nodes sit either
+# side of tail, so that every bias track couples to both alike.
+set order(shaper_amp) {vdd vss inp inn cascode fold_inn tail fold_inp bn mirror first zero out ib reset_plate}
+set lower(shaper_amp) {rst_shaper reset_gate}
+
 # High-impedance nets drop to a channel of their own below the rails, so
 # that no switching drop or track crosses or runs beside them. An empty
 # track between in and rf1 halves the capacitance across the rf1 to in half
