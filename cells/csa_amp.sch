@@ -148,10 +148,10 @@ C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=R1 w=0.5e-6 l=234e-6 model=rhigh body=v
 C {lab_pin.sym} 0 970 0 0 {name=p70 lab=ib}
 C {lab_pin.sym} 0 1030 0 0 {name=p71 lab=vbpf}
 T {0.64 Mohm, 21 kHz with C3} 40 980 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1000 0 0 {name=C3 model=cap_cmim w=51.6e-6 l=154.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1000 2 0 {name=C3 model=cap_cmim w=51.6e-6 l=154.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 970 0 0 {name=p72 lab=vdd}
 C {lab_pin.sym} 500 1030 0 0 {name=p73 lab=vbpf}
-T {12 pF. M3 copies every millivolt between vbpf and vdd into the folding node, and the input referred error returns at the output 26 times larger. M3 gate-drain and the wiring put about 100 fF against C3, so C3 sets the CSA supply rejection.} 540 980 0 0 0 0.2 0.2 {}
+T {12 pF. M3 copies every millivolt between vbpf and vdd into the folding node, and the input referred error returns at the output 26 times larger. M3 gate-drain and the wiring put about 50 fF against C3, so C3 sets the CSA supply rejection. vbpf takes the top plate because the bottom plate carries about 60 fF to the substrate, which on vbpf doubled the shaper's move after a supply step.} 540 980 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1000 1000 0 0 {name=R2 w=0.5e-6 l=676e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 970 0 0 {name=p74 lab=vbn}
 C {lab_pin.sym} 1000 1030 0 0 {name=p75 lab=vbnf}
@@ -161,10 +161,10 @@ C {lab_pin.sym} 1500 970 0 0 {name=p76 lab=vbnf}
 C {lab_pin.sym} 1500 1030 0 0 {name=p77 lab=vss}
 T {4 pF} 1540 980 0 0 0 0.2 0.2 {}
 T {CASCODE GATE DECOUPLING} -400 1250 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=C5 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1250 2 0 {name=C5 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1220 0 0 {name=p78 lab=vdd}
 C {lab_pin.sym} 0 1280 0 0 {name=p79 lab=vcp}
-T {4 pF. With 1 pF the cascode gates follow the signal and the loop loses a tenth of its bandwidth.} 40 1230 0 0 0 0.2 0.2 {}
+T {4 pF. With 1 pF the cascode gates follow the signal and the loop loses a tenth of its bandwidth. vcp takes the top plate, as in C3.} 40 1230 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 1250 0 0 {name=C6 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1220 0 0 {name=p80 lab=vcn}
 C {lab_pin.sym} 500 1280 0 0 {name=p81 lab=vss}

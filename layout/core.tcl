@@ -55,9 +55,9 @@ set sizes(csa_amp) {
     {mos M11 pmos vcp vcp vdd vdd 1 2 1}
     {mos M12 pmos vcn vbpf vdd vdd 2.2 0.6 1}
     {mos M14 pmos vcs vbpf vdd vdd 2.2 0.6 1}
-    {cap C3  25.8 2 {vdd vbpf 6}}
+    {cap C3  25.8 2 {vbpf vdd 6}}
     {cap C4  25.8 2 {vbnf vss 2}}
-    {cap C5  25.8 2 {vdd vcp 2}}
+    {cap C5  25.8 2 {vcp vdd 2}}
     {cap C6  25.8 2 {vcn vss 2}}
     {cap C7  25.8 2 {vcs vss 2}}
 }
