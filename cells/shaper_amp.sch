@@ -200,16 +200,20 @@ T {Cascode. Its gate is referred to vss, so the
 folding nodes stay put when vdd moves and M1
 injects nothing into sum. Id 27 uA, gm/Id 16 at tt} 110 -470 0 0 0.2 0.2 {}
 T {Matched to M14} 1360 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 1 {name=M16 l=5e-07 w=8e-06 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 1 {name=M16 l=3e-06 w=1.2e-05 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -100 0 0 {name=M17 l=5e-07 w=8e-06 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=4.08e-12 ad=2.28e-12 ps=2.536e-05 pd=1.276e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -100 0 0 {name=M17 l=3e-06 w=1.2e-05 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06}
+as=4.08e-12 ad=2.28e-12 ps=2.536e-05 pd=1.276e-05}
 C {lab_wire.sym} 400 -250 0 0 {name=p18 sig_type=std_logic lab=mirror}
 C {lab_wire.sym} 1300 -250 0 0 {name=p19 sig_type=std_logic lab=first}
-T {Mirror diode on the inn side, referred to vss. Id
-27 uA, gm/Id 15 at tt} 110 -175 0 0 0.2 0.2 {}
+T {Mirror diode on the inn side, referred to vss.
+Id 27 uA at tt. 36 um2 at low gm/Id, because the
+mirror's mismatch reaches the input nearly whole.
+At 8/0.5 it set 1.5 of the 1.7 mV offset sigma,
+now 0.75 mV in all. Its pole costs 15 to 25
+degrees of margin} 110 -215 0 0 0.2 0.2 {}
 T {Matched to M16. Drives first} 1360 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 -320 2 1 {name=R1 w=5e-07 l=5e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1560 -420 2 1 {name=C1 model=cap_cmim w=1.65e-05 l=1.65e-05 m=1 spiceprefix=X}
@@ -219,7 +223,7 @@ beyond crossover} 1590 -235 0 0 0.2 0.2 {}
 T {Miller capacitor 0.41 pF.
 Larger than 0.36 pF to hold
 the peaking time at 40 ns at
-ff_1v32_125. Margin 83 to 86
+ff_1v32_125. Margin 62 to 69
 degrees at the four corners} 1590 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -600 0 0 {name=M7 l=1e-06 w=0.00018 ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -230,10 +234,11 @@ as=8.8e-12 ad=7.6e-12 ps=5.24e-05 pd=4.38e-05}
 C {lab_pin.sym} 1760 -600 0 0 {name=p21 lab=ib}
 T {Output load 15 times M9, 152 uA at tt, 83 uA
 at ss_1v08_m40. Vds - Vdsat 0.24 V at tt} 1880 -640 0 0 0.2 0.2 {}
-T {Nmos output, 5 times M17 at 5.7 times its
-current, for zero systematic offset. Id 152
-uA, gm/Id 14.2 at tt. Through C1 it ties out
-to vss at high frequency} 1880 -300 0 0 0.2 0.2 {}
+T {Nmos output. Id 152 uA, gm/Id 14.2 at tt.
+Its gate sits below the mirror diode, which
+the long M17 turns into a systematic offset
+under 0.1 fC. Through C1 it ties out to vss
+at high frequency} 1880 -300 0 0 0.2 0.2 {}
 T {BIAS} -100 120 0 0 0.4 0.4 {}
 C {iopin.sym} -100 370 0 1 {name=p22 lab=ib}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 300 0 0 {name=M9 l=1e-06 w=1.2e-05 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -289,7 +294,7 @@ C {lab_pin.sym} 2050 230 0 1 {name=p33 lab=zero}
 C {lab_pin.sym} 2050 330 0 1 {name=p34 lab=reset_plate}
 T {Reset Miller capacitor 0.36 pF,
 joined to C1 while S2 and S3 are
-closed. Reset margin 78 to 87
+closed. Reset margin 56 to 69
 degrees} 2190 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2050 460 0 0 {name=M11 l=1.3e-07 w=4e-06 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
