@@ -212,7 +212,7 @@ T {Mirror diode on the inn side, referred to vss.
 Id 27 uA at tt. 36 um2 at low gm/Id, because the
 mirror's mismatch reaches the input nearly whole.
 At 8/0.5 it set 1.5 of the 1.7 mV offset sigma,
-now 0.75 mV in all. Its pole costs 15 to 25
+now 0.9 mV in all. Its pole costs 20 to 30
 degrees of margin} 110 -215 0 0 0.2 0.2 {}
 T {Matched to M16. Drives first} 1360 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 -320 2 1 {name=R1 w=5e-07 l=5e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -223,7 +223,7 @@ beyond crossover} 1590 -235 0 0 0.2 0.2 {}
 T {Miller capacitor 0.41 pF.
 Larger than 0.36 pF to hold
 the peaking time at 40 ns at
-ff_1v32_125. Margin 62 to 69
+ff_1v32_125. Margin 55 to 60
 degrees at the four corners} 1590 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -600 0 0 {name=M7 l=1e-06 w=0.00018 ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -294,7 +294,7 @@ C {lab_pin.sym} 2050 230 0 1 {name=p33 lab=zero}
 C {lab_pin.sym} 2050 330 0 1 {name=p34 lab=reset_plate}
 T {Reset Miller capacitor 0.36 pF,
 joined to C1 while S2 and S3 are
-closed. Reset margin 56 to 69
+closed. Reset margin 48 to 61
 degrees} 2190 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2050 460 0 0 {name=M11 l=1.3e-07 w=4e-06 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
