@@ -10,7 +10,7 @@ C {opin.sym} -400 -160 0 0 {name=p3 lab=vbl}
 C {opin.sym} -400 -140 0 0 {name=p4 lab=vtl}
 C {opin.sym} -400 -120 0 0 {name=p5 lab=vth}
 T {TAPS} -400 -60 0 0 0.3 0.3 {}
-T {Taps are counted in units from vref: vbl 1, vtl 9, vth 20, and 800 in all.
+T {Taps are counted in units from vref: vbl 1, vtl 9, vth 19, and 800 in all.
 Units are 10 um wide because contact resistance follows neither the rsh corner
 nor its temperature coefficient, and at 2 um it would move the taps against the bulk by up to 3%.} -400 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 w=10e-6 l=3.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -43,14 +43,14 @@ C {lab_pin.sym} 1800 230 0 0 {name=p19 lab=step18}
 T {7 units} 1830 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=R8 w=10e-6 l=3.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 170 0 0 {name=p20 lab=step18}
-C {lab_pin.sym} 2100 230 0 0 {name=p21 lab=step19}
+C {lab_pin.sym} 2100 230 0 0 {name=p21 lab=vth}
 T {unit} 2130 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=R9 w=10e-6 l=3.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 170 0 0 {name=p22 lab=step19}
-C {lab_pin.sym} 2400 230 0 0 {name=p23 lab=vth}
+C {lab_pin.sym} 2400 170 0 0 {name=p22 lab=vth}
+C {lab_pin.sym} 2400 230 0 0 {name=p23 lab=step20}
 T {unit} 2430 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 200 0 0 {name=R10 w=10e-6 l=3.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 170 0 0 {name=p24 lab=vth}
+C {lab_pin.sym} 2700 170 0 0 {name=p24 lab=step20}
 C {lab_pin.sym} 2700 230 0 0 {name=p25 lab=step21}
 T {unit} 2730 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 200 0 0 {name=R11 w=10e-6 l=3.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

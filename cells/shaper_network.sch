@@ -70,66 +70,66 @@ C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=C15 model=cap_cmim w=8.13e-06 l=8.1
 C {lab_pin.sym} 800 570 0 0 {name=p35 lab=sum}
 C {lab_pin.sym} 800 630 0 0 {name=p36 lab=out}
 T {C2 unit 100 fF} 840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R1 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R1 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 570 0 0 {name=p37 lab=inner}
 C {lab_pin.sym} 1200 630 0 0 {name=p38 lab=r1_1}
-T {R1 segment 16.1 kohm. RC is 39 ns, because the amplifiers and the core wiring delay the peak by 8 to 16 ns} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=R2 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R1 segment 15.5 kohm. RC is 37.6 ns, because the amplifiers and the core wiring delay the peak by 8 to 16 ns} 1240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=R2 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 570 0 0 {name=p39 lab=r1_1}
 C {lab_pin.sym} 1600 630 0 0 {name=p40 lab=sum}
-T {R1 segment 16.1 kohm} 1640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=R3 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R1 segment 15.5 kohm} 1640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=R3 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 570 0 0 {name=p41 lab=sum}
 C {lab_pin.sym} 2000 630 0 0 {name=p42 lab=r2_1}
-T {R2 segment 16.1 kohm} 2040 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R4 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2 segment 15.5 kohm} 2040 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R4 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 870 0 0 {name=p43 lab=r2_1}
 C {lab_pin.sym} 0 930 0 0 {name=p44 lab=r2_2}
-T {R2 segment 16.1 kohm} 40 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 900 0 0 {name=R5 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2 segment 15.5 kohm} 40 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 900 0 0 {name=R5 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 870 0 0 {name=p45 lab=r2_2}
 C {lab_pin.sym} 400 930 0 0 {name=p46 lab=r2_3}
-T {R2 segment 16.1 kohm} 440 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 900 0 0 {name=R6 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2 segment 15.5 kohm} 440 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 900 0 0 {name=R6 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 870 0 0 {name=p47 lab=r2_3}
 C {lab_pin.sym} 800 930 0 0 {name=p48 lab=r2_4}
-T {R2 segment 16.1 kohm} 840 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=R7 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2 segment 15.5 kohm} 840 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=R7 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 870 0 0 {name=p49 lab=r2_4}
 C {lab_pin.sym} 1200 930 0 0 {name=p50 lab=r2_5}
-T {R2 segment 16.1 kohm} 1240 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 900 0 0 {name=R8 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2 segment 15.5 kohm} 1240 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 900 0 0 {name=R8 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 870 0 0 {name=p51 lab=r2_5}
 C {lab_pin.sym} 1600 930 0 0 {name=p52 lab=r2_6}
-T {R2 segment 16.1 kohm} 1640 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=R9 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2 segment 15.5 kohm} 1640 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=R9 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 870 0 0 {name=p53 lab=r2_6}
 C {lab_pin.sym} 2000 930 0 0 {name=p54 lab=r2_7}
-T {R2 segment 16.1 kohm} 2040 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R10 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2 segment 15.5 kohm} 2040 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R10 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1170 0 0 {name=p55 lab=r2_7}
 C {lab_pin.sym} 0 1230 0 0 {name=p56 lab=r2_8}
-T {R2 segment 16.1 kohm} 40 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=R11 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2 segment 15.5 kohm} 40 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=R11 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1170 0 0 {name=p57 lab=r2_8}
 C {lab_pin.sym} 400 1230 0 0 {name=p58 lab=r2_9}
-T {R2 segment 16.1 kohm} 440 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R12 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2 segment 15.5 kohm} 440 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R12 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1170 0 0 {name=p59 lab=r2_9}
 C {lab_pin.sym} 800 1230 0 0 {name=p60 lab=r2_10}
-T {R2 segment 16.1 kohm} 840 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=R13 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2 segment 15.5 kohm} 840 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=R13 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1170 0 0 {name=p61 lab=r2_10}
 C {lab_pin.sym} 1200 1230 0 0 {name=p62 lab=r2_11}
-T {R2 segment 16.1 kohm} 1240 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 1200 0 0 {name=R14 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2 segment 15.5 kohm} 1240 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1200 0 0 {name=R14 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1170 0 0 {name=p63 lab=r2_11}
 C {lab_pin.sym} 1600 1230 0 0 {name=p64 lab=r2_12}
-T {R2 segment 16.1 kohm} 1640 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=R15 w=5e-07 l=3.09e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2 segment 15.5 kohm} 1640 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=R15 w=5e-07 l=2.98e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1170 0 0 {name=p65 lab=r2_12}
 C {lab_pin.sym} 2000 1230 0 0 {name=p66 lab=out}
-T {R2 segment 16.1 kohm} 2040 1140 0 0 0.2 0.2 {}
+T {R2 segment 15.5 kohm} 2040 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M1 l=1.3e-07 w=3e-06 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}

@@ -7,7 +7,9 @@ channel was reviewed again from runs at corners that CI did not cover (R11
 to R16) and from the plan for the fourth corner and the drawn core (R17 to
 R21). R22 and R23 came from the logic testbench around the model. R24 to
 R35 come from a review of the signed-off channel, partly from runs outside CI
-and partly from reading the plan for the array. Each finding is listed with the case that fails, how serious it is,
+and partly from reading the plan for the array. R36 to R41 come from a review
+of the faster reset, run from a clean clone with operating points and short
+simulations at single corners. Each finding is listed with the case that fails, how serious it is,
 what was done, and the bench or run that covers it. Bench names refer to
 ``signoff/channel.toml`` and ``signoff/core.toml``; every analog bench there runs at
 tt_1v20_27, ss_1v08_m40, ss_1v08_125 and ff_1v32_125 under ``signoff run``,
@@ -335,3 +337,63 @@ in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
      - The delay laws are fitted to the channel's own crossings, and the CSA
        rise, a slew limit and the shaper gain to the widths at every charge.
      - ``model``, own row model_widths at four corners; ``make rate``
+   * - R36
+     - Idle, ss_1v08_m40, AC on vdd: the gain from vdd to the shaper output
+       peaks at 1.18 V/V near 95 MHz, 1.14 V/V of it from the shaper op-amp,
+       whose PMOS output device follows vdd through its Miller capacitor.
+     - Blocks the supply rows and an array on a shared supply
+     - The op-amp folds its NMOS pair at vbl into an NMOS mirror referred to
+       vss and drives an NMOS common-source output with a PMOS current-source
+       load, its cascode gate also referred to vss. The CSA's filtered bias
+       gates moved to the top plates of C3 and C5, because 56 fF of bottom
+       plate to the substrate let the folding source's gate follow vdd.
+       ``supply_step`` also steps the channel's ground with the supply riding
+       on it. That step fires both discriminators through the reference,
+       which stays on the bench's ground, and stands in ``signoff/pending``.
+     - ``supply_step``, own rows supply_step_hits and supply_step_move at four
+       corners; the ground step printed (``ground_move_mv``, ``ground_hits``)
+   * - R37
+     - Fast process, 1.08 V, 125 C: the discriminator's first stage has a
+       gain of 1.75 against 10.6 at tt, because its rppd loads drop the tail
+       current times the load and leave the pair and its cascode in triode.
+     - Blocks the thresholds over the corners and a trim that holds over
+       temperature
+     - PMOS loads whose gates sit a level shift below the common-mode node
+       of R1 and R2, no cascode. The first stage keeps a gain of 6 to 8 with
+       every device saturated. The cause written earlier in
+       ``doc/crossings.rst`` (a cascode gate above vdd) is corrected there.
+     - ``disc_gain``, own row discriminator_first_gain at four corners; the
+       30 samples of ``thresholds`` at that crossing (``doc/crossings.rst``)
+   * - R38
+     - ff_1v32_125: the CSA output rests at 0.266 V, the sink cascode M5 is in
+       triode and the open-loop gain falls to 149 at 1 MHz.
+     - Degrades the charge gain and makes it depend on the signal
+     - A narrower input device (100/0.42 um) raises the output's rest level
+       by 60 to 95 mV at the hot corners, M5 and M6 run in weak inversion,
+       and a replica stack sets the input cascode's gate. The sink still
+       follows the bias, so the reset's pull-down is unchanged.
+     - ``csa_loop``, own rows csa_open_gain and csa_sink_saturation (M5 and
+       M6) at four corners
+   * - R39
+     - ``reset_plate`` in ``shaper_amp`` has no DC path while S2 and S3 are
+       open, so its level is set by the simulator's shunt.
+     - A node that the simulator defines
+     - A keeper of about 3.9 Mohm (rhigh) from ``reset_plate`` to vbl.
+     - ``shaper_loop`` prints ``reset_plate_offset_mv`` at four corners
+   * - R40
+     - No bench shows the channel ready after the supply ramps.
+     - Coverage gap
+     - ``power_up`` runs the whole idle channel from a 10 us ramp. The input
+       charges through Rf from the detector, so the baseline settles in tens
+       of microseconds. A power-on reset is not built, so the 20 us aim stands
+       in ``signoff/pending``.
+     - ``power_up``, own row power_up_settle at four corners
+   * - R41
+     - Recovery after 5 fC is 104 to 117 ns against the 100 ns aim.
+     - Misses the stretch row
+     - The faster op-amp recharges C1 within S1 at both slow corners, but the
+       width sweep does not show one cycle of margin below the present 7
+       (``doc/reset_sweep.rst``), so the width is kept. Two synchroniser
+       stages are kept, because no run of the kit's flip-flop was made.
+     - ``event_5fc``, stretch row recovery_5fc_stretch at four corners; the
+       reset sweep

@@ -65,7 +65,7 @@ set sizes(csa_amp) {
 set sizes(shaper_network) {
     {mos M6  nmos switch_gate rst_shaper vss vss 1 0.13 1}
     {mos M8  nmos dummy_gate switch_gate vss vss 1 0.13 1}
-    {res R   rppd 0.5 15.45 1 {inner sum 4} {sum out 26}}
+    {res R   rppd 0.5 14.9 1 {inner sum 4} {sum out 26}}
     {mos M7  pmos switch_gate rst_shaper vdd vdd 2 0.13 1}
     {mos M9  pmos dummy_gate switch_gate vdd vdd 2 0.13 1}
     {mos M4  pmos inner dummy_gate inner vdd 1.5 0.13 1}
