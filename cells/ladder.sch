@@ -10,7 +10,7 @@ C {opin.sym} -400 -160 0 0 {name=p3 lab=vbl}
 C {opin.sym} -400 -140 0 0 {name=p4 lab=vtl}
 C {opin.sym} -400 -120 0 0 {name=p5 lab=vth}
 T {TAPS} -400 -60 0 0 0.3 0.3 {}
-T {Taps are counted in units from vref: vbl 1, vtl 9, vth 19, and 800 in all.
+T {Taps are counted in units from vref: vbl 1, vtl 7, vth 17, and 800 in all.
 Units are 10 um wide because contact resistance follows neither the rsh corner
 nor its temperature coefficient, and at 2 um it would move the taps against the bulk by up to 3%.} -400 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 w=10e-6 l=3.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -19,34 +19,34 @@ C {lab_pin.sym} 0 230 0 0 {name=p7 lab=vbl}
 T {unit, 100 ohm, 1 mV} 30 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R2 w=10e-6 l=22.77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=p8 lab=vbl}
-C {lab_pin.sym} 300 230 0 0 {name=p9 lab=step7}
+C {lab_pin.sym} 300 230 0 0 {name=p9 lab=vtl}
 T {6 units} 330 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R3 w=10e-6 l=3.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 170 0 0 {name=p10 lab=step7}
+C {lab_pin.sym} 600 170 0 0 {name=p10 lab=vtl}
 C {lab_pin.sym} 600 230 0 0 {name=p11 lab=step8}
 T {unit} 630 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R4 w=10e-6 l=3.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 170 0 0 {name=p12 lab=step8}
-C {lab_pin.sym} 900 230 0 0 {name=p13 lab=vtl}
+C {lab_pin.sym} 900 230 0 0 {name=p13 lab=step9}
 T {unit} 930 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R5 w=10e-6 l=3.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 170 0 0 {name=p14 lab=vtl}
+C {lab_pin.sym} 1200 170 0 0 {name=p14 lab=step9}
 C {lab_pin.sym} 1200 230 0 0 {name=p15 lab=step10}
 T {unit} 1230 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=R6 w=10e-6 l=3.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 170 0 0 {name=p16 lab=step10}
 C {lab_pin.sym} 1500 230 0 0 {name=p17 lab=step11}
 T {unit} 1530 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=R7 w=10e-6 l=26.61e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=R7 w=10e-6 l=22.77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 170 0 0 {name=p18 lab=step11}
-C {lab_pin.sym} 1800 230 0 0 {name=p19 lab=step18}
-T {7 units} 1830 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=R8 w=10e-6 l=3.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 170 0 0 {name=p20 lab=step18}
-C {lab_pin.sym} 2100 230 0 0 {name=p21 lab=vth}
-T {unit} 2130 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 230 0 0 {name=p19 lab=vth}
+T {6 units} 1830 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=R8 w=10e-6 l=7.41e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 170 0 0 {name=p20 lab=vth}
+C {lab_pin.sym} 2100 230 0 0 {name=p21 lab=step19}
+T {2 units} 2130 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=R9 w=10e-6 l=3.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 170 0 0 {name=p22 lab=vth}
+C {lab_pin.sym} 2400 170 0 0 {name=p22 lab=step19}
 C {lab_pin.sym} 2400 230 0 0 {name=p23 lab=step20}
 T {unit} 2430 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 200 0 0 {name=R10 w=10e-6 l=3.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

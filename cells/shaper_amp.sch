@@ -200,12 +200,12 @@ T {Cascode. Its gate is referred to vss, so the
 folding nodes stay put when vdd moves and M1
 injects nothing into sum. Id 27 uA, gm/Id 16 at tt} 110 -470 0 0 0.2 0.2 {}
 T {Matched to M14} 1360 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 1 {name=M16 l=3e-06 w=1.2e-05 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 1 {name=M16 l=1.6e-06 w=2.2e-05 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08e-12 ad=2.28e-12 ps=2.536e-05 pd=1.276e-05}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -100 0 0 {name=M17 l=3e-06 w=1.2e-05 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=7.48e-12 ad=4.18e-12 ps=4.536e-05 pd=2.276e-05}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -100 0 0 {name=M17 l=1.6e-06 w=2.2e-05 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08e-12 ad=2.28e-12 ps=2.536e-05 pd=1.276e-05}
+as=7.48e-12 ad=4.18e-12 ps=4.536e-05 pd=2.276e-05}
 C {lab_wire.sym} 400 -250 0 0 {name=p18 sig_type=std_logic lab=mirror}
 C {lab_wire.sym} 1300 -250 0 0 {name=p19 sig_type=std_logic lab=first}
 T {Mirror diode on the inn side, referred to vss.

@@ -397,11 +397,23 @@ cycles, S2 and S3 3 more, mask 3 more). The scratch configuration
      - ``release_step_mv``
      - 0.94
 
-The reset margin there is below the 45 degrees that the own row holds at
+The reset margin there was below the 45 degrees that the own row holds at
 the four corners. A first cut with 0.51 pF gave 50.7 degrees at this crossing
-but needed a longer S1 at ss_1v08_m40 (``doc/design_failures.rst``), so the
-crossing stands in ``signoff/pending``. The event itself recovers as at the
-corners. Only these two benches were rerun at the crossing.
+but needed a longer S1 at ss_1v08_m40 (``doc/design_failures.rst``). The
+event itself recovered as at the corners.
+
+The folded op-amp with its NMOS output stage replaced that op-amp. We ran
+``shaper_loop`` at the same crossing once more, on commit a965df9, with the
+core extracted and the same scratch configuration:
+
+.. code-block:: sh
+
+   signoff sim -j 1 build/crossings/crossings.toml shaper_loop --corner ss_bcs_1v08_m40
+
+It gives 56.9 degrees open (62.9 MHz) and 46.0 degrees with S2 and S3 closed
+(87.0 MHz), and ``reset_plate`` rests 0.23 mV below the output. Only this
+bench was run at this crossing, and the other crossings were not rerun with
+the new op-amp.
 
 Thresholds at fast process, low supply and hot
 ----------------------------------------------

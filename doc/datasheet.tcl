@@ -207,6 +207,26 @@ proc datasheet::flow_power {} {
     error "no power_uw, power_idle_uw and power_1mhz_uw in the flow bench's log"
 }
 
+# The ground step's figures from the supply_step logs: {low high hits}
+proc datasheet::ground_step {corners} {
+    set moves {}
+    set hits 0
+    foreach corner $corners {
+        set path [file join $::root build signoff channel spec supply_step $corner run.log]
+        if {![file exists $path]} {
+            error "no supply_step log at $corner"
+        }
+        set text [spice::read_text $path]
+        if {![regexp -line {^ground_move_mv = ([-+0-9.eE]+)$} $text -> move]
+                || ![regexp -line {^ground_hits = ([-+0-9.eE]+)$} $text -> count]} {
+            error "no ground_move_mv and ground_hits in the supply_step log at $corner"
+        }
+        lappend moves $move
+        set hits [expr {$hits + round($count)}]
+    }
+    return [dict create low [tcl::mathfunc::min {*}$moves] high [tcl::mathfunc::max {*}$moves] hits $hits]
+}
+
 # PLOTS
 proc datasheet::plot_events {corners} {
     variable work
@@ -267,6 +287,7 @@ proc datasheet::main {} {
     set dirty [string trim [exec git -C $::root status --porcelain --untracked-files=no]]
     set revision [expr {$dirty eq "" ? "commit $commit" : "commit $commit with uncommitted changes"}]
     set pins [spice::reset_pins]
+    set grounds [ground_step $corners]
     plot_events $corners
 
     set lines {}
@@ -294,7 +315,7 @@ proc datasheet::main {} {
     lappend lines "|---|---|---|---|"
     lappend lines "| vdd, vss | supply | 1.08 to 1.32 V | |"
     lappend lines "| in | analog input | about 0.45 V | anode wire, negative charge, 10 pF detector |"
-    lappend lines "| vref | analog input | 0.80 V | bench reference for the threshold ladder |"
+    lappend lines "| vref | analog input | 0.80 V | reference for the threshold ladder, returned to the channel's vss (see Grounding) |"
     lappend lines "| clk | digital input | vdd/vss | 200 MHz bench clock of the sequencer |"
     lappend lines "| rst_n | digital input | vdd/vss | asynchronous, active low |"
     lappend lines "| delay\[3:0\] | digital input | vdd/vss | [dict get $pins delay] cycles from the synchronised upper crossing to the reset |"
@@ -354,16 +375,28 @@ proc datasheet::main {} {
     lappend lines "power_every_corner shows. It is printed only, because the specification sets power at"
     lappend lines "typical."
     lappend lines ""
+    lappend lines "## Grounding"
+    lappend lines ""
+    lappend lines "The detector and the source of \`vref\` must both return to the channel's vss. vbl sits one"
+    lappend lines "100 ohm ladder unit below \`vref\`, so a step between the reference's ground and vss reaches"
+    lappend lines "the shaper network's C1 as a step of the CSA output would, about 2.5 times larger at the"
+    lappend lines "shaper. The \`supply_step\` bench steps the channel's ground by 20 mV with the supply riding on"
+    lappend lines "it and the reference left on the bench's ground: the shaper then moves"
+    lappend lines [format "%.0f to %.0f mV and the discriminators fire (%s hits in all), against under 4 mV for the" \
+        [dict get $grounds low] [dict get $grounds high] [dict get $grounds hits]]
+    lappend lines "same step on vdd alone. With the reference's source returned to the channel's ground the"
+    lappend lines "ground step moved the shaper 0.11 mV at ss_1v08_125 (a scratch copy of the deck on commit"
+    lappend lines "9525487, recorded in \`doc/design_failures.rst\`)."
+    lappend lines ""
     lappend lines "## Reset settings"
     lappend lines ""
     lappend lines "The sequencer holds S1 for the width pins' count of 5 ns cycles, S2 and S3 3 cycles"
-    lappend lines "longer and the mask 3 cycles after that. After 100 fC a width of 6 is the shortest"
-    lappend lines "that settles at ss_1v08_m40 and 4 at ss_1v08_125, the shortest swept there"
-    lappend lines "(\[reset_sweep.rst\](reset_sweep.rst), made outside CI). A shorter width opens S1"
-    lappend lines "before the shaper op-amp has recharged C1, which leaves the CSA stepped: at ss_1v08_m40"
-    lappend lines "width 5 recovers in about 235 ns and width 4 in about 305 ns with a 16 mV step toward the"
-    lappend lines "thresholds at the mask release. The benches use [dict get $pins reset_width], one cycle above the shortest that"
-    lappend lines "settles. tt_1v20_27 and ff_1v32_125 were not swept."
+    lappend lines "longer and the mask 3 cycles after that. After 100 fC a width of 4 is the shortest that"
+    lappend lines "settles at both slow corners (\[reset_sweep.rst\](reset_sweep.rst), made outside CI), where the"
+    lappend lines "shaper op-amp has recharged C1 before S1 opens. A width of 3 or less opens S1 too early and"
+    lappend lines "leaves the CSA stepped: at ss_1v08_m40 width 3 recovers in about 297 ns with a 17 mV step"
+    lappend lines "toward the thresholds at the mask release. The benches use [dict get $pins reset_width]. A width of 5 would keep one"
+    lappend lines "cycle of margin and recover 10 ns sooner. tt_1v20_27 and ff_1v32_125 were not swept."
     lappend lines ""
     lappend lines "A time-to-digital converter behind the channel must reject a lower hit with no upper"
     lappend lines "hit and a pair wider than 20.9 ns (the longest 5 fC width at the four corners with"

@@ -614,3 +614,59 @@ M12 keeps 59 mV of margin cold and M1 148 mV hot. The sink cascode's
 replica is short (1.65/0.25 um), so its threshold falls faster with
 temperature than that of M5, and M6 keeps 23 to 47 mV at the four corners
 (schematic and extracted runs of commit e8bae62).
+
+Reset drive beside the Miller node in the op-amp's layout
+---------------------------------------------------------
+
+On the extracted core the release step after 5 fC grew from 0.06 mV (every
+cell from its schematic) to 4.3 mV at tt, and the 5 fC width from 12.2 to
+13.5 ns (``event_5fc`` and ``widths`` at tt, commit 42db34f with the earlier
+CSA).
+
+Cause: the routing channel of ``shaper_amp`` took its tracks in the order of
+first use, which put ``reset_gate`` beside ``zero`` (17.2 fF) and
+``cascode`` (11.8 fF). Every release of S2 and S3 swings ``reset_gate`` by
+the supply and kicked the Miller node.
+
+Fix: ``rst_shaper`` and ``reset_gate`` run below the rails, and the folding
+nodes sit either side of ``tail``. The release step at tt came back to
+-0.72 mV (commit 5c94bb2).
+
+CSA filter capacitors with the filtered gate on the bottom plate
+----------------------------------------------------------------
+
+Held ideal block by block in hand-run copies of ``supply_step``, the CSA gave
+about 2.2 mV of the shaper's 4.75 mV at tt, the op-amp 1.7 mV, the
+discriminators' inputs 0.8 to 1.0 mV and the shaper network's switches
+0.6 mV (extracted core, with the op-amp's 4 um2 mirror).
+
+Cause: ``vbpf`` and ``vcp`` in ``csa_amp`` were on the bottom plates of C3
+and C5, which the extraction gives about 56 fF to the substrate, so ``vbpf``
+carried 103 fF to vss and the folding source's gate did not follow vdd.
+The kit's MIM model has no bottom-plate capacitance, so only the extracted
+core shows it.
+
+Fix: the filtered gates take the top plates (47 fF to vss on ``vbpf``). The
+shaper then moved 2.6 to 3.2 mV at the four corners (commit 658b25b).
+
+Offset of the folded op-amp's mirror
+------------------------------------
+
+With the first folded op-amp the locked threshold rows missed at tt: 3 sigma
+of 1.43 fC (lower) and 1.48 fC (upper), with the shaper's baseline spread at
+2.06 mV sigma (``thresholds`` with 30 samples, commit 42db34f).
+
+Cause: the NMOS mirror M16 and M17 was 8/0.5 um (4 um2) at gm/Id 15, and
+its mismatch reaches the input at about 0.6 of its gate voltage. It made
+about 1.5 of the 1.67 mV that the schematic gave.
+
+Fix: a 36 um2 mirror (12/3 um) brought the baseline to 0.91 mV sigma and the
+rows to -0.73 and +0.71 fC on the extracted core. That mirror no longer
+matched the output device M6, and its systematic offset put the nominal
+thresholds 0.66 and 0.84 fC low at ff_1v32_125 (commit a965df9). M6 at
+1.8 um long to match it took the loop to 36.5 degrees open and 20.5 in reset
+at ff_1v32_125, and was not kept. The mirror is now 22/1.6 um (35 um2), whose
+Vgs at its current matches that of M6, so the baseline sits at vbl within
+0.7 mV at every corner and the loop has 64.7 and 53.8 degrees at
+ff_1v32_125. The discriminators then tripped 0.13 to 0.56 fC (lower) late,
+and the taps moved two units nearer vbl.

@@ -391,9 +391,12 @@ in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
    * - R41
      - Recovery after 5 fC is 104 to 117 ns against the 100 ns aim.
      - Misses the stretch row
-     - The faster op-amp recharges C1 within S1 at both slow corners, but the
-       width sweep does not show one cycle of margin below the present 7
-       (``doc/reset_sweep.rst``), so the width is kept. Two synchroniser
-       stages are kept, because no run of the kit's flip-flop was made.
+     - The folded op-amp recharges C1 within S1: after 100 fC a width of 4
+       settles at both slow corners with ShaperLag 3 (``doc/reset_sweep.rst``),
+       so 5 would keep one cycle of margin and recover 10 ns sooner. The
+       benches still use 7, because the event placement of ``late_events``
+       and ``straddle``, the model's record and the rate record are tied to
+       that count. Two synchroniser stages are kept, because no run of the
+       kit's flip-flop was made.
      - ``event_5fc``, stretch row recovery_5fc_stretch at four corners; the
        reset sweep

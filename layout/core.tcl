@@ -80,8 +80,8 @@ set sizes(shaper_amp) {
     {pair M1 M2 nmos fold_inn inn fold_inp inp tail vss 54 1 6}
     {mos M5  nmos tail bn vss vss 60 2 6}
     {mos M8  nmos bn bn vss vss 10 2 1}
-    {mos M16 nmos mirror mirror vss vss 12 3 2}
-    {mos M17 nmos first mirror vss vss 12 3 2}
+    {mos M16 nmos mirror mirror vss vss 22 1.6 2}
+    {mos M17 nmos first mirror vss vss 22 1.6 2}
     {mos M6  nmos out first vss vss 40 0.5 10}
     {mos M19 nmos cascode cascode vss vss 12 0.5 2}
     {mos M12 nmos reset_gate rst_shaper vss vss 1 0.13 1}

@@ -2,7 +2,7 @@
 
 Begrise is a time-variant read-out channel for drift-tube muon detectors in
 IHP SG13G2. A charge-sensitive amplifier (CSA) and an active CR-RC shaper feed
-two continuous-time discriminators whose thresholds sit 8 and 18 mV below the
+two continuous-time discriminators whose taps sit 6 and 16 mV below the
 shaper baseline, 30% and 70% of the 5 fC peak at the typical corner. The time
 between their rising edges encodes the charge, from about 12.5 ns at 5 fC down
 to under 1.5 ns at 100 fC. Once the upper discriminator has fired, a

@@ -16,9 +16,10 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `core_noise.spice` | Noise charge of the core with both discriminators as load | CI, `core.toml` |
 | `thresholds.spice` | Both thresholds against 1.5 and 3.5 fC from a slow current ramp into the summing node, and the comparators that are high before the ramp; nominal at four corners and 30 mismatch samples at tt | CI, `channel.toml` |
 | `power.spice` | Supply power over 1 us with one 20 fC event | CI, `channel.toml` |
-| `csa_loop.spice` | CSA loop phase margin (Tian probe), open and in reset with S1's gate at its bootstrapped drive, biased from the bias cell, and the output sink's current and margin to saturation | CI, `channel.toml` |
+| `csa_loop.spice` | CSA loop phase margin (Tian probe), open and in reset with S1's gate at its bootstrapped drive, biased from the bias cell, the open-loop gain at 1 MHz with the channel's loads, and the output sink's current and the margin to saturation of both sink devices | CI, `channel.toml` |
 | `supply_step.spice` | Idle channel with its sequencer: a 20 mV step on vdd up and then down, and a 20 mV step of the channel's ground with its supply riding on it against the bench's reference and clock, each with a 1 ns edge; hits after each step and the largest move of the shaper (against vbl for the ground step) and of the CSA output | CI, `channel.toml` |
-| `shaper_loop.spice` | Shaper op-amp loop phase margin (Tian probe), open and in reset, biased from the bias cell | CI, `channel.toml` |
+| `shaper_loop.spice` | Shaper op-amp loop phase margin (Tian probe), open and in reset, biased from the bias cell, and the distance of `reset_plate` from the output at the operating point | CI, `channel.toml` |
+| `disc_gain.spice` | The lower discriminator's first stage with its pair balanced on the lower tap: its low-frequency differential gain, bandwidth and the smallest margin to saturation of its devices | CI, `channel.toml` |
 | `bias_startup.spice` | Bias settling after a 10 us supply ramp, with a diode load on every output | CI, `channel.toml` |
 | `power_up.spice` | The whole channel from a 10 us supply ramp, idle with the reset pins and the mask held low, time after the ramp until the shaper stays within 1 mV of its final baseline with both comparators low | CI, `channel.toml` |
 | `../model/front_end.spice` | CSA and shaper after 5 fC with every switch open, in the channel's wiring, for the model's CSA and shaper parameters | CI, through the `model` bench |
@@ -38,5 +39,5 @@ The files `fixture.spice`, `fixture_channel.spice`, `fixture_sequencer.spice` an
 
 - Recovery moves in 5 ns steps with the clock edge that first sees `cmp_upper`, so the two phases of `event_5fc` bound the worst phase to within 2.5 ns.
 - The operating point cannot charge S1's boost capacitor, so `csa_loop` holds S1's gate at 0.8 vdd above `sw` in its reset runs, close to the 0.85 V that the event transients reach at ss_1v08_m40. Each run prints the gate drive (`reset_switch_vgs_op`) and the bias current (`bias_ua`) that it used.
-- `csa_loop` reads the output sink's current and its margin to saturation (`sink_ua`, `sink_margin_mv`, drain-source voltage less the model's saturation voltage) from a probe copy of M6 whose gate and drain follow `vbnf` and `sink`, because extracted devices are renumbered and give no operating-point figures by name.
+- `csa_loop` reads the output sink's current and the margins to saturation of the sink M6 and its cascode M5 (`sink_ua`, `sink_device_margin_mv`, `sink_cascode_margin_mv`, drain-source voltage less the model's saturation voltage, and `sink_margin_mv`, the smaller) from probe copies whose terminals follow the extracted nodes, because extracted devices are renumbered and give no operating-point figures by name. The open-loop gain is -v(amp_out)/v(in) in the run with the voltage injection at the output.
 - `widths` takes the 5 fC peak from a run with the reset disabled, because closing S2 and S3 can cut the peak short or dip below it.
