@@ -209,11 +209,11 @@ as=7.48e-12 ad=4.18e-12 ps=4.536e-05 pd=2.276e-05}
 C {lab_wire.sym} 400 -250 0 0 {name=p18 sig_type=std_logic lab=mirror}
 C {lab_wire.sym} 1300 -250 0 0 {name=p19 sig_type=std_logic lab=first}
 T {Mirror diode on the inn side, referred to vss.
-Id 27 uA at tt. 36 um2 at low gm/Id, because the
-mirror's mismatch reaches the input nearly whole.
-At 8/0.5 it set 1.5 of the 1.7 mV offset sigma,
-now 0.9 mV in all. Its pole costs 20 to 30
-degrees of margin} 110 -215 0 0 0.2 0.2 {}
+Id 27 uA at tt. 35 um2, because the mirror's
+mismatch reaches the input nearly whole: at
+8/0.5 it set 1.5 of the 1.7 mV offset sigma.
+W/L 13.75 gives the Vgs of M6 at its current,
+so the output stage adds no systematic offset} 110 -215 0 0 0.2 0.2 {}
 T {Matched to M16. Drives first} 1360 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 -320 2 1 {name=R1 w=5e-07 l=5e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1560 -420 2 1 {name=C1 model=cap_cmim w=1.65e-05 l=1.65e-05 m=1 spiceprefix=X}
@@ -235,10 +235,10 @@ C {lab_pin.sym} 1760 -600 0 0 {name=p21 lab=ib}
 T {Output load 15 times M9, 152 uA at tt, 83 uA
 at ss_1v08_m40. Vds - Vdsat 0.24 V at tt} 1880 -640 0 0 0.2 0.2 {}
 T {Nmos output. Id 152 uA, gm/Id 14.2 at tt.
-Its gate sits below the mirror diode, which
-the long M17 turns into a systematic offset
-under 0.1 fC. Through C1 it ties out to vss
-at high frequency} 1880 -300 0 0 0.2 0.2 {}
+5.8 times the mirror's W/L at 5.6 times its
+current. At 1.8 um long it took the loop
+to 36 degrees at ff_1v32_125. Through C1 it
+ties out to vss at high frequency} 1880 -300 0 0 0.2 0.2 {}
 T {BIAS} -100 120 0 0 0.4 0.4 {}
 C {iopin.sym} -100 370 0 1 {name=p22 lab=ib}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 300 0 0 {name=M9 l=1e-06 w=1.2e-05 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
