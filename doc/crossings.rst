@@ -421,14 +421,30 @@ Thresholds at fast process, low supply and hot
 At ff_1v32_125 with the supply at 1.08 V the lower discriminator used to trip
 4.5 mV below the baseline instead of about 8 mV, and one of the 30 mismatch
 samples had its lower comparator high at idle. The discriminator's output
-stage now trips at its conversion stage's mirror voltage (``doc/design_failures.rst``).
-We ran the thresholds bench there with its 30 fixed-seed samples once, on
-commit 97499b2, the bias, ladder and discriminators from their schematics and
-the core from its layout:
+stage then came to trip at its conversion stage's mirror voltage
+(``doc/design_failures.rst``). A run of the thresholds bench there with its
+30 fixed-seed samples, on commit 97499b2, gave a lower threshold spread of
+-2.06 to +1.84 fC and an upper one of -1.26 to +1.52 fC at 3 sigma about the
+mean, with nominal errors of -0.10 and +0.12 fC and no comparator high at
+idle.
+
+That spread came from the preamplifier's first stage, whose gain fell to
+1.75 there against 10.6 at tt. Its rppd loads dropped the tail current
+times the load, 0.395 V, which left the input pair and its cascode in
+triode. This note had given the cause as a cascode gate that would need to
+sit above vdd. That does not hold: the cascode's gate generator was itself
+in triode at every corner and held the gate 26 mV under vdd. The first stage
+now has PMOS loads whose gates sit a level shift below the common-mode node
+of R1 and R2, and no cascode (``doc/design_failures.rst``). ``disc_gain``
+holds its gain at 5 or more at the four corners.
+
+We ran the same 30 samples once more on commit 559386f, with the bias,
+ladder and discriminators from their schematics and the core from its
+layout:
 
 .. code-block:: sh
 
-   signoff sim -j 4 signoff/channel.toml thresholds --corner ff_1v32_125 --at vdd=1.08
+   signoff sim -j 2 signoff/channel.toml thresholds disc_gain --corner ff_1v32_125 --at vdd=1.08
 
 .. list-table::
    :header-rows: 1
@@ -437,16 +453,18 @@ the core from its layout:
      - Nominal
      - 30 samples, 3 sigma about the mean
    * - ``lower_error_fc``
-     - -0.10
-     - -2.06 to +1.84
+     - -0.05
+     - -0.82 to +0.84
    * - ``upper_error_fc``
-     - +0.12
-     - -1.26 to +1.52
+     - -0.18
+     - -0.79 to +0.50
    * - ``idle_high``
      - 0
      - 0 in every sample
+   * - ``first_gain`` (``disc_gain``)
+     - 6.34
+     -
 
-No comparator is high at idle in any sample. The spread is twice that at tt,
-because the preamplifier's first stage has a gain near 1 at this crossing: the
-cascode gate of its input pair would need to sit above vdd. It stands in
-``signoff/pending``.
+Both thresholds stay within 1 fC at 3 sigma at this crossing, as the locked
+rows require at tt. The shaper's baseline spreads with a sigma of 1.15 mV
+and the discriminators' trip points with 0.89 mV.
