@@ -670,3 +670,22 @@ Vgs at its current matches that of M6, so the baseline sits at vbl within
 0.7 mV at every corner and the loop has 64.7 and 53.8 degrees at
 ff_1v32_125. The discriminators then tripped 0.13 to 0.56 fC (lower) late,
 and the taps moved two units nearer vbl.
+
+Straddle event taken as a new one at the slow corners
+-----------------------------------------------------
+
+The clean-clone run of commit 559386f gave two hits in ``straddle`` at
+ss_1v08_m40 and ss_1v08_125 and none at the other corners. At ss_1v08_m40
+the mask falls at 107.3 ns, one clock later than the 102 ns for which the
+bench places its 10 fC event at 91 ns. The shaper crossed the lower tap at
+about 102.5 ns and the lower comparator rose 5.3 ns later, at 107.8 ns, so
+the mask was already low and the event gave a lower and an upper hit at its
+own crossing times.
+
+Cause: the taps moved two units nearer vbl and the discriminators are
+0.3 to 0.8 ns slower, which moved the crossing, and the bench's placement
+does not follow the corner's release time.
+
+Fix, not made yet: place the event from the release time of each corner, or
+judge the case by whether the lower comparator is high when the mask falls.
+The row stands in ``signoff/pending``.

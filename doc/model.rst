@@ -105,7 +105,7 @@ which the project's ``model_widths`` row holds to 5% at every corner.
 Agreement
 ---------
 
-In the ``signoff run`` of commit 5007d33 the ``model`` bench gave:
+In the ``.ci/run`` of commit 559386f the ``model`` bench gave:
 
 .. list-table::
    :header-rows: 1
@@ -116,25 +116,25 @@ In the ``signoff run`` of commit 5007d33 the ``model`` bench gave:
      - Worst of 5 to 100 fC (%)
      - Undershoot after 5 fC, transistors and model (mV)
    * - tt_1v20_27
-     - 12.64
-     - 2.73
-     - 3.68
-     - 1.49 and 1.36
+     - 11.98
+     - 0.93
+     - 1.64
+     - 1.41 and 1.27
    * - ss_1v08_m40
-     - 18.41
-     - 2.27
-     - 3.77
-     - 1.04 and 0.87
+     - 16.89
+     - 0.78
+     - 1.36
+     - 1.00 and 0.82
    * - ss_1v08_125
-     - 18.63
-     - 2.41
-     - 3.22
-     - 1.45 and 1.28
+     - 18.03
+     - 1.21
+     - 1.57
+     - 1.39 and 1.22
    * - ff_1v32_125
-     - 11.49
-     - 2.24
-     - 2.45
-     - 1.84 and 1.73
+     - 8.76
+     - 1.73
+     - 2.15
+     - 2.19 and 2.03
 
 Limits
 ------

@@ -3,11 +3,12 @@
 Begrise is a time-variant read-out channel for drift-tube muon detectors in
 IHP SG13G2. A charge-sensitive amplifier (CSA) and an active CR-RC shaper feed
 two continuous-time discriminators whose taps sit 6 and 16 mV below the
-shaper baseline, 30% and 70% of the 5 fC peak at the typical corner. The time
-between their rising edges encodes the charge, from about 12.5 ns at 5 fC down
+shaper baseline, where they fire at 1.5 and 3.5 fC, 30% and 70% of the 5 fC
+peak, at the typical corner. The time
+between their rising edges encodes the charge, from about 12.0 ns at 5 fC down
 to under 1.5 ns at 100 fC. Once the upper discriminator has fired, a
 SystemVerilog sequencer shorts the CSA and shaper capacitors and masks both
-discriminators, so the channel is ready again 87 to 117 ns after the charge
+discriminators, so the channel is ready again 82 to 117 ns after the charge
 instead of waiting for the 380 ns tail of a time-invariant shaper. The
 method follows "Time-Variant Front-End Read-Out Electronics for High-Data-Rate
 Detectors" (Sharifi et al., Electronics, 2021), Sections 3.1 and 3.2.
@@ -32,86 +33,104 @@ The charge amplifier and the shaper (`csa_amp`, `csa_feedback`,
 (`layout/core.tcl`). The bias, the ladder and the discriminators are not drawn
 yet and are simulated from their schematics with estimated wire loads, so
 `signoff` labels these figures "on the schematic". They come from
-`.ci/run` on a clean clone of commit 9c0bf5c with an empty HOME, read from
-`build/signoff/channel/spec/values.csv` (the runs of e7e2e03 and 5007d33
-gave the same values). It ended SIGNOFF OPEN on channel, 37 of 39 rows met
-with the two supply-step rows of `signoff/pending` open, and SIGNOFF PASS on
-core. That `.ci/run` took 23.0 minutes on 8 cores and 142 CPU minutes in
-all. Two later clean-clone runs on the same circuits, of d675ccc and
-a4f4e4f, took 21.2 minutes with 127 CPU minutes and 30.2 minutes with 191
-CPU minutes on the same 8-core host, against the specification's aim of 30
-minutes. At the slowest of them we expect about 100 minutes on 2 cores,
-inside CI's 120. The datasheet (`doc/datasheet.md`), built by `make
-datasheet` from that run, gives every row with its least, typical and
-greatest figure.
+`.ci/run` on a clean clone of commit 559386f with an empty HOME, read from
+`build/signoff/channel/spec/values.csv`. That run was stopped after the
+channel's rows, which it judged as SIGNOFF FAIL only because the straddle
+row missed at the slow corners was not yet in `signoff/pending`. The next
+`.ci/run`, of 91af486 (the same circuits, with that row and documents
+added), CI_VERDICT. It took CI_WALL minutes on 8 cores and CI_CPU CPU
+minutes in all, against the specification's aim of 30 minutes. CI_TWO The
+datasheet (`doc/datasheet.md`), built by `make datasheet` from that run,
+gives every row with its least, typical and greatest figure.
 
 | Figure | Limit | tt_1v20_27 | ss_1v08_m40 | ss_1v08_125 | ff_1v32_125 |
 |---|---|---|---|---|---|
-| Recovery after 5 fC, worse of two clock phases (ns) | at most 150 | 104.3 | 116.8 | 114.3 | 104.3 |
-| Recovery after 100 fC (ns) | at most 150 | 86.8 | 86.8 | 86.8 | 86.8 |
-| Pair width error, 20 fC 200 ns apart (%) | at most 5 | 0.68 | 0.75 | 1.41 | 0.98 |
-| Peaking time, 20 fC, no reset (ns) | 36 to 68 | 50.1 | 61.9 | 62.2 | 40.8 |
-| Noise charge, .noise estimate (fC rms) | at most 0.25 | 0.153 | 0.144 | 0.184 | 0.188 |
-| Lower threshold error, 3 sigma about the mean of 30 samples (fC) | within 1 | -0.79 to 0.72 | | | |
-| Upper threshold error, 3 sigma about the mean of 30 samples (fC) | within 1 | -0.54 to 0.63 | | | |
+| Recovery after 5 fC, worse of two clock phases (ns) | at most 150 | 106.8 | 114.3 | 116.8 | 99.3 |
+| Recovery after 100 fC (ns) | at most 150 | 86.8 | 86.8 | 86.8 | 81.8 |
+| Pair width error, 20 fC 200 ns apart (%) | at most 5 | 0.22 | 0.79 | 0.12 | 0.31 |
+| Peaking time, 20 fC, no reset (ns) | 36 to 68 | 51.1 | 62.0 | 63.2 | 42.8 |
+| Noise charge, .noise estimate (fC rms) | at most 0.25 | 0.162 | 0.141 | 0.198 | 0.202 |
+| Lower threshold error, 3 sigma about the mean of 30 samples (fC) | within 1 | -0.76 to 0.71 |  |  |  |
+| Upper threshold error, 3 sigma about the mean of 30 samples (fC) | within 1 | -0.73 to 0.51 |  |  |  |
 | Falling width steps, 5 to 50 fC | at least 3 | 3 | 3 | 3 | 3 |
-| Width at 5 fC (ns) | 11.25 to 13.75 | 12.64 | | | |
+| Width at 5 fC (ns) | 11.25 to 13.75 | 11.98 |  |  |  |
 | Events encoded of 5 | 5 | 5 | 5 | 5 | 5 |
-| Supply power at 1.2 V (mW) | at most 1.8 | 1.56 | | | |
-| CSA phase margin (deg) | at least 45 | 90.0 | 91.4 | 91.5 | 104.7 |
-| Shaper phase margin (deg) | at least 45 | 57.2 | 61.4 | 67.9 | 57.5 |
+| Supply power at 1.2 V (mW) | at most 1.8 | 1.66 |  |  |  |
+| CSA phase margin (deg) | at least 45 | 95.2 | 94.6 | 96.3 | 98.7 |
+| Shaper phase margin (deg) | at least 45 | 66.4 | 68.6 | 68.7 | 64.3 |
 | Bias settling after a 10 us ramp (us) | at most 10 | 0 | 0 | 0 | 0 |
-| Model 5 fC width against the transistors (%) | at most 5 | 2.73 | 2.27 | 2.41 | 2.24 |
-| Failures of the sequencer testbench around the model | 0 | 0 | | | |
-| Unknown outputs after reset in Icarus | 0 | 0 | | | |
-| Routing and antenna violations, stock flow | 0 | 0 | | | |
+| Model 5 fC width against the transistors (%) | at most 5 | 0.93 | 0.78 | 1.21 | 1.73 |
+| Failures of the sequencer testbench around the model | 0 | 0 |  |  |  |
+| Unknown outputs after reset in Icarus | 0 | 0 |  |  |  |
+| Routing and antenna violations, stock flow | 0 | 0 |  |  |  |
 | Setup and hold slack, slow Liberty, 5% derate (ns) | at least 0 | 1.67 and 0.12 | | | |
 | Setup and hold slack, fast Liberty, 5% derate (ns) | at least 0 | 1.87 and 0.06 | | | |
-| Shaper phase margin with S2 and S3 closed (deg) | at least 45 (own row) | 54.5 | 52.6 | 64.0 | 48.3 |
-| CSA phase margin with S1 closed and boosted (deg) | at least 45 (own row) | 76.9 | 77.6 | 76.4 | 74.3 |
-| CSA output sink, margin to saturation (mV) | at least 10 (own row) | 33.1 | 37.4 | 31.3 | 15.6 |
-| Nominal lower threshold error (fC) | within 0.5 (own row) | -0.07 | 0.06 | -0.10 | 0.00 |
-| Nominal upper threshold error (fC) | within 0.5 (own row) | 0.01 | 0.36 | 0.25 | 0.16 |
-| Model widths at 5 to 100 fC, worst charge (%) | at most 5 (own row) | 3.68 | 3.77 | 3.22 | 2.45 |
-| Hits after a 20 mV supply step | 0 (own row, open) | 0 | 0 | 1 | 0 |
-| Shaper move after a 20 mV supply step (mV) | at most 4 (own row, open) | 12.0 | 12.6 | 13.0 | 11.4 |
-| Sequencer idle power, gate level (uW) | at most 60 (own row) | 45.1 | | | |
-| Misencoded events that the rejection rule accepts | 0 (own row) | 0 | | | |
-| Recovery after a 100 fC event in the release (ns) | at most 150 (own row) | 87.8 | 87.8 | 87.8 | 92.8 |
-| Hits from an event straddling the mask release | 0 (own row) | 0 | 0 | 0 | 0 |
-| 5 fC peak beyond the upper tap (%) | at least 10 (own row) | 30.2 | 23.6 | 25.7 | 27.1 |
-| Release step after 5 fC (mV) | within 5 (own row) | 0.77 | 2.40 | 1.65 | -0.16 |
-| Release step after 100 fC (mV) | within 5 (own row) | 0.70 | 2.70 | 1.61 | -0.23 |
-| Recovery after 5 fC, 10 mismatch samples (ns) | at most 150 each (own row) | 101.8 to 106.8 | | | |
-| Supply power at every corner (mW) | 1.8 (stretch, printed) | 1.56 | 0.75 | 1.51 | 3.24 |
+| Shaper phase margin with S2 and S3 closed (deg) | at least 45 (own row) | 61.5 | 58.8 | 67.1 | 53.4 |
+| CSA phase margin with S1 closed and boosted (deg) | at least 45 (own row) | 75.6 | 76.0 | 76.4 | 75.0 |
+| CSA sink and sink cascode, smaller margin to saturation (mV) | at least 10 (own row) | 37.1 | 46.6 | 27.3 | 23.0 |
+| CSA open-loop gain at 1 MHz with its loads | at least 300 (own row) | 627 | 705 | 409 | 424 |
+| Discriminator first-stage gain | at least 5 (own row) | 7.65 | 6.85 | 6.12 | 7.03 |
+| Nominal lower threshold error (fC) | within 0.5 (own row) | -0.06 | 0.09 | 0.13 | -0.23 |
+| Nominal upper threshold error (fC) | within 0.5 (own row) | -0.12 | 0.22 | 0.29 | -0.41 |
+| Model widths at 5 to 100 fC, worst charge (%) | at most 5 (own row) | 1.64 | 1.36 | 1.57 | 2.15 |
+| Hits after a 20 mV supply step | 0 (own row) | 0 | 0 | 0 | 0 |
+| Shaper move after a 20 mV supply step (mV) | at most 4 (own row, OPEN) | 3.25 | 2.90 | 3.05 | 4.16 |
+| Baseline settled after a 10 us supply ramp (us) | at most 100 (own row) | 33.5 | 70.9 | 38.7 | 18.8 |
+| Sequencer idle power, gate level (uW) | at most 60 (own row) | 45.1 |  |  |  |
+| Misencoded events that the rejection rule accepts | 0 (own row) | 0 |  |  |  |
+| Recovery after a 100 fC event in the release (ns) | at most 150 (own row) | 92.8 | 92.8 | 92.8 | 82.8 |
+| Hits from an event straddling the mask release | 0 (own row) | 0 | 2 | 2 | 0 |
+| 5 fC peak beyond the upper tap (%) | at least 10 (own row) | 33.0 | 26.5 | 24.9 | 38.8 |
+| Release step after 5 fC (mV) | within 5 (own row) | -0.71 | -0.63 | -1.13 | -1.07 |
+| Release step after 100 fC (mV) | within 5 (own row) | -1.10 | -0.80 | -1.39 | -1.54 |
+| Recovery after 5 fC, 10 mismatch samples (ns) | at most 150 each (own row) | 101.8 to 106.8 |  |  |  |
+| Supply power at every corner (mW) | 1.8 (stretch, printed) | 1.66 | 0.81 | 1.61 | 3.45 |
 
 The threshold rows take 30 fixed-seed mismatch samples at tt_1v20_27, and
 no comparator is high at idle in any of them. Power and the 5 fC width are
 judged at tt_1v20_27 only, as the specification sets them. The logic and flow
 rows have no analog corner and are printed under tt_1v20_27. The routed
 sequencer draws 45.1 uW idle and 59.0 uW with an event every microsecond in
-gate-level runs, so the channel with its sequencer draws 1.60 and 1.62 mW at
-tt. The supply must be sized for 3.24 mW a channel at ff_1v32_125, where the
-bias current follows the fast process and the low rppd. The stretch rows are
-printed and gate nothing: recovery within 100 ns is met after 100 fC at every
-corner and missed after 5 fC at every corner (104 to 117 ns), and the width
-falls through 100 fC in all 10 mismatch samples. The core's DRC, LVS and
-extraction pass (`SIGNOFF PASS core`). The two supply-step rows stay open after
-three attempts. The shaper op-amp's PMOS output device follows vdd near
-100 MHz, and the best of them, indirect compensation, still moved the shaper
-5.0 to 6.1 mV at the slow corners with that op-amp from its schematic
-(`doc/design_failures.rst`).
+gate-level runs, so the channel with its sequencer draws 1.71 and 1.72
+mW at tt. The supply must be sized for 3.45 mW a channel at ff_1v32_125,
+where the bias current follows the fast process and the low rppd. The stretch
+rows are printed and gate nothing: recovery within 100 ns is met after 100 fC
+at every corner and after 5 fC at ff_1v32_125 only (99.3 ns; 106.8 to 116.8 ns elsewhere), and the width falls through
+100 fC in all 10 mismatch samples. The core's DRC, LVS and extraction pass
+(`SIGNOFF PASS core`).
+
+The shaper op-amp folds its NMOS input pair at vbl into an NMOS mirror
+referred to vss and drives an NMOS common-source output stage, so its output
+no longer follows vdd near crossover, and the CSA's filtered bias gates sit
+on the top plates of their MIM capacitors. A 20 mV step on vdd gives no hit
+at any corner and moves the shaper 2.90 to 4.16 mV. The row allows 4 mV and stays
+open in `signoff/pending` after four attempts, for 4.16 mV at ff_1v32_125:
+the op-amp's larger mirror, which holds the locked threshold rows, is slower
+than that of the first cut, which moved the shaper 2.6 to 3.2 mV
+(`doc/design_failures.rst`). The straddle row misses at the slow corners,
+where the mask falls one clock later than the bench's 10 fC event is placed
+for, so its lower comparator rises just after the release and the event is
+taken as a new one. It stands in `signoff/pending`. `supply_step` also steps the
+channel's ground by 20 mV with the supply riding on it, against a reference
+left on the bench's ground. The shaper then moves 50.9 to 57.5 mV and both
+discriminators fire, because vbl follows the reference, so the reference
+must be returned to the channel's vss (datasheet, Grounding). From a 10 us
+supply ramp the idle channel's baseline settles 18.8 to 70.9 us after the ramp,
+because the input charges through Rf from the 10 pF detector. The row
+allows 100 us, and the 20 us aim stands in `signoff/pending`.
 
 The reset runs S1 for the width pins' count of 5 ns cycles (7 in the
 benches), S2 and S3 3 cycles longer and the mask 3 cycles after them. After
-100 fC a width of 6 is the shortest that settles at ss_1v08_m40 and 4 at
-ss_1v08_125, the shortest swept there (`doc/reset_sweep.rst`, made by `make
-sweep` outside CI). A shorter width opens S1 before the shaper op-amp has
-recharged C1 and leaves the CSA stepped: at ss_1v08_m40 width 5 recovers in
-about 235 ns and width 4 in about 305 ns. tt_1v20_27 and ff_1v32_125 were
-not swept. A time-to-digital converter behind the channel must reject a
-lower hit with no upper hit and a pair wider than 20.9 ns; charges that
-arrive just before S2 and S3 open come out as such events.
+100 fC a width of 4 is the shortest that settles at both slow corners
+(`doc/reset_sweep.rst`, made by `make sweep` outside CI, on commit a965df9),
+because the folded op-amp recharges C1 within S1. A width of 5 would keep
+one cycle of margin and recover 10 ns sooner, but the benches keep 7, since
+the event placement of `late_events` and `straddle`, the model's record and
+the rate record are tied to that count. A width of 3 or less opens S1 too
+early: at ss_1v08_m40 width 3 recovers in about 297 ns. tt_1v20_27 and
+ff_1v32_125 were not swept. A time-to-digital converter behind the channel
+must reject a lower hit with no upper hit and a pair wider than 20.9 ns;
+charges that arrive just before S2 and S3 open come out as such events.
 
 The amplifiers' share of the peaking time is the peak less the RC product of
 the passive network alone. The RC products come from a scratch deck that
