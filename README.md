@@ -38,8 +38,8 @@ yet and are simulated from their schematics with estimated wire loads, so
 channel's rows, which it judged as SIGNOFF FAIL only because the straddle
 row missed at the slow corners was not yet in `signoff/pending`. The next
 `.ci/run`, of 91af486 (the same circuits, with that row and documents
-added), CI_VERDICT. It took CI_WALL minutes on 8 cores and CI_CPU CPU
-minutes in all, against the specification's aim of 30 minutes. CI_TWO The
+added), ended SIGNOFF PASS on core and SIGNOFF FAIL on channel with exit 1: the spec rows were OPEN, 40 of 42 met with supply_step_move and straddle_hits in `signoff/pending`, and 2 of the 4 planted faults failed. The patch of `c2_unit_left_out` no longer applied after the shaper's resistor change, and `upper_latch_cleared_by_itself` aims at the straddle row that now misses without it. The patch's context and a pending row for that fault were added afterwards and have not been through a `.ci/run`. It took 31.3 minutes on 8 cores and 191 CPU
+minutes in all, against the specification's aim of 30 minutes. At that rate we expect about 96 minutes on 2 cores, inside CI's 120. The
 datasheet (`doc/datasheet.md`), built by `make datasheet` from that run,
 gives every row with its least, typical and greatest figure.
 

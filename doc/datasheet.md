@@ -27,7 +27,7 @@ ready for the next event long before the tail of a time-invariant shaper has dec
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | |
 | in | analog input | about 0.45 V | anode wire, negative charge, 10 pF detector |
-| vref | analog input | 0.80 V | bench reference for the threshold ladder |
+| vref | analog input | 0.80 V | reference for the threshold ladder, returned to the channel's vss (see Grounding) |
 | clk | digital input | vdd/vss | 200 MHz bench clock of the sequencer |
 | rst_n | digital input | vdd/vss | asynchronous, active low |
 | delay[3:0] | digital input | vdd/vss | 0 cycles from the synchronised upper crossing to the reset |
@@ -37,30 +37,30 @@ ready for the next event long before the tail of a time-invariant shaper has dec
 
 ## Figures
 
-Every figure below comes from `signoff run signoff/channel.toml` (SIGNOFF OPEN)
+Every figure below comes from `signoff run signoff/channel.toml` (SIGNOFF FAIL)
 and `signoff run signoff/core.toml` (SIGNOFF PASS), and every input that the two runs
-hashed matches commit 9c0bf5c. The charge amplifier and the shaper are simulated as
+hashed matches commit 91af486. The charge amplifier and the shaper are simulated as
 extracted from their layout, and the bias, ladder and discriminators from their schematics.
 The source column says which, and noise is a .noise estimate at the quiescent point.
 The status is signoff's own word for the row.
 
 | Row | Limit | tt_1v20_27 | ss_1v08_m40 | ss_1v08_125 | ff_1v32_125 | Min | Typ | Max | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| recovery_5fc | at most 150 ns | 104.3 | 116.8 | 114.3 | 104.3 | 104.3 | 104.3 | 116.8 | core extracted, other blocks schematic | met on the schematic |
-| recovery_100fc | at most 150 ns | 86.77 | 86.77 | 86.78 | 86.78 | 86.77 | 86.77 | 86.78 | core extracted, other blocks schematic | met on the schematic |
-| pair_width | at most 5 % | 0.678 | 0.746 | 1.41 | 0.984 | 0.678 | 0.678 | 1.41 | core extracted, other blocks schematic | met on the schematic |
-| peaking_time | 36 to 68 ns | 50.05 | 61.88 | 62.21 | 40.77 | 40.77 | 50.05 | 62.21 | core extracted, other blocks schematic | met on the schematic |
-| noise | at most 0.25 fC | 0.153 | 0.144 | 0.184 | 0.188 | 0.144 | 0.153 | 0.188 | core extracted, other blocks schematic, .noise estimate at the quiescent point | met on the schematic |
-| threshold_lower | -1 to 1 fC | -0.787 to 0.72 |  |  |  | -0.787 | -0.787 to 0.72 | 0.72 | core extracted, other blocks schematic | met on the schematic |
-| threshold_upper | -1 to 1 fC | -0.543 to 0.629 |  |  |  | -0.543 | -0.543 to 0.629 | 0.629 | core extracted, other blocks schematic | met on the schematic |
+| recovery_5fc | at most 150 ns | 106.8 | 114.3 | 116.8 | 99.28 | 99.28 | 106.8 | 116.8 | core extracted, other blocks schematic | met on the schematic |
+| recovery_100fc | at most 150 ns | 86.77 | 86.77 | 86.77 | 81.77 | 81.77 | 86.77 | 86.77 | core extracted, other blocks schematic | met on the schematic |
+| pair_width | at most 5 % | 0.218 | 0.787 | 0.123 | 0.308 | 0.123 | 0.218 | 0.787 | core extracted, other blocks schematic | met on the schematic |
+| peaking_time | 36 to 68 ns | 51.11 | 61.96 | 63.18 | 42.84 | 42.84 | 51.11 | 63.18 | core extracted, other blocks schematic | met on the schematic |
+| noise | at most 0.25 fC | 0.162 | 0.141 | 0.198 | 0.202 | 0.141 | 0.162 | 0.202 | core extracted, other blocks schematic, .noise estimate at the quiescent point | met on the schematic |
+| threshold_lower | -1 to 1 fC | -0.759 to 0.708 |  |  |  | -0.759 | -0.759 to 0.708 | 0.708 | core extracted, other blocks schematic | met on the schematic |
+| threshold_upper | -1 to 1 fC | -0.73 to 0.508 |  |  |  | -0.73 | -0.73 to 0.508 | 0.508 | core extracted, other blocks schematic | met on the schematic |
 | width_falling | at least 3 | 3.00 | 3.00 | 3.00 | 3.00 | 3.00 | 3.00 | 3.00 | core extracted, other blocks schematic | met on the schematic |
-| power | at most 1.8 mW | 1.56 |  |  |  | 1.56 | 1.56 | 1.56 | core extracted, other blocks schematic | met on the schematic |
-| width_5fc_typical | 11.25 to 13.75 ns | 12.64 |  |  |  | 12.64 | 12.64 | 12.64 | core extracted, other blocks schematic | met on the schematic |
+| power | at most 1.8 mW | 1.66 |  |  |  | 1.66 | 1.66 | 1.66 | core extracted, other blocks schematic | met on the schematic |
+| width_5fc_typical | 11.25 to 13.75 ns | 11.98 |  |  |  | 11.98 | 11.98 | 11.98 | core extracted, other blocks schematic | met on the schematic |
 | events_encoded | at least 5 | 5.00 | 5.00 | 5.00 | 5.00 | 5.00 | 5.00 | 5.00 | core extracted, other blocks schematic | met on the schematic |
-| csa_phase_margin | at least 45 deg | 90.02 | 91.38 | 91.47 | 104.7 | 90.02 | 90.02 | 104.7 | core extracted, other blocks schematic | met on the schematic |
-| shaper_phase_margin | at least 45 deg | 57.23 | 61.36 | 67.88 | 57.53 | 57.23 | 57.23 | 67.88 | core extracted, other blocks schematic | met on the schematic |
+| csa_phase_margin | at least 45 deg | 95.19 | 94.63 | 96.35 | 98.74 | 94.63 | 95.19 | 98.74 | core extracted, other blocks schematic | met on the schematic |
+| shaper_phase_margin | at least 45 deg | 66.41 | 68.62 | 68.74 | 64.26 | 64.26 | 66.41 | 68.74 | core extracted, other blocks schematic | met on the schematic |
 | bias_startup | at most 10 us | 0 | 0 | 0 | 0 | 0 | 0 | 0 | core extracted, other blocks schematic | met on the schematic |
-| model_agreement | at most 5 % | 2.73 | 2.27 | 2.41 | 2.24 | 2.24 | 2.73 | 2.73 | model against the transistors | met on the schematic |
+| model_agreement | at most 5 % | 0.93 | 0.781 | 1.21 | 1.73 | 0.781 | 0.93 | 1.73 | model against the transistors | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  |  | 0 | 0 | 0 | model and RTL in Icarus | met |
 | logic_reset | at most 0 | 0 |  |  |  | 0 | 0 | 0 | model and RTL in Icarus | met |
 | flow_violations | at most 0 | 0 |  |  |  | 0 | 0 | 0 | routed sequencer, stock flow | met |
@@ -69,54 +69,68 @@ The status is signoff's own word for the row.
 | flow_setup_fast | at least 0 ns | 1.87 |  |  |  | 1.87 | 1.87 | 1.87 | routed sequencer, stock flow | met |
 | flow_hold_fast | at least 0 ns | 0.055 |  |  |  | 0.055 | 0.055 | 0.055 | routed sequencer, stock flow | met |
 | width_monotonic_mismatch (stretch) | at least 4 | 4.00 to 4.00 |  |  |  | 4.00 | 4.00 to 4.00 | 4.00 | core extracted, other blocks schematic | met on the schematic (stretch) |
-| recovery_5fc_stretch (stretch) | at most 100 ns | 104.3 | 116.8 | 114.3 | 104.3 | 104.3 | 104.3 | 116.8 | core extracted, other blocks schematic | missed on the schematic (stretch) |
-| recovery_100fc_stretch (stretch) | at most 100 ns | 86.77 | 86.77 | 86.78 | 86.78 | 86.77 | 86.77 | 86.78 | core extracted, other blocks schematic | met on the schematic (stretch) |
-| late_event_recovery | at most 150 ns | 87.77 | 87.77 | 87.77 | 92.81 | 87.77 | 87.77 | 92.81 | core extracted, other blocks schematic | met on the schematic |
-| straddle_hits | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | core extracted, other blocks schematic | met on the schematic |
-| upper_clearance | at least 10 % | 30.24 | 23.59 | 25.67 | 27.09 | 23.59 | 30.24 | 30.24 | core extracted, other blocks schematic | met on the schematic |
-| release_step_5fc | -5 to 5 mV | 0.766 | 2.40 | 1.65 | -0.158 | -0.158 | 0.766 | 2.40 | core extracted, other blocks schematic | met on the schematic |
-| release_step_100fc | -5 to 5 mV | 0.701 | 2.70 | 1.61 | -0.233 | -0.233 | 0.701 | 2.70 | core extracted, other blocks schematic | met on the schematic |
-| shaper_reset_margin | at least 45 deg | 54.50 | 52.63 | 64.03 | 48.29 | 48.29 | 54.50 | 64.03 | core extracted, other blocks schematic | met on the schematic |
+| recovery_5fc_stretch (stretch) | at most 100 ns | 106.8 | 114.3 | 116.8 | 99.28 | 99.28 | 106.8 | 116.8 | core extracted, other blocks schematic | missed on the schematic (stretch) |
+| recovery_100fc_stretch (stretch) | at most 100 ns | 86.77 | 86.77 | 86.77 | 81.77 | 81.77 | 86.77 | 86.77 | core extracted, other blocks schematic | met on the schematic (stretch) |
+| late_event_recovery | at most 150 ns | 92.77 | 92.77 | 92.78 | 82.81 | 82.81 | 92.77 | 92.78 | core extracted, other blocks schematic | met on the schematic |
+| straddle_hits | at most 0 | 0 | 2.00 | 2.00 | 0 | 0 | 0 | 2.00 | core extracted, other blocks schematic | missed on the schematic |
+| upper_clearance | at least 10 % | 33.02 | 26.55 | 24.93 | 38.84 | 24.93 | 33.02 | 38.84 | core extracted, other blocks schematic | met on the schematic |
+| release_step_5fc | -5 to 5 mV | -0.705 | -0.632 | -1.13 | -1.07 | -1.13 | -0.705 | -0.632 | core extracted, other blocks schematic | met on the schematic |
+| release_step_100fc | -5 to 5 mV | -1.10 | -0.805 | -1.39 | -1.54 | -1.54 | -1.10 | -0.805 | core extracted, other blocks schematic | met on the schematic |
+| shaper_reset_margin | at least 45 deg | 61.55 | 58.75 | 67.09 | 53.41 | 53.41 | 61.55 | 67.09 | core extracted, other blocks schematic | met on the schematic |
 | release_mismatch | at most 150 ns | 101.8 to 106.8 |  |  |  | 101.8 | 101.8 to 106.8 | 106.8 | core extracted, other blocks schematic | met on the schematic |
-| threshold_lower_nominal | -0.5 to 0.5 fC | -0.0666 | 0.0618 | -0.102 | 0.00257 | -0.102 | -0.0666 | 0.0618 | core extracted, other blocks schematic | met on the schematic |
-| threshold_upper_nominal | -0.5 to 0.5 fC | 0.0105 | 0.359 | 0.248 | 0.164 | 0.0105 | 0.0105 | 0.359 | core extracted, other blocks schematic | met on the schematic |
+| threshold_lower_nominal | -0.5 to 0.5 fC | -0.0642 | 0.0916 | 0.13 | -0.228 | -0.228 | -0.0642 | 0.13 | core extracted, other blocks schematic | met on the schematic |
+| threshold_upper_nominal | -0.5 to 0.5 fC | -0.118 | 0.216 | 0.294 | -0.414 | -0.414 | -0.118 | 0.294 | core extracted, other blocks schematic | met on the schematic |
 | comparators_idle | at most 0 | 0 to 0 |  |  |  | 0 | 0 to 0 | 0 | core extracted, other blocks schematic | met on the schematic |
-| model_widths | at most 5 % | 3.68 | 3.77 | 3.22 | 2.45 | 2.45 | 3.68 | 3.77 | model against the transistors | met on the schematic |
-| power_every_corner (stretch) | at most 1.8 mW | 1.56 | 0.753 | 1.51 | 3.24 | 0.753 | 1.56 | 3.24 | core extracted, other blocks schematic | missed on the schematic (stretch) |
+| model_widths | at most 5 % | 1.64 | 1.36 | 1.57 | 2.15 | 1.36 | 1.64 | 2.15 | model against the transistors | met on the schematic |
+| power_every_corner (stretch) | at most 1.8 mW | 1.66 | 0.808 | 1.61 | 3.45 | 0.808 | 1.66 | 3.45 | core extracted, other blocks schematic | missed on the schematic (stretch) |
 | flow_idle_power | at most 60 uW | 45.10 |  |  |  | 45.10 | 45.10 | 45.10 | routed sequencer, stock flow | met |
 | logic_misencoded | at most 0 | 0 |  |  |  | 0 | 0 | 0 | model and RTL in Icarus | met |
-| csa_reset_margin | at least 45 deg | 76.85 | 77.59 | 76.37 | 74.27 | 74.27 | 76.85 | 77.59 | core extracted, other blocks schematic | met on the schematic |
-| csa_sink_saturation | at least 10 mV | 33.15 | 37.37 | 31.26 | 15.60 | 15.60 | 33.15 | 37.37 | core extracted, other blocks schematic | met on the schematic |
-| supply_step_hits | at most 0 | 0 | 0 | 1.00 | 0 | 0 | 0 | 1.00 | core extracted, other blocks schematic | missed on the schematic |
-| supply_step_move | at most 4 mV | 11.96 | 12.56 | 13.02 | 11.45 | 11.45 | 11.96 | 13.02 | core extracted, other blocks schematic | missed on the schematic |
-| core_noise | at most 0.25 fC | 0.153 | 0.144 | 0.184 | 0.188 | 0.144 | 0.153 | 0.188 | core extracted, .noise estimate at the quiescent point | met |
+| csa_reset_margin | at least 45 deg | 75.62 | 75.96 | 76.36 | 75.05 | 75.05 | 75.62 | 76.36 | core extracted, other blocks schematic | met on the schematic |
+| csa_sink_saturation | at least 10 mV | 37.09 | 46.57 | 27.33 | 23.00 | 23.00 | 37.09 | 46.57 | core extracted, other blocks schematic | met on the schematic |
+| csa_open_gain | at least 300 | 626.8 | 705.4 | 409.0 | 424.0 | 409.0 | 626.8 | 705.4 | core extracted, other blocks schematic | met on the schematic |
+| supply_step_hits | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | core extracted, other blocks schematic | met on the schematic |
+| supply_step_move | at most 4 mV | 3.25 | 2.90 | 3.05 | 4.16 | 2.90 | 3.25 | 4.16 | core extracted, other blocks schematic | missed on the schematic |
+| power_up_settle | at most 100 us | 33.45 | 70.92 | 38.69 | 18.83 | 18.83 | 33.45 | 70.92 | core extracted, other blocks schematic | met on the schematic |
+| discriminator_first_gain | at least 5 | 7.65 | 6.85 | 6.12 | 7.03 | 6.12 | 7.65 | 7.65 | core extracted, other blocks schematic | met on the schematic |
+| core_noise | at most 0.25 fC | 0.162 | 0.141 | 0.198 | 0.202 | 0.141 | 0.162 | 0.202 | core extracted, .noise estimate at the quiescent point | met |
 
 ## Power
 
-The channel draws 1.56 mW at 1.2 V and tt_1v20_27 in the `power` bench, over 1 us with
+The channel draws 1.66 mW at 1.2 V and tt_1v20_27 in the `power` bench, over 1 us with
 one 20 fC event, in which the sequencer is co-simulated and draws no supply current.
 The routed sequencer, simulated at gate level in Icarus and read by OpenSTA at typical
 Liberty, draws 45.1 uW idle (armed, no crossing, clock gated) and 59.0 uW with an event
-every microsecond. With its sequencer the channel draws 1.60 mW idle and 1.62 mW at
+every microsecond. With its sequencer the channel draws 1.71 mW idle and 1.72 mW at
 1 MHz, against the specification's 1.8 mW, which the `power` row judges on the transistors
 of the channel alone. OpenSTA's default activity gives 403 uW, far more switching than
 a channel sees.
 
 The bias current follows the fast process and the low rppd, so the supply must be sized for
-3.24 mW a channel, the greatest of the four corners (ff_1v32_125), as the row
+3.45 mW a channel, the greatest of the four corners (ff_1v32_125), as the row
 power_every_corner shows. It is printed only, because the specification sets power at
 typical.
+
+## Grounding
+
+The detector and the source of `vref` must both return to the channel's vss. vbl sits one
+100 ohm ladder unit below `vref`, so a step between the reference's ground and vss reaches
+the shaper network's C1 as a step of the CSA output would, about 2.5 times larger at the
+shaper. The `supply_step` bench steps the channel's ground by 20 mV with the supply riding on
+it and the reference left on the bench's ground: the shaper then moves
+51 to 57 mV and the discriminators fire (8 hits in all), against under 4 mV for the
+same step on vdd alone. With the reference's source returned to the channel's ground the
+ground step moved the shaper 0.11 mV at ss_1v08_125 (a scratch copy of the deck on commit
+9525487, recorded in `doc/design_failures.rst`).
 
 ## Reset settings
 
 The sequencer holds S1 for the width pins' count of 5 ns cycles, S2 and S3 3 cycles
-longer and the mask 3 cycles after that. After 100 fC a width of 6 is the shortest
-that settles at ss_1v08_m40 and 4 at ss_1v08_125, the shortest swept there
-([reset_sweep.rst](reset_sweep.rst), made outside CI). A shorter width opens S1
-before the shaper op-amp has recharged C1, which leaves the CSA stepped: at ss_1v08_m40
-width 5 recovers in about 235 ns and width 4 in about 305 ns with a 16 mV step toward the
-thresholds at the mask release. The benches use 7, one cycle above the shortest that
-settles. tt_1v20_27 and ff_1v32_125 were not swept.
+longer and the mask 3 cycles after that. After 100 fC a width of 4 is the shortest that
+settles at both slow corners ([reset_sweep.rst](reset_sweep.rst), made outside CI), where the
+shaper op-amp has recharged C1 before S1 opens. A width of 3 or less opens S1 too early and
+leaves the CSA stepped: at ss_1v08_m40 width 3 recovers in about 297 ns with a 17 mV step
+toward the thresholds at the mask release. The benches use 7. A width of 5 would keep one
+cycle of margin and recover 10 ns sooner. tt_1v20_27 and ff_1v32_125 were not swept.
 
 A time-to-digital converter behind the channel must reject a lower hit with no upper
 hit and a pair wider than 20.9 ns (the longest 5 fC width at the four corners with
