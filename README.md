@@ -34,8 +34,8 @@ The charge amplifier and the shaper (`csa_amp`, `csa_feedback`,
 yet and are simulated from their schematics with estimated wire loads, so
 `signoff` labels these figures "on the schematic". They come from
 `.ci/run` on a clean clone of commit 559386f with an empty HOME, read from
-`build/signoff/channel/spec/values.csv`. That run was stopped after the
-channel's rows, which it judged as SIGNOFF FAIL only because the straddle
+`build/signoff/channel/spec/values.csv`. The run of 91af486 below gave the same
+values. The first run was stopped after the channel's rows, which it judged as SIGNOFF FAIL only because the straddle
 row missed at the slow corners was not yet in `signoff/pending`. The next
 `.ci/run`, of 91af486 (the same circuits, with that row and documents
 added), ended SIGNOFF PASS on core and SIGNOFF FAIL on channel with exit 1: the spec rows were OPEN, 40 of 42 met with supply_step_move and straddle_hits in `signoff/pending`, and 2 of the 4 planted faults failed. The patch of `c2_unit_left_out` no longer applied after the shaper's resistor change, and `upper_latch_cleared_by_itself` aims at the straddle row that now misses without it. The patch's context and a pending row for that fault were added afterwards and have not been through a `.ci/run`. It took 31.3 minutes on 8 cores and 191 CPU
