@@ -382,8 +382,10 @@ proc datasheet::main {} {
     lappend lines "the shaper network's C1 as a step of the CSA output would, about 2.5 times larger at the"
     lappend lines "shaper. The \`supply_step\` bench steps the channel's ground by 20 mV with the supply riding on"
     lappend lines "it and the reference left on the bench's ground: the shaper then moves"
-    lappend lines [format "%.0f to %.0f mV and the discriminators fire (%s hits in all), against under 4 mV for the" \
-        [dict get $grounds low] [dict get $grounds high] [dict get $grounds hits]]
+    set supplyMoves [lmap entry [dict get $values(channel) supply_step_move] {lindex $entry 1}]
+    lappend lines [format "%.0f to %.0f mV and the discriminators fire (%s hits in all), against %.1f to %.1f mV for the" \
+        [dict get $grounds low] [dict get $grounds high] [dict get $grounds hits] \
+        [tcl::mathfunc::min {*}$supplyMoves] [tcl::mathfunc::max {*}$supplyMoves]]
     lappend lines "same step on vdd alone. With the reference's source returned to the channel's ground the"
     lappend lines "ground step moved the shaper 0.11 mV at ss_1v08_125 (a scratch copy of the deck on commit"
     lappend lines "9525487, recorded in \`doc/design_failures.rst\`)."

@@ -39,7 +39,7 @@ ready for the next event long before the tail of a time-invariant shaper has dec
 
 Every figure below comes from `signoff run signoff/channel.toml` (SIGNOFF FAIL)
 and `signoff run signoff/core.toml` (SIGNOFF PASS), and every input that the two runs
-hashed matches commit 91af486. The charge amplifier and the shaper are simulated as
+hashed matches commit 91af486 with uncommitted changes. The charge amplifier and the shaper are simulated as
 extracted from their layout, and the bias, ladder and discriminators from their schematics.
 The source column says which, and noise is a .noise estimate at the quiescent point.
 The status is signoff's own word for the row.
@@ -117,7 +117,7 @@ The detector and the source of `vref` must both return to the channel's vss. vbl
 the shaper network's C1 as a step of the CSA output would, about 2.5 times larger at the
 shaper. The `supply_step` bench steps the channel's ground by 20 mV with the supply riding on
 it and the reference left on the bench's ground: the shaper then moves
-51 to 57 mV and the discriminators fire (8 hits in all), against under 4 mV for the
+51 to 57 mV and the discriminators fire (8 hits in all), against 2.9 to 4.2 mV for the
 same step on vdd alone. With the reference's source returned to the channel's ground the
 ground step moved the shaper 0.11 mV at ss_1v08_125 (a scratch copy of the deck on commit
 9525487, recorded in `doc/design_failures.rst`).
