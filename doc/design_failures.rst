@@ -675,17 +675,28 @@ Straddle event taken as a new one at the slow corners
 -----------------------------------------------------
 
 The clean-clone run of commit 559386f gave two hits in ``straddle`` at
-ss_1v08_m40 and ss_1v08_125 and none at the other corners. At ss_1v08_m40
-the mask falls at 107.3 ns, one clock later than the 102 ns for which the
-bench places its 10 fC event at 91 ns. The shaper crossed the lower tap at
-about 102.5 ns and the lower comparator rose 5.3 ns later, at 107.8 ns, so
-the mask was already low and the event gave a lower and an upper hit at its
-own crossing times.
+ss_1v08_m40 and ss_1v08_125 and none at the other corners. The bench placed
+its 10 fC event at 91 ns for a mask release that its comment put at 102 ns.
+Read from the runs' tables: the mask falls at 107.3 ns at tt and at both ss
+corners and at 102.3 ns at ff_1v32_125, and S2 and S3 open 15 ns earlier.
+At ss_1v08_m40 the lower comparator rose at 107.8 ns, 0.5 ns after the mask
+fell, so the event gave a lower and an upper hit at its own crossing times.
+Those hits are due: the event is a new one, not a straddling one. At tt and
+ff_1v32_125 the lower comparator led the release by only 3.3 and 0.7 ns.
 
-Cause: the taps moved two units nearer vbl and the discriminators are
-0.3 to 0.8 ns slower, which moved the crossing, and the bench's placement
-does not follow the corner's release time.
+Cause: from a 10 fC charge to the lower hit takes 15.4 ns at ss_1v08_m40
+(``widths``), more than the 15 ns from S2 and S3 opening to the mask
+falling, so an event that arrives after S2 and S3 open cannot straddle the
+release there. The taps moved two units nearer vbl and the discriminators
+are 0.3 to 0.8 ns slower, which took away the little lead there was.
+Nothing told the measure that its case had gone.
 
-Fix, not made yet: place the event from the release time of each corner, or
-judge the case by whether the lower comparator is high when the mask falls.
-The row stands in ``signoff/pending``.
+Fix: the measure now fails when the lower comparator is not high at the
+mask's fall, and prints its lead as ``straddle_lead_ns``. The event arrives
+2.8 ns before S2 and S3 open at tt, at 89.5 ns. A sweep at ss_1v08_m40 gave
+a lead of -0.4 ns at 86.5 ns (absorbed in part by the held shaper), 0.78 ns
+at 88 ns, 0.80 ns at 89.5 ns and -0.5 ns at 91 ns. At the four corners the
+lead is 0.80 to 4.53 ns with no hit (``signoff sim`` of straddle on the
+commit that made the change). With the planted upper-latch fault the row
+fails at tt (one hit). The lead at ss_1v08_m40 stays under 1 ns at every
+placement tried.

@@ -127,7 +127,9 @@ in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
        after the mask falls until the lower comparator has been seen low.
      - ``straddle``, own row straddle_hits, with the planted fault
        ``tests/faults/upper_latch_cleared_by_itself.patch``, and
-       ``bench/disc_trip.spice`` (run by hand)
+       ``bench/disc_trip.spice`` (run by hand). The measure fails when
+       the lower comparator is not high at the mask's fall, so that the
+       case is a straddle at every corner (lead 0.80 to 4.53 ns)
    * - R11
      - ss, 1.08 V, 125 C: peaking 71.8 ns and 5 fC recovery 151.8 ns, a
        corner that CI did not run.

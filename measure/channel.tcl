@@ -256,10 +256,31 @@ proc channel::late_figures {directory} {
     figure late_recovery_ns [expr {[recovery $table [lindex $arrivals 1] $peak100] * 1e9}]
 }
 
-# A second event that straddles the mask release must give no hit.
+# A second event that straddles the mask release must give no hit. The case
+# holds only if the lower comparator is already high when the mask falls;
+# otherwise the event is a new one and its hits are due, so the run fails
+# instead of judging it. straddle_lead_ns is how long before the release the
+# lower comparator rose.
 proc channel::straddle_figures {directory} {
     lassign [events $directory straddle 2] table arrivals
     set second [lindex $arrivals 1]
+    set times [wave::column $table time]
+    set released {}
+    foreach time [wave::crossings $times [wave::column $table mask] [threshold $table] fall] {
+        if {$time > $second} {
+            set released $time
+            break
+        }
+    }
+    if {$released eq ""} {
+        error "the mask never falls after the second event"
+    }
+    set before [rises $table cmp_lower $second $released]
+    set high [expr {[wave::value_at $times [wave::column $table cmp_lower] $released] > [threshold $table]}]
+    if {![llength $before] || !$high} {
+        error [format "the second event does not straddle the release: the lower comparator is low when the mask falls at %.1f ns" [expr {$released * 1e9}]]
+    }
+    figure straddle_lead_ns [expr {($released - [lindex $before end]) * 1e9}]
     set lower [rises $table hit_lower $second inf]
     set upper [rises $table hit_upper $second inf]
     figure straddle_hits [expr {[llength $lower] + [llength $upper]}]

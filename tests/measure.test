@@ -318,7 +318,7 @@ test straddle-hits {hits after the second event are counted, hits of the first a
     set directory [makeDirectory straddle]
 } -body {
     set counts {}
-    foreach second {{} {depth 0.010}} {
+    foreach second {{maskFall 60e-9} {depth 0.010 maskFall 60e-9}} {
         write_table [file join $directory straddle.dat] [two_event_table 100e-9 {} $second]
         lappend counts [dict get [figures [run_measure straddle $directory]] straddle_hits]
     }
@@ -326,6 +326,26 @@ test straddle-hits {hits after the second event are counted, hits of the first a
 } -cleanup {
     removeDirectory straddle
 } -result {2 1}
+
+# The second pulse arrives at 120.1 ns; its lower comparator (8.1 mV of a 10 mV
+# peak) rises 24.2 ns later, at 144.3 ns, and the mask falls at 160.1 ns.
+test straddle-lead {the lower comparator's lead on the mask's fall is printed} -setup {
+    set directory [makeDirectory straddle]
+    write_table [file join $directory straddle.dat] [two_event_table 100e-9 {} {depth 0.010 maskFall 60e-9}]
+} -body {
+    near [dict get [figures [run_measure straddle $directory]] straddle_lead_ns] 15.8 0.1
+} -cleanup {
+    removeDirectory straddle
+} -result 1
+
+test straddle-not-straddling {a second event whose lower comparator is still low when the mask falls fails} -setup {
+    set directory [makeDirectory straddle]
+    write_table [file join $directory straddle.dat] [two_event_table 100e-9 {} {depth 0.010 tau 100e-9 maskFall 60e-9}]
+} -body {
+    channel::straddle_figures $directory
+} -cleanup {
+    removeDirectory straddle
+} -returnCodes error -match glob -result {*does not straddle the release*}
 
 test straddle-single-event {a straddle run without its second event fails} -setup {
     set directory [makeDirectory straddle]
