@@ -11,8 +11,8 @@ SEQUENCER_PARAMS ?=
 COSIM_DIR ?= build/cosim
 COSIM := $(COSIM_DIR)/sequencer_cosim.so
 CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
-CORE_CELLS := csa_feedback csa_amp shaper_network shaper_amp
-LAYOUTS := $(CORE_CELLS:%=build/layout/fixed/%.gds)
+DRAWN_CELLS := csa_feedback csa_amp shaper_network shaper_amp
+LAYOUTS := $(DRAWN_CELLS:%=build/layout/fixed/%.gds)
 
 .PHONY: FORCE cosim all channel test tcltest rtltest signoff clean core model rate logic datasheet crossings sweep
 
@@ -85,9 +85,9 @@ crossings: all
 sweep: all
 	tclsh bench/reset_sweep.tcl
 
-# DRAWN CORE
-# One Magic run draws all four cells, then the resistor layers are added.
-$(LAYOUTS) &: layout/core.tcl layout/fix_gds.py layout/draw.sh
+# DRAWN LEAVES
+# One Magic run draws every cell, then the resistor layers are added.
+$(LAYOUTS) &: $(wildcard layout/*.tcl) layout/fix_gds.py layout/draw.sh
 	sh layout/draw.sh
 
 core: all

@@ -1,12 +1,21 @@
 #!/bin/sh
+# Draws every leaf that the cell files of layout/draw.tcl list, then adds
+# the layers that Magic leaves out. Each cell that Magic draws writes its GDS
+# and the boxes of its rhigh resistors.
 set -e
 out=build/layout
 mkdir -p $out/fixed
+rm -f $out/*.gds $out/*.rhigh
 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-  layout/core.tcl < /dev/null > $out/magic.log 2>&1 || { tail -20 $out/magic.log; exit 1; }
+  layout/draw.tcl < /dev/null > $out/magic.log 2>&1 || { tail -20 $out/magic.log; exit 1; }
 
 # EXTBLOCK AND NSD
-for cell in csa_feedback csa_amp shaper_network shaper_amp; do
+drawn=0
+for boxes in $out/*.rhigh; do
+  test -f "$boxes" || break
+  cell=$(basename $boxes .rhigh)
   test -f $out/$cell.gds || { echo "magic wrote no $cell.gds"; exit 1; }
-  $PYTHON_EXE layout/fix_gds.py $out/$cell.gds $out/$cell.rhigh $out/fixed/$cell.gds
+  $PYTHON_EXE layout/fix_gds.py $out/$cell.gds $boxes $out/fixed/$cell.gds
+  drawn=$((drawn + 1))
 done
+test $drawn -gt 0 || { echo "magic drew no cell"; exit 1; }

@@ -30,7 +30,7 @@ Detectors" (Sharifi et al., Electronics, 2021), Sections 3.1 and 3.2.
 
 The charge amplifier and the shaper (`csa_amp`, `csa_feedback`,
 `shaper_amp`, `shaper_network`) are simulated as extracted from their layout
-(`layout/core.tcl`). The bias, the ladder and the discriminators are not drawn
+(`layout/core.tcl`, drawn by `layout/generator.tcl`). The bias, the ladder and the discriminators are not drawn
 yet and are simulated from their schematics with estimated wire loads, so
 `signoff` labels these figures "on the schematic". They come from
 `.ci/run` on a clean clone of commit 559386f with an empty HOME, read from
