@@ -37,9 +37,9 @@ ready for the next event long before the tail of a time-invariant shaper has dec
 
 ## Figures
 
-Every figure below comes from `signoff run signoff/channel.toml` (SIGNOFF FAIL)
+Every figure below comes from `signoff run signoff/channel.toml` (SIGNOFF OPEN)
 and `signoff run signoff/core.toml` (SIGNOFF PASS), and every input that the two runs
-hashed matches commit 91af486 with uncommitted changes. The charge amplifier and the shaper are simulated as
+hashed matches commit 402f0df. The charge amplifier and the shaper are simulated as
 extracted from their layout, and the bias, ladder and discriminators from their schematics.
 The source column says which, and noise is a .noise estimate at the quiescent point.
 The status is signoff's own word for the row.
@@ -72,7 +72,7 @@ The status is signoff's own word for the row.
 | recovery_5fc_stretch (stretch) | at most 100 ns | 106.8 | 114.3 | 116.8 | 99.28 | 99.28 | 106.8 | 116.8 | core extracted, other blocks schematic | missed on the schematic (stretch) |
 | recovery_100fc_stretch (stretch) | at most 100 ns | 86.77 | 86.77 | 86.77 | 81.77 | 81.77 | 86.77 | 86.77 | core extracted, other blocks schematic | met on the schematic (stretch) |
 | late_event_recovery | at most 150 ns | 92.77 | 92.77 | 92.78 | 82.81 | 82.81 | 92.77 | 92.78 | core extracted, other blocks schematic | met on the schematic |
-| straddle_hits | at most 0 | 0 | 2.00 | 2.00 | 0 | 0 | 0 | 2.00 | core extracted, other blocks schematic | missed on the schematic |
+| straddle_hits | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | core extracted, other blocks schematic | met on the schematic |
 | upper_clearance | at least 10 % | 33.02 | 26.55 | 24.93 | 38.84 | 24.93 | 33.02 | 38.84 | core extracted, other blocks schematic | met on the schematic |
 | release_step_5fc | -5 to 5 mV | -0.705 | -0.632 | -1.13 | -1.07 | -1.13 | -0.705 | -0.632 | core extracted, other blocks schematic | met on the schematic |
 | release_step_100fc | -5 to 5 mV | -1.10 | -0.805 | -1.39 | -1.54 | -1.54 | -1.10 | -0.805 | core extracted, other blocks schematic | met on the schematic |
