@@ -520,10 +520,15 @@ proc build {cell outdir} {
     paint_vias
 
     # PORTS
+    # Each port's track runs on to the cell's left edge, where the level
+    # above joins it. Tracks hold one net each, so the run crosses only drops.
+    select top cell
+    set edge [lindex [box values] 0]
     foreach net $ports($cell) {
         lassign [dict get $spans $net] low high
         set y [track_y $net]
-        box [snap [expr {$low - 0.3}]]um [snap [expr {$y - 0.2}]]um [snap [expr {$low + 0.1}]]um [snap [expr {$y + 0.2}]]um
+        hwire metal5 $edge $low $y 0.4
+        box [snap $edge]um [snap [expr {$y - 0.2}]]um [snap [expr {$edge + 0.4}]]um [snap [expr {$y + 0.2}]]um
         label $net c metal5
         port make
     }
