@@ -1,16 +1,21 @@
-# Layout generator of the Begrise leaves: one row of kit devices with its rails,
-# a routing channel of metal5 tracks above it and metal4 drops from every
-# terminal. Each cell file (core.tcl, and one file for each further leaf)
-# sets sizes(CELL), the parts from left to right, and ports(CELL):
+# Layout generator of the Begrise leaves: rows of kit devices, each with its
+# rails and a routing channel of metal5 tracks above it, and metal4 drops from
+# every terminal. Each cell file (core.tcl, and one file for each further leaf)
+# sets sizes(CELL), the parts from left to right and row by row, and
+# ports(CELL):
 # mos: name type drain gate source bulk w l nf (w is the total width in um)
 # pair: names of a matched pair, drawn as halves in the order A B B A
 #       pair first second type drain1 gate1 drain2 gate2 source bulk w l nf
 # res: name type w segment_length dummies {from to segments}...
 # cap: name side rows {top bottom columns}... (a unit is side by side um;
 #      a second group of columns is split between the ends of the first)
+#      cap_dummies(CELL) adds that many dummy columns on vss at each end
 # space: extra um before the next part
+# row: starts a new row above the channel of the one before (a list without
+#      one is drawn as a single row)
 # Optional per cell: order (track order from the bottom up), lower (nets on a
-# channel of their own below the rails), shielded and local nets.
+# channel of their own below the rails), shielded and local nets, and strap
+# (devices whose vss source and well reach the vss pin on a track of their own).
 
 # GRID AND LAYERS
 set pitch 1.0        ;# channel track pitch
@@ -36,6 +41,8 @@ proc hwire {layer x1 x2 y width} {
 }
 
 proc vwire {layer x y1 y2 width} {
+    global risers
+    if {$layer eq "metal4"} {lappend risers [list $x $y1 $y2]}
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
@@ -193,7 +200,11 @@ proc route_local {net} {
 # Outer stripes are the schematic's source, so the source keeps the larger
 # junction as in the netlist.
 proc draw_mos {name type drain gate source bulk w l nf x y} {
-    global rail_links
+    global rail_links strapped
+    if {$name in $strapped} {
+        if {$source eq "vss"} {set source vss_strap}
+        if {$bulk eq "vss"} {set bulk vss_strap}
+    }
     set finger [expr {double($w) / $nf}]
     if {$nf > 1 && $finger < 1.1} {
         error "$name: fingers of $finger um leave no room for two metal3 buses"
@@ -359,8 +370,11 @@ proc cap_columns {groups} {
     return $columns
 }
 
-proc draw_cap {name side ny groups x y} {
+proc draw_cap {name side ny groups dummies x y} {
     set columns [cap_columns $groups]
+    for {set i 0} {$i < $dummies} {incr i} {
+        set columns [list {vss vss} {*}$columns {vss vss}]
+    }
     set nx [llength $columns]
     set labels {C1 C2}
     for {set i 0} {$i < $nx} {incr i} {lappend labels C1_$i C2_$i}
@@ -406,123 +420,258 @@ proc shield_gates {nets} {
     lappend drops {*}$extra
 }
 
+
+# CHANNEL JOINS
+# A net with tracks in several channels is joined by metal4 risers, each at
+# the free x nearest to the middle of the two tracks' common span. Pairs print
+# their centres to magic.log, so that space parts can line up pairs that are
+# matched across rows.
+proc riser_free {x y1 y2} {
+    global risers
+    lassign [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] y1 y2
+    foreach line $risers {
+        lassign $line xl a b
+        if {abs($x - $xl) < 0.8 && max($a, $b) > $y1 - 0.5 && min($a, $b) < $y2 + 0.5} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc join_lines {net lower upper} {
+    lassign $lower y1 low1 high1
+    lassign $upper y2 low2 high2
+    set low [expr {max($low1, $low2)}]
+    set high [expr {min($high1, $high2)}]
+    if {$low > $high} {
+        set low [expr {min($high1, $high2)}]
+        set high [expr {max($low1, $low2)}]
+    }
+    set middle [expr {($low + $high) / 2.0}]
+    for {set step 0} {$step < 4000} {incr step} {
+        set offset [expr {($step + 1) / 2 * 0.5 * ($step % 2 ? 1 : -1)}]
+        set x [snap [expr {$middle + $offset}]]
+        if {[riser_free $x $y1 $y2]} break
+    }
+    vwire metal4 $x $y1 $y2 0.3
+    via 4 $x $y1
+    via 4 $x $y2
+    hwire metal5 [expr {min($x, $low1) - 0.3}] [expr {max($x, $high1) + 0.3}] $y1 0.4
+    hwire metal5 [expr {min($x, $low2) - 0.3}] [expr {max($x, $high2) + 0.3}] $y2 0.4
+}
+
+# ROW PARTS
+proc part_nets {part} {
+    switch [lindex $part 0] {
+        mos {return [lrange $part 3 6]}
+        pair {return [lrange $part 4 9]}
+        res {return [concat {*}[lmap chain [lrange $part 6 end] {lrange $chain 0 1}]]}
+        cap {return [concat {*}[lmap group [lrange $part 4 end] {lrange $group 0 1}]]}
+    }
+    return {}
+}
+
+proc draw_part {part x row} {
+    global gap rhigh_boxes dummies
+    set kind [lindex $part 0]
+    set rail ""
+    switch $kind {
+        mos {
+            lassign $part kind name type drain gate source bulk w l nf
+            set x [draw_mos $name $type $drain $gate $source $bulk $w $l $nf $x $row]
+            set rail [expr {$type eq "nmos" ? "vss" : "vdd"}]
+        }
+        pair {
+            lassign $part kind first second type drain1 gate1 drain2 gate2 source bulk w l nf
+            if {$nf % 2} {error "$first and $second: an odd finger count cannot be split in halves"}
+            set half [expr {double($w) / 2}]
+            set fingers [expr {$nf / 2}]
+            set start $x
+            foreach {name drain gate} [list ${first}a $drain1 $gate1 ${second}a $drain2 $gate2 \
+                    ${second}b $drain2 $gate2 ${first}b $drain1 $gate1] {
+                set x [draw_mos $name $type $drain $gate $source $bulk $half $l $fingers $x $row]
+                set x [expr {$x + $gap}]
+            }
+            set x [expr {$x - $gap}]
+            puts "pair $first $second centre [format %.3f [expr {($start + $x) / 2.0}]]"
+            set rail [expr {$type eq "nmos" ? "vss" : "vdd"}]
+        }
+        res {
+            lassign $part kind name type width length count
+            set x [draw_res $name $type $x $row $width $length [lrange $part 6 end] $count]
+            if {$type eq "rhigh"} {
+                select cell $name
+                lappend rhigh_boxes [box values]
+            }
+            set rail vss
+        }
+        space {
+            set x [expr {$x + [lindex $part 1]}]
+        }
+        cap {
+            lassign $part kind name side ny
+            set x [draw_cap $name $side $ny [lrange $part 4 end] $dummies $x $row]
+        }
+    }
+    return [list $x $rail]
+}
+
 # CELL
 proc build {cell outdir} {
-    global sizes ports order shielded lower local locals local_lines parent drops tracks below base floor pending_vias rail_links dummy_links gap pitch
+    global sizes ports order shielded lower local locals local_lines parent drops tracks below base floor pending_vias rail_links dummy_links gap pitch risers strapped rhigh_boxes dummies strap cap_dummies
     set parent $cell
-    set drops {}
-    set tracks [dict create]
-    set below [dict create]
-    if {[info exists lower($cell)]} {
-        foreach net $lower($cell) {dict set below $net [dict size $below]}
-    }
     set locals {}
-    set local_lines {}
     if {[info exists local($cell)]} {set locals $local($cell)}
-    set pending_vias {}
-    set rail_links {}
-    set dummy_links {}
-    load $cell
-    foreach net $ports($cell) {
-        if {![dict exists $below $net]} {track_of $net}
-    }
-    if {[info exists order($cell)]} {
-        set tracks [dict create]
-        foreach net $order($cell) {track_of $net}
-    }
-
-    # ROW
-    set row 3.0
-    set x 4.0
-    set rails [dict create]
+    set strapped {}
+    if {[info exists strap($cell)]} {set strapped $strap($cell)}
+    set dummies 0
+    if {[info exists cap_dummies($cell)]} {set dummies $cap_dummies($cell)}
+    set risers {}
     set rhigh_boxes {}
+    set pending_vias {}
+    load $cell
+
+    # ROWS
+    set rows [list {}]
     foreach part $sizes($cell) {
-        set kind [lindex $part 0]
-        set start $x
-        switch $kind {
-            mos {
-                lassign $part kind name type drain gate source bulk w l nf
-                set x [draw_mos $name $type $drain $gate $source $bulk $w $l $nf $x $row]
-                set rail [expr {$type eq "nmos" ? "vss" : "vdd"}]
-            }
-            pair {
-                lassign $part kind first second type drain1 gate1 drain2 gate2 source bulk w l nf
-                if {$nf % 2} {error "$first and $second: an odd finger count cannot be split in halves"}
-                set half [expr {double($w) / 2}]
-                set fingers [expr {$nf / 2}]
-                foreach {name drain gate} [list ${first}a $drain1 $gate1 ${second}a $drain2 $gate2 \
-                        ${second}b $drain2 $gate2 ${first}b $drain1 $gate1] {
-                    set x [draw_mos $name $type $drain $gate $source $bulk $half $l $fingers $x $row]
-                    set x [expr {$x + $gap}]
-                }
-                set x [expr {$x - $gap}]
-                set rail [expr {$type eq "nmos" ? "vss" : "vdd"}]
-            }
-            res {
-                lassign $part kind name type width length dummies
-                set x [draw_res $name $type $x $row $width $length [lrange $part 6 end] $dummies]
-                if {$type eq "rhigh"} {
-                    select cell $name
-                    lappend rhigh_boxes [box values]
-                }
-                set rail vss
-            }
-            space {
-                set x [expr {$x + [lindex $part 1]}]
-                set rail ""
-            }
-            cap {
-                lassign $part kind name side ny
-                set x [draw_cap $name $side $ny [lrange $part 4 end] $x $row]
-                set rail ""
+        if {[lindex $part 0] eq "row"} {
+            if {[llength [lindex $rows end]]} {lappend rows {}}
+        } else {
+            lset rows end [list {*}[lindex $rows end] $part]
+        }
+    }
+    set cell_nets {vss vdd}
+    foreach part $sizes($cell) {lappend cell_nets {*}[part_nets $part]}
+    if {[llength $strapped]} {lappend cell_nets vss_strap}
+
+    set lines [dict create]
+    set y0 0.0
+    foreach parts $rows {
+        set drops {}
+        set rail_links {}
+        set dummy_links {}
+        set local_lines {}
+        set row_nets {vss vdd}
+        foreach part $parts {lappend row_nets {*}[part_nets $part]}
+        if {[llength $strapped]} {lappend row_nets vss_strap}
+
+        # Nets of lower that no part uses are kept as empty tracks.
+        set below [dict create]
+        if {[info exists lower($cell)]} {
+            foreach net $lower($cell) {
+                if {$net in $row_nets || $net ni $cell_nets} {dict set below $net [dict size $below]}
             }
         }
-        if {$rail ne ""} {
-            if {[dict exists $rails $rail]} {
-                dict set rails $rail [list [lindex [dict get $rails $rail] 0] $x]
-            } else {
-                dict set rails $rail [list $start $x]
+        if {[dict size $lines]} {
+            set y0 [expr {$ceiling + 1.5 + [dict size $below] * $pitch}]
+        }
+        set row [expr {$y0 + 3.0}]
+        set rail_y [expr {$y0 + 1.0}]
+
+        # PARTS
+        set x 4.0
+        set rails [dict create]
+        foreach part $parts {
+            set start $x
+            lassign [draw_part $part $x $row] x rail
+            if {$rail ne ""} {
+                if {[dict exists $rails $rail]} {
+                    dict set rails $rail [list [lindex [dict get $rails $rail] 0] $x]
+                } else {
+                    dict set rails $rail [list $start $x]
+                }
+            }
+            set x [expr {$x + $gap}]
+        }
+
+        # RAILS
+        dict for {net span} $rails {
+            lassign $span low high
+            hwire metal1 [expr {$low - 2.7}] $high $rail_y 1.0
+            stack [expr {$low - 2.0}] $rail_y 1 4
+            drop $net [expr {$low - 2.0}] $rail_y
+        }
+        foreach link $rail_links {
+            lassign $link net xb yb
+            rect metal1 [expr {$xb - 0.5}] $rail_y [expr {$xb + 0.5}] $yb
+        }
+        foreach link $dummy_links {
+            lassign $link xd yd
+            vwire metal2 $xd $rail_y $yd 0.36
+            via 1 $xd $rail_y
+        }
+
+        # TRACKS
+        set present {}
+        foreach entry $drops {
+            set net [lindex $entry 0]
+            if {$net ni $locals && ![dict exists $below $net]} {lappend present $net}
+        }
+        if {[info exists shielded($cell)]} {
+            foreach net $shielded($cell) {
+                if {$net in $present} {lappend present shield vss}
             }
         }
-        set x [expr {$x + $gap}]
+        set tracks [dict create]
+        if {[info exists order($cell)]} {
+            foreach net $order($cell) {
+                if {$net in $present || ($net ni $cell_nets && $net ne "shield")} {track_of $net}
+            }
+        } else {
+            foreach net $ports($cell) {
+                if {$net in $present} {track_of $net}
+            }
+        }
+
+        # CHANNEL
+        set highest 0
+        foreach entry $drops {
+            set highest [expr {max($highest, [lindex $entry 2])}]
+        }
+        set base [expr {$highest + 2.0}]
+        set floor [expr {$rail_y - 2.0}]
+        if {[info exists shielded($cell)] && "shield" in $present} {
+            shield_gates $shielded($cell)
+        }
+        foreach net $locals {
+            if {$net in $row_nets} {route_local $net}
+        }
+        set spans [route_channel]
+        paint_vias
+        dict for {net span} $spans {
+            dict lappend lines $net [list [track_y $net] {*}$span]
+        }
+        set ceiling [expr {$base + ([dict size $tracks] - 1) * $pitch}]
     }
 
-    # RAILS
-    set rail_y 1.0
-    dict for {net span} $rails {
-        lassign $span low high
-        hwire metal1 [expr {$low - 2.7}] $high $rail_y 1.0
-        stack [expr {$low - 2.0}] $rail_y 1 4
-        drop $net [expr {$low - 2.0}] $rail_y
+    # JOINS
+    set pins [dict create]
+    dict for {net found} $lines {
+        lassign [lindex $found 0] y low
+        dict set pins $net [list $y $low]
     }
-    foreach link $rail_links {
-        lassign $link net xb yb
-        rect metal1 [expr {$xb - 0.5}] $rail_y [expr {$xb + 0.5}] $yb
+    if {[dict exists $lines vss_strap]} {
+        # The strap meets the shared vss track only at the vss pin, left of
+        # every drop, so no rail or guard ring current flows on it.
+        lassign [lindex [dict get $lines vss_strap] 0] ystrap low high
+        lassign [lindex [dict get $lines vss] 0] yvss lowvss highvss
+        set xpin [expr {min($low, $lowvss) - 1.5}]
+        hwire metal5 [expr {$xpin - 0.3}] $lowvss $yvss 0.4
+        join_lines vss [list $yvss $xpin $xpin] [list $ystrap $xpin $high]
+        dict set pins vss [list $ystrap $xpin]
+        dict unset lines vss_strap
     }
-    foreach link $dummy_links {
-        lassign $link xd yd
-        vwire metal2 $xd $rail_y $yd 0.36
-        via 1 $xd $rail_y
+    dict for {net found} $lines {
+        set found [lsort -real -index 0 $found]
+        for {set i 1} {$i < [llength $found]} {incr i} {
+            join_lines $net [lindex $found [expr {$i - 1}]] [lindex $found $i]
+        }
     }
-
-    # CHANNEL
-    set highest 0
-    foreach entry $drops {
-        set highest [expr {max($highest, [lindex $entry 2])}]
-    }
-    set base [expr {$highest + 2.0}]
-    set floor [expr {$rail_y - 2.0}]
-    if {[info exists shielded($cell)]} {
-        shield_gates $shielded($cell)
-    }
-    foreach net $locals {route_local $net}
-    set spans [route_channel]
     paint_vias
 
     # PORTS
     foreach net $ports($cell) {
-        lassign [dict get $spans $net] low high
-        set y [track_y $net]
+        lassign [dict get $pins $net] y low
         box [snap [expr {$low - 0.3}]]um [snap [expr {$y - 0.2}]]um [snap [expr {$low + 0.1}]]um [snap [expr {$y + 0.2}]]um
         label $net c metal5
         port make
@@ -534,4 +683,3 @@ proc build {cell outdir} {
     foreach item $rhigh_boxes {puts $handle $item}
     close $handle
 }
-
