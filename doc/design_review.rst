@@ -324,8 +324,12 @@ in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
      - The op-amp's loads not interdigitated, no dummy units round C1 and C2,
        the input device's source on the shared ``vss``.
      - Threshold spread and the quiet of ``in`` on silicon
-     - Planned with the drawing of the whole channel.
-     - Threshold rows on the extracted core, later work
+     - The core is drawn in rows (``doc/layout.md``). The op-amp's folding
+       sources and NMOS mirror are interdigitated A B B A and centred on the
+       input pair, each row of C has a dummy unit at both ends, and the input
+       device's source and ring reach the ``vss`` pin on their own strap.
+     - ``thresholds`` and the event benches on the extracted core; layout
+       plot
    * - R34
      - ss_1v08_m40: width 1 recovers in 374 ns; the README gives no valid
        range.

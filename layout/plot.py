@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# Stacks the listed GDS files top to bottom, one colour per layer.
+# Sets the listed GDS files two to a line, one colour per layer.
 LAYERS = [
     ((1, 0), 0x20a020, "Activ"),
     ((5, 0), 0xd02020, "GatPoly"),
@@ -22,16 +22,23 @@ LAYERS = [
 def main(target, *sources):
     layout = db.Layout()
     top = layout.create_cell("core")
+    x = 0.0
     y = 0.0
-    for source in sources:
+    line_height = 0.0
+    for index, source in enumerate(sources):
         part = db.Layout()
         part.read(source)
         cell = part.top_cell()
         box = cell.dbbox()
         imported = layout.create_cell(cell.name)
         imported.copy_tree(cell)
-        top.insert(db.DCellInstArray(imported.cell_index(), db.DTrans(-box.left, y - box.top)))
-        y -= box.height() + 20.0
+        if index % 2 == 0:
+            x = 0.0
+            y -= line_height + (20.0 if index else 0.0)
+            line_height = 0.0
+        top.insert(db.DCellInstArray(imported.cell_index(), db.DTrans(x - box.left, y - box.top)))
+        x += box.width() + 20.0
+        line_height = max(line_height, box.height())
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")

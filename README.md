@@ -178,7 +178,7 @@ plots with gnuplot from Debian's packages (`gnuplot-nox`).
 | `measure/` | Tcl measurements on the decks' waveform tables |
 | `tests/` | tcltest suite, sequencer testbench, planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Datasheet and its generator, model notes, rate record, design review table, notes on design failures, the crossings record and the plots |
+| `doc/` | Datasheet and its generator, model notes, rate record, design review table, notes on design failures, the layout notes, the crossings record and the plots |
 
 ## Sequencer pins
 

@@ -1,0 +1,57 @@
+# Core layout
+
+The four core leaves are drawn by `layout/generator.tcl` from the part lists in
+`layout/core.tcl`. A cell is a stack of rows. Each row has its metal1 rails at
+the bottom, its kit devices above them and a channel of metal5 tracks above
+the devices, and every terminal reaches its net's track on a metal4 drop. Nets
+listed in `lower` get a channel of their own below the rails of each row in
+which they appear. A net with tracks in several channels is joined by metal4
+risers, each placed at the free x nearest to the middle of the span that the
+two tracks share. A part list without a `row` part is drawn as one row, as
+before.
+
+| Cell | Rows | Width (um) | Height (um) | Aspect ratio | Area (um2) |
+|---|---|---|---|---|---|
+| `csa_amp` | 2 | 297.7 | 175.8 | 1.69 | 52,337 |
+| `csa_feedback` | 2 | 161.9 | 71.7 | 2.26 | 11,604 |
+| `shaper_amp` | 3 | 176.7 | 98.5 | 1.79 | 17,406 |
+| `shaper_network` | 3 | 102.5 | 73.7 | 1.39 | 7,551 |
+
+The four cells take 88,898 um2, against 99,346 um2 when each was one row
+(aspect ratios from 4.2 to 10.0).
+
+## Rows of each cell
+
+- `csa_amp`: the NMOS signal path, the bias devices and the bias resistors in
+  the first row, with the input device at the left end beside the `in` and
+  `vss` pins. The PMOS and the filter capacitors C3 to C7, now four units
+  high, take the second row.
+- `csa_feedback`: the feedback network, S1 with its bootstrap cluster and C2
+  in the first row, the reset buffers in the second. The high-impedance nets
+  `in` and `rf1` and the local lines of `gate` and `top` stay in the first
+  row.
+- `shaper_amp`: the tail, the input pair and the cascode bias in the first
+  row, the output device, the NMOS mirror, R1, R2, C1 and C2 in the second,
+  and the PMOS with the reset devices in the third. The reset drive stays in
+  the channel below the third row.
+- `shaper_network`: the capacitor C in two rows at the bottom and the
+  switches, their drivers and R in the top row. The `sum` and `inner` risers
+  from the capacitor rows never reach the top channel, where `switch_gate`
+  and `dummy_gate` run as a shielded pair.
+
+## Matching and grounding
+
+- The input pair M1 M2, the PMOS folding sources M3 M4 and the NMOS mirror
+  M16 M17 of `shaper_amp` are each drawn as A B B A, one pair to a row, and
+  all three are centred at x = 60.54 um. The generator prints each pair's
+  centre to `build/layout/magic.log`, and the `space` parts before the pairs
+  are set from it. A change of any part to the left of a pair moves that pair
+  off the common centre, so the spaces must be set again.
+- Each row of C in `shaper_network` starts and ends with a dummy unit whose
+  plates are both on `vss` (`cap_dummies`). LVS drops these shorted units.
+  The C2 unit of each row sits next to the dummy at its left end.
+- The source and the substrate ring of the `csa_amp` input device M1 reach
+  the `vss` pin on a track of their own (`strap`), which meets the shared
+  `vss` track only at the pin. The detector return is joined at that pin, so
+  that no rail or guard-ring current of the other devices flows in the input
+  loop.
