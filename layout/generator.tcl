@@ -5,10 +5,12 @@
 # mos: name type drain gate source bulk w l nf (w is the total width in um)
 # pair: names of a matched pair, drawn as halves in the order A B B A
 #       pair first second type drain1 gate1 drain2 gate2 source bulk w l nf
-# res: name type w segment_length dummies {from to segments}...
+# res: name type w segment_length dummies {from to segments ?length?}...
+#      (a chain with its own length draws its segments at that length)
 # cap: name side rows {top bottom columns}... (a unit is side by side um;
 #      a second group of columns is split between the ends of the first)
 # space: extra um before the next part
+# tap: a substrate contact tied to the vss rail (for a cell without MOS)
 # Optional per cell: order (track order from the bottom up), lower (nets on a
 # channel of their own below the rails), shielded and local nets.
 
@@ -280,15 +282,23 @@ proc draw_res {name type x y width length chains dummies} {
     # The generator stops rppd at 0.5 um, the kit's minimum (Rppd.e). Its limit
     # is lowered so that a shorter schematic value is drawn as it stands and
     # fails DRC rather than LVS.
-    set params [list w $width l $length nx $count bar 0 guard 0 lmin 0.4]
-    set found [place $name $type $x $y $labels $params]
-    lassign [dict get $found box] left bottom right top
-    set ends {}
-    for {set i 0} {$i < $count} {incr i} {
-        if {$count == 1} {
-            lappend ends [list [label_of $found R1] [label_of $found R2]]
-        } else {
-            lappend ends [list [label_of $found R1_$i] [label_of $found R2_$i]]
+    set mixed 0
+    foreach chain $chains {
+        if {[llength $chain] > 3} {set mixed 1}
+    }
+    if {$mixed} {
+        lassign [draw_segments $name $type $x $y $width $length $chains $dummies] right ends
+    } else {
+        set params [list w $width l $length nx $count bar 0 guard 0 lmin 0.4]
+        set found [place $name $type $x $y $labels $params]
+        lassign [dict get $found box] left bottom right top
+        set ends {}
+        for {set i 0} {$i < $count} {incr i} {
+            if {$count == 1} {
+                lappend ends [list [label_of $found R1] [label_of $found R2]]
+            } else {
+                lappend ends [list [label_of $found R1_$i] [label_of $found R2_$i]]
+            }
         }
     }
     for {set i 0} {$i < $dummies} {incr i} {
@@ -327,6 +337,41 @@ proc draw_res {name type x y width length chains dummies} {
         incr index $segments
     }
     return $right
+}
+
+# Segments of several lengths are placed one by one at the kit's own pitch,
+# bottoms aligned, dummies at the part's length. Returns the right edge and
+# the upper and lower end of every segment.
+proc draw_segments {name type x y width length chains dummies} {
+    set lengths {}
+    for {set i 0} {$i < $dummies} {incr i} {lappend lengths $length}
+    foreach chain $chains {
+        set own [expr {[llength $chain] > 3 ? [lindex $chain 3] : $length}]
+        for {set k 0} {$k < [lindex $chain 2]} {incr k} {lappend lengths $own}
+    }
+    for {set i 0} {$i < $dummies} {incr i} {lappend lengths $length}
+    set ends {}
+    set right $x
+    set index 0
+    foreach own $lengths {
+        set params [list w $width l $own nx 1 bar 0 guard 0 lmin 0.4]
+        set found [place ${name}_$index $type $x $y {R1 R2} $params]
+        lassign [dict get $found box] left bottom right top
+        lappend ends [list [label_of $found R1] [label_of $found R2]]
+        set x [expr {$right + 0.48}]
+        incr index
+    }
+    return [list $right $ends]
+}
+
+# SUBSTRATE TAP
+proc draw_tap {x y} {
+    global rail_links
+    rect psd $x $y [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect psc [expr {$x + 0.25}] [expr {$y + 0.25}] [expr {$x + 0.75}] [expr {$y + 0.75}]
+    rect metal1 $x $y [expr {$x + 1.0}] [expr {$y + 1.0}]
+    lappend rail_links [list vss [expr {$x + 0.5}] [expr {$y + 0.5}]]
+    return [expr {$x + 1.0}]
 }
 
 # CAPACITORS
@@ -434,7 +479,7 @@ proc build {cell outdir} {
     # ROW
     set row 3.0
     set x 4.0
-    set rails [dict create]
+    set rails {}
     set rhigh_boxes {}
     foreach part $sizes($cell) {
         set kind [lindex $part 0]
@@ -471,17 +516,23 @@ proc build {cell outdir} {
                 set x [expr {$x + [lindex $part 1]}]
                 set rail ""
             }
+            tap {
+                set x [draw_tap $x $row]
+                set rail vss
+            }
             cap {
                 lassign $part kind name side ny
                 set x [draw_cap $name $side $ny [lrange $part 4 end] $x $row]
                 set rail ""
             }
         }
+        # A rail that follows parts of the other rail starts a piece of its
+        # own, so that nmos and pmos can alternate along the row.
         if {$rail ne ""} {
-            if {[dict exists $rails $rail]} {
-                dict set rails $rail [list [lindex [dict get $rails $rail] 0] $x]
+            if {[llength $rails] && [lindex $rails end 0] eq $rail} {
+                lset rails end 2 $x
             } else {
-                dict set rails $rail [list $start $x]
+                lappend rails [list $rail $start $x]
             }
         }
         set x [expr {$x + $gap}]
@@ -489,8 +540,8 @@ proc build {cell outdir} {
 
     # RAILS
     set rail_y 1.0
-    dict for {net span} $rails {
-        lassign $span low high
+    foreach span $rails {
+        lassign $span net low high
         hwire metal1 [expr {$low - 2.7}] $high $rail_y 1.0
         stack [expr {$low - 2.0}] $rail_y 1 4
         drop $net [expr {$low - 2.0}] $rail_y
