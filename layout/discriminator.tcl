@@ -51,4 +51,4 @@ set ports(discriminator) {vdd vss sig thr ib mask clear cmp hit}
 
 # The slow nodes after the first stage drop to a channel of their own below
 # the rails, on short lines clear of the long tracks above.
-set lower(discriminator) {cmp_n swing mirror stage2_sig stage2_thr stage1_sig stage1_thr}
+set lower(discriminator) {cmp_n swing mirror stage2_sig stage2_thr stage1_sig spare stage1_thr}

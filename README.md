@@ -30,9 +30,12 @@ Detectors" (Sharifi et al., Electronics, 2021), Sections 3.1 and 3.2.
 
 The charge amplifier and the shaper (`csa_amp`, `csa_feedback`,
 `shaper_amp`, `shaper_network`) are simulated as extracted from their layout
-(`layout/core.tcl`, drawn by `layout/generator.tcl`). The bias, the ladder and the discriminators are not drawn
-yet and are simulated from their schematics with estimated wire loads, so
-`signoff` labels these figures "on the schematic". They come from
+(`layout/core.tcl`, drawn by `layout/generator.tcl`). The bias, the ladder and the discriminators were not drawn
+yet and were simulated from their schematics with estimated wire loads, so
+`signoff` labels these figures "on the schematic". The discriminator and the
+ladder have since been drawn (`layout/discriminator.tcl`, `layout/ladder.tcl`)
+and the channel benches take them extracted as well, and only the bias is
+still simulated from its schematic. They come from
 `.ci/run` on a clean clone of commit 559386f with an empty HOME, read from
 `build/signoff/channel/spec/values.csv`. The run of 91af486 below gave the same
 values. The first run was stopped after the channel's rows, which it judged as SIGNOFF FAIL only because the straddle

@@ -25,6 +25,8 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `../model/front_end.spice` | CSA and shaper after 5 fC with every switch open, in the channel's wiring, for the model's CSA and shaper parameters | CI, through the `model` bench |
 | `../model/discriminators.spice` | Both discriminators with the bias and the ladder, trip levels from a slow ramp and delays at six input slopes (0.25 to 25 mV/ns) | CI, through the `model` bench |
 | `../model/channel_widths.spice` | The whole channel with its sequencer at 5, 10, 20, 50 and 100 fC, the transistor widths that the model is held to and the discriminators' delays in the channel | CI, through the `model` bench |
+| `disc_delay.spice` | The discriminator alone, biased from the bias cell, with `sig` stepping in 1 ns from a 0.80 V baseline to 2 mV past a threshold 6 mV under it: delay from the crossing to `cmp` and to `hit` | CI, `core.toml` |
+| `ladder_taps.spice` | The ladder alone from an ideal 0.80 V reference: distances of `vtl` and `vth` from `vbl`, their ratio and the ladder current | CI, `core.toml` |
 | `csa_step.spice` | CSA step response, Rf*Cf decay and the charge left at `in` by the S1 release | Design time, by hand |
 | `shaper_step.spice` | Shaper step response and release step from a stand-in CSA source | Design time, by hand |
 | `disc_trip.spice` | Discriminator trip points, delays at small overdrive and the mask latch | Design time, by hand |
@@ -40,4 +42,5 @@ The files `fixture.spice`, `fixture_channel.spice`, `fixture_sequencer.spice` an
 - Recovery moves in 5 ns steps with the clock edge that first sees `cmp_upper`, so the two phases of `event_5fc` bound the worst phase to within 2.5 ns.
 - The operating point cannot charge S1's boost capacitor, so `csa_loop` holds S1's gate at 0.8 vdd above `sw` in its reset runs, close to the 0.85 V that the event transients reach at ss_1v08_m40. Each run prints the gate drive (`reset_switch_vgs_op`) and the bias current (`bias_ua`) that it used.
 - `csa_loop` reads the output sink's current and the margins to saturation of the sink M6 and its cascode M5 (`sink_ua`, `sink_device_margin_mv`, `sink_cascode_margin_mv`, drain-source voltage less the model's saturation voltage, and `sink_margin_mv`, the smaller) from probe copies whose terminals follow the extracted nodes, because extracted devices are renumbered and give no operating-point figures by name. The open-loop gain is -v(amp_out)/v(in) in the run with the voltage injection at the output.
+- `disc_gain` reads the first stage's margins and tail current from probe copies of M1, M2, MT1, M3, M4 and MT4 in the same way, since the discriminator is extracted as well.
 - `widths` takes the 5 fC peak from a run with the reset disabled, because closing S2 and S3 can cut the peak short or dip below it.
