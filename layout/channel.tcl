@@ -1,0 +1,269 @@
+# CHANNEL CELL
+# The leaves stand in two columns either side of a routing channel of
+# vertical metal4 tracks. The left column is mirrored, so that every leaf's
+# ports, which the generator brings to its left edge, face the channel.
+# Metal5 stubs join each port to its net's track. The supplies are rails
+# along the bottom edge, every other pin leaves on the bottom edge, and in
+# alone leaves on the top edge.
+
+# LEAVES
+# instance leaf column {leaf port -> channel net}
+set channel_leaves {
+    {xfeedback csa_feedback left  {vdd vdd vss vss in in out csa rst_amp rst_amp}}
+    {xamp      csa_amp      left  {vdd vdd vss vss in in out csa ib ib_csa}}
+    {xnetwork  shaper_network left {vdd vdd vss vss csa csa sum sum out shaper rst_shaper rst_shaper}}
+    {xopamp    shaper_amp   right {vdd vdd vss vss inp vbl inn sum out shaper ib ib_shaper rst_shaper rst_shaper}}
+    {xlower    discriminator right {vdd vdd vss vss sig shaper thr vtl ib ib_lower mask mask clear cmp_lower cmp cmp_lower hit hit_lower}}
+    {xupper    discriminator right {vdd vdd vss vss sig shaper thr vth ib ib_upper mask mask clear cmp_lower cmp cmp_upper hit hit_upper}}
+    {xladder   ladder       right {vref vref vss vss vbl vbl vtl vtl vth vth}}
+}
+
+# TRACKS
+# From left to right: the nets of the left column, those of both, those of
+# the right column. in and sum run between vss shields. Supplies are wider.
+set channel_tracks {
+    shield_in in shield_in csa rst_amp ib_csa
+    shield_sum sum shield_sum shaper rst_shaper vdd vss
+    vbl ib_shaper vtl vth ib_lower ib_upper cmp_lower mask cmp_upper hit_lower hit_upper vref
+}
+set channel_top_pins {in}
+set channel_bottom_pins {rst_amp rst_shaper ib_csa ib_shaper ib_lower ib_upper mask cmp_upper hit_lower hit_upper vref}
+set supply_width 2.0
+set track_width 0.3
+set track_pitch 1.0
+set leaf_gap 6.0       ;# between leaves of a column
+set channel_margin 3.0 ;# between a column and the first or last track
+set rail_height 4.0
+
+proc leaf_box {leaf} {
+    load $leaf
+    select top cell
+    return [box values]
+}
+
+# Ports of a leaf as {port {x y}} in its own coordinates
+proc leaf_ports {leaf} {
+    load $leaf
+    set found [dict create]
+    set index [port first]
+    while {$index != -1} {
+        set name [port $index name]
+        findlabel $name
+        lassign [box values] x1 y1 x2 y2
+        dict set found $name [list $x1 [expr {($y1 + $y2) / 2.0}]]
+        set index [port $index next]
+    }
+    return $found
+}
+
+# Places a leaf with its lower left corner at x y and returns where it went
+proc place_leaf {instance leaf x y mirrored} {
+    box 0 0 0 0
+    getcell $leaf
+    identify $instance
+    if {$mirrored} {sideways}
+    move to [snap $x]um [snap $y]um
+    select cell $instance
+    return [box values]
+}
+
+# Where each leaf goes and where its stubs run, with the right column
+# lowered by 'drop' um
+proc plan_channel {boxes pins xs widths right_edge bottom top drop} {
+    global channel_leaves leaf_gap
+    set cursor [dict create left $top right [expr {$top - $drop}]]
+    set places {}
+    set stubs {}
+    foreach entry $channel_leaves {
+        lassign $entry instance leaf column map
+        lassign [dict get $boxes $leaf] x1 y1 x2 y2
+        set y [expr {[dict get $cursor $column] - ($y2 - $y1)}]
+        dict set cursor $column [expr {$y - $leaf_gap}]
+        set mirrored [expr {$column eq "left"}]
+        set x [expr {$mirrored ? [dict get $widths left] - ($x2 - $x1) : $right_edge}]
+        lappend places [list [snap $x] [snap $y] $mirrored]
+        foreach {port net} $map {
+            lassign [dict get $pins $leaf $port] px py
+            set sy [expr {[snap $y] + $py - $y1}]
+            set sx [expr {$mirrored ? [snap $x] + $x2 - $px : [snap $x] + $px - $x1}]
+            lappend stubs [list $net $column $sx $sy]
+        }
+    }
+    # Lifted so that the lowest leaf stands on 'bottom'
+    set lift [expr {$bottom - (min([dict get $cursor left], [dict get $cursor right]) + $leaf_gap)}]
+    set places [lmap place $places {lassign $place x y mirrored; list $x [snap [expr {$y + $lift}]] $mirrored}]
+    set stubs [lmap stub $stubs {lassign $stub net column sx sy; list $net $column $sx [expr {$sy + $lift}]}]
+    return [dict create places $places stubs $stubs top [expr {$top + $lift}]]
+}
+
+# Pairs of stubs of different nets that would touch
+proc stub_clashes {stubs xs} {
+    set clashes {}
+    foreach stub $stubs {
+        lassign $stub net column sx sy
+        set tx [lindex [dict get $xs $net] 0]
+        foreach other $stubs {
+            lassign $other onet ocolumn ox oy
+            if {$onet eq $net || abs($oy - $sy) > 0.7} continue
+            set otx [lindex [dict get $xs $onet] 0]
+            if {min($sx, $tx) <= max($ox, $otx) + 0.5 && min($ox, $otx) <= max($sx, $tx) + 0.5} {
+                lappend clashes [list $net $onet $sy]
+            }
+        }
+    }
+    return $clashes
+}
+
+proc build_channel {outdir} {
+    global channel_leaves channel_tracks channel_top_pins channel_bottom_pins
+    global supply_width track_width track_pitch leaf_gap channel_margin rail_height pending_vias
+    set pending_vias {}
+
+    # COLUMNS
+    set widths [dict create left 0 right 0]
+    foreach entry $channel_leaves {
+        lassign $entry instance leaf column
+        lassign [leaf_box $leaf] x1 y1 x2 y2
+        dict set widths $column [expr {max([dict get $widths $column], $x2 - $x1)}]
+    }
+    set bottom [expr {2 * $rail_height + 3 * 2.0}]
+    set heights [dict create left 0 right 0]
+    foreach entry $channel_leaves {
+        lassign $entry instance leaf column
+        lassign [leaf_box $leaf] x1 y1 x2 y2
+        dict set heights $column [expr {[dict get $heights $column] + $y2 - $y1 + $leaf_gap}]
+    }
+
+    # TRACK POSITIONS
+    set xs [dict create]
+    set x [expr {[dict get $widths left] + $channel_margin}]
+    set previous ""
+    foreach net $channel_tracks {
+        set width [expr {$net in {vdd vss} ? $supply_width : $track_width}]
+        if {$previous ne ""} {set x [expr {$x + $track_pitch + ($width + $previous) / 2.0 - $track_width}]}
+        dict lappend xs $net $x
+        set previous $width
+    }
+    set right_edge [expr {$x + $channel_margin}]
+    set width_all [expr {$right_edge + [dict get $widths right]}]
+    set top [expr {$bottom + max([dict get $heights left], [dict get $heights right])}]
+
+    # PLACEMENT
+    # Each column is stacked from the top down in the order listed, so the
+    # left column's first leaves sit at the top edge beside in. The right
+    # column moves down in 0.5 um steps until no two stubs share a line.
+    set boxes [dict create]
+    set pins [dict create]
+    foreach entry $channel_leaves {
+        set leaf [lindex $entry 1]
+        dict set boxes $leaf [leaf_box $leaf]
+        dict set pins $leaf [leaf_ports $leaf]
+    }
+    for {set step 0} {$step <= 40} {incr step} {
+        set plan [plan_channel $boxes $pins $xs $widths $right_edge $bottom $top [expr {$step * 0.5}]]
+        if {![llength [stub_clashes [dict get $plan stubs] $xs]]} break
+    }
+    set clashes [stub_clashes [dict get $plan stubs] $xs]
+    if {[llength $clashes]} {error "stubs still meet: $clashes"}
+    set top [dict get $plan top]
+
+    load channel -silent
+    set rhigh_boxes {}
+    foreach entry $channel_leaves placed [dict get $plan places] {
+        lassign $entry instance leaf column
+        lassign $placed x y mirrored
+        lassign [dict get $boxes $leaf] x1 y1 x2 y2
+        lassign [place_leaf $instance $leaf $x $y $mirrored] ox1 oy1 ox2 oy2
+        if {abs($ox1 - $x) > 0.01 || abs($oy1 - $y) > 0.01} {error "$instance went to $ox1 $oy1, not $x $y"}
+
+        # Boxes of rhigh resistors, for the layers that Magic leaves out
+        set handle [open [file join $outdir $leaf.rhigh]]
+        foreach line [split [read $handle] \n] {
+            if {[llength $line] != 4} continue
+            lassign $line rx1 ry1 rx2 ry2
+            set ry1 [expr {$oy1 + $ry1 - $y1}]
+            set ry2 [expr {$oy1 + $ry2 - $y1}]
+            if {$mirrored} {
+                lassign [list [expr {$ox1 + $x2 - $rx2}] [expr {$ox1 + $x2 - $rx1}]] rx1 rx2
+            } else {
+                lassign [list [expr {$ox1 + $rx1 - $x1}] [expr {$ox1 + $rx2 - $x1}]] rx1 rx2
+            }
+            lappend rhigh_boxes [list $rx1 $ry1 $rx2 $ry2]
+        }
+        close $handle
+    }
+
+    # STUBS
+    set spans [dict create]
+    foreach stub [dict get $plan stubs] {
+        lassign $stub net column sx sy
+        set tx [lindex [dict get $xs $net] 0]
+        hwire metal5 $sx $tx $sy 0.4
+        via 4 $tx $sy
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $sy)}] [expr {max($high, $sy)}]]
+        } else {
+            dict set spans $net [list $sy $sy]
+        }
+    }
+
+    # SHIELDS
+    foreach {shield net} {shield_in in shield_sum sum} {
+        dict set spans $shield [dict get $spans $net]
+    }
+
+    # RAILS
+    set vss_rail [expr {2.0 + $rail_height / 2.0}]
+    set vdd_rail [expr {$vss_rail + $rail_height + 2.0}]
+    hwire metal5 0 $width_all $vss_rail $rail_height
+    hwire metal5 0 $width_all $vdd_rail $rail_height
+
+    # TRACKS
+    dict for {net span} $spans {
+        lassign $span low high
+        set width [expr {$net in {vdd vss} ? $supply_width : $track_width}]
+        if {$net in {vdd vss} || [string match shield_* $net]} {
+            set low [expr {$net eq "vdd" ? $vdd_rail : $vss_rail}]
+        }
+        if {$net in $channel_bottom_pins} {set low 0.0}
+        if {$net in $channel_top_pins} {set high $top}
+        foreach x [dict get $xs $net] {
+            vwire metal4 $x [expr {$low - 0.2}] [expr {$high + 0.2}] $width
+            if {$net in {vdd vss} || [string match shield_* $net]} {
+                set rail [expr {$net eq "vdd" ? $vdd_rail : $vss_rail}]
+                foreach dx {-0.5 0 0.5} {
+                    if {$width > 1.0 || $dx == 0} {via 4 [expr {$x + $dx}] $rail}
+                }
+            }
+        }
+    }
+    paint_vias
+
+    # PINS
+    foreach net $channel_bottom_pins {
+        set x [lindex [dict get $xs $net] 0]
+        box [snap [expr {$x - 0.15}]]um 0um [snap [expr {$x + 0.15}]]um 0.5um
+        label $net s metal4
+        port make
+    }
+    foreach net $channel_top_pins {
+        set x [lindex [dict get $xs $net] 0]
+        box [snap [expr {$x - 0.15}]]um [snap [expr {$top - 0.3}]]um [snap [expr {$x + 0.15}]]um [snap [expr {$top + 0.2}]]um
+        label $net n metal4
+        port make
+    }
+    foreach {net y} [list vss $vss_rail vdd $vdd_rail] {
+        box 0um [snap [expr {$y - 1.0}]]um 1um [snap [expr {$y + 1.0}]]um
+        label $net w metal5
+        port make
+    }
+
+    select top cell
+    gds write $outdir/channel.gds
+    lef write $outdir/channel.lef -hide
+    set handle [open $outdir/channel.rhigh w]
+    foreach item $rhigh_boxes {puts $handle $item}
+    close $handle
+    return [list $width_all [expr {$top}]]
+}
