@@ -11,7 +11,7 @@ SEQUENCER_PARAMS ?=
 COSIM_DIR ?= build/cosim
 COSIM := $(COSIM_DIR)/sequencer_cosim.so
 CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
-DRAWN_CELLS := csa_feedback csa_amp shaper_network shaper_amp
+DRAWN_CELLS := csa_feedback csa_amp shaper_network shaper_amp bias
 LAYOUTS := $(DRAWN_CELLS:%=build/layout/fixed/%.gds)
 
 .PHONY: FORCE cosim all channel test tcltest rtltest signoff clean core model rate logic datasheet crossings sweep

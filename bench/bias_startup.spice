@@ -6,6 +6,11 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 vcore vdd vdd_core 0
 xbias vdd_core 0 csa shaper lower upper bias
+* bias routes, the fixture's estimates
+xroute_csa csa 0 cparasitic c=50f
+xroute_shaper shaper 0 cparasitic c=50f
+xroute_lower lower 0 cparasitic c=50f
+xroute_upper upper 0 cparasitic c=50f
 
 * RECEIVING DIODES
 vcsa vdd csa_diode 0

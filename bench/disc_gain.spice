@@ -14,6 +14,11 @@ xupper ib_upper ib_upper vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.7
 vsig sig vtl dc 0 ac 1
 xlower vdd 0 sig vtl ib_lower mask cmp cmp hit discriminator
 vmask mask 0 0
+* bias routes, the fixture's estimates
+xroute_csa ib_csa 0 cparasitic c=50f
+xroute_shaper ib_shaper 0 cparasitic c=50f
+xroute_lower ib_lower 0 cparasitic c=50f
+xroute_upper ib_upper 0 cparasitic c=50f
 
 .control
 set num_threads=1

@@ -15,10 +15,20 @@ rinject inject vss_chip 50
 
 * CHANNEL AND LOADS
 .include $ROOT/netlist/channel.spice
-xdut vdd vss_chip in vref rst_amp rst_shaper mask hit_lower hit_upper cmp_upper channel
+xdut vdd vss_chip in vref rst_amp rst_shaper mask hit_lower hit_upper cmp_upper
++ ib_csa ib_shaper ib_lower ib_upper channel
 chit_lower hit_lower 0 10f
 chit_upper hit_upper 0 10f
 ccmp_upper cmp_upper 0 5f
+
+* SHARED BIAS AND ITS ROUTES
+* The bias steps with the channel's supply and ground, as on the chip. The
+* route loads are the fixture's estimates.
+xbias vdd vss_chip ib_csa ib_shaper ib_lower ib_upper bias
+xroute_csa ib_csa vss_chip cparasitic c=50f
+xroute_shaper ib_shaper vss_chip cparasitic c=50f
+xroute_lower ib_lower vss_chip cparasitic c=50f
+xroute_upper ib_upper vss_chip cparasitic c=50f
 
 .include $ROOT/bench/fixture_sequencer.spice
 .param width={reset_width}

@@ -102,19 +102,3 @@ C {lab_pin.sym} 920 370 0 0 {name=p49 lab=ib_upper}
 C {lab_pin.sym} 920 430 0 0 {name=p50 lab=vss}
 C {lab_pin.sym} 880 400 0 0 {name=p51 lab=nbias}
 C {lab_pin.sym} 920 400 0 0 {name=p52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=p53 lab=ib_csa}
-C {lab_pin.sym} 1200 430 0 0 {name=p54 lab=vss}
-T {wire load estimate} 1230 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 400 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1500 370 0 0 {name=p55 lab=ib_shaper}
-C {lab_pin.sym} 1500 430 0 0 {name=p56 lab=vss}
-T {wire load estimate} 1530 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=p57 lab=ib_lower}
-C {lab_pin.sym} 0 630 0 0 {name=p58 lab=vss}
-T {wire load estimate} 30 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=C4 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 300 570 0 0 {name=p59 lab=ib_upper}
-C {lab_pin.sym} 300 630 0 0 {name=p60 lab=vss}
-T {wire load estimate} 330 550 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 # Draws the listed leaves into build/layout (or CELLS_OUT): the generator,
 # then every cell file, then one build per cell. CELLS limits the list.
 source [file join [file dirname [info script]] generator.tcl]
-foreach sizes_file {core.tcl} {
+foreach sizes_file {core.tcl bias.tcl} {
     source [file join [file dirname [info script]] $sizes_file]
 }
 

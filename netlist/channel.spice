@@ -1,9 +1,9 @@
 * Begrise read-out channel: leaves from cells/, wired by hand
 
 .subckt channel vdd vss in vref rst_amp rst_shaper mask hit_lower hit_upper cmp_upper
++ ib_csa ib_shaper ib_lower ib_upper
 
-* BIAS AND THRESHOLDS
-xbias vdd vss ib_csa ib_shaper ib_lower ib_upper bias
+* THRESHOLDS
 xladder vref vss vbl vtl vth ladder
 
 * CHARGE AMPLIFIER
