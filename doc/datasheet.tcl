@@ -132,8 +132,8 @@ proc datasheet::limit {row} {
     return "at most [dict get $row max]$unit"
 }
 
-# The channel benches simulate the drawn core as extracted and the bias, ladder
-# and discriminators from their schematics, which signoff calls schematic.
+# The channel benches simulate the drawn core and bias as extracted and the
+# ladder and discriminators from their schematics, which signoff calls schematic.
 proc datasheet::source {netlists row} {
     set figure [dict get $row figure]
     if {[string match model.* $figure]} {
@@ -146,8 +146,8 @@ proc datasheet::source {netlists row} {
     set words {}
     foreach netlist [lsort -unique $netlists] {
         switch -- $netlist {
-            schematic {lappend words "core extracted, other blocks schematic"}
-            extracted - layout {lappend words "core extracted"}
+            schematic {lappend words "core and bias extracted, other blocks schematic"}
+            extracted - layout {lappend words "core and bias extracted"}
             default {lappend words $netlist}
         }
     }
@@ -322,13 +322,14 @@ proc datasheet::main {} {
     lappend lines "| width\[3:0\] | digital input | vdd/vss | [dict get $pins reset_width] cycles of S1; 0 disables the reset and the mask; see Reset settings |"
     lappend lines "| hit_lower, hit_upper | digital output | vdd/vss | discriminator outputs after the mask |"
     lappend lines "| cmp_upper | digital output | vdd/vss | upper comparator before the mask, to the sequencer |"
+    lappend lines "| ib_csa, ib_shaper, ib_lower, ib_upper | bias input | about 0.6 V below vdd | one reference current for each block, 10 uA at tt, sunk by the bias cell that the array shares |"
     lappend lines ""
     lappend lines "## Figures"
     lappend lines ""
     lappend lines "Every figure below comes from \`signoff run signoff/channel.toml\` (SIGNOFF $verdict(channel))"
     lappend lines "and \`signoff run signoff/core.toml\` (SIGNOFF $verdict(core)), and every input that the two runs"
-    lappend lines "hashed matches $revision. The charge amplifier and the shaper are simulated as"
-    lappend lines "extracted from their layout, and the bias, ladder and discriminators from their schematics."
+    lappend lines "hashed matches $revision. The charge amplifier, the shaper and the bias are simulated as"
+    lappend lines "extracted from their layout, and the ladder and discriminators from their schematics."
     lappend lines "The source column says which, and noise is a .noise estimate at the quiescent point."
     lappend lines "The status is signoff's own word for the row."
     lappend lines ""

@@ -700,3 +700,21 @@ lead is 0.80 to 4.53 ns with no hit (``signoff sim`` of straddle on the
 commit that made the change). With the planted upper-latch fault the row
 fails at tt (one hit). The lead at ss_1v08_m40 stays under 1 ns at every
 placement tried.
+
+Drawn bias 16% above its schematic
+----------------------------------
+
+The first layout of the bias split MN1 into two 2 um fingers and set them
+between the four outputs. The extracted bias sank 11.63 uA on each output
+against the schematic's 10.04 uA at tt (``bias_ramp`` on ``core.toml``, 1 us
+ramp).
+
+Cause: the schematic's MN1 is one 4 um finger, while the outputs are 2 um
+and MN2 has four 4 um fingers. Two 2 um halves carry less current per micron
+than one 4 um finger, which raised both the output-to-reference ratio and the
+effective ratio of MN2 to MN1 in the beta multiplier, so the whole bias rose.
+
+Fix: MN1 is drawn as one 4 um finger, as in the schematic, beside the outputs
+in the same orientation. R1 was first drawn as four 11 um segments, whose
+extra contact heads left the outputs 2.5% low, and is now two 22 um segments,
+0.45 to 0.85% below the schematic at the four corners.

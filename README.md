@@ -30,9 +30,12 @@ Detectors" (Sharifi et al., Electronics, 2021), Sections 3.1 and 3.2.
 
 The charge amplifier and the shaper (`csa_amp`, `csa_feedback`,
 `shaper_amp`, `shaper_network`) are simulated as extracted from their layout
-(`layout/core.tcl`, drawn by `layout/generator.tcl`). The bias, the ladder and the discriminators are not drawn
+(`layout/core.tcl`, drawn by `layout/generator.tcl`). The ladder and the discriminators are not drawn
 yet and are simulated from their schematics with estimated wire loads, so
-`signoff` labels these figures "on the schematic". They come from
+`signoff` labels these figures "on the schematic". The bias has since been
+drawn (`layout/bias.tcl`) and moved out of the channel, which takes one
+reference current for each block at its edge, and the figures in the table
+were taken before that change. They come from
 `.ci/run` on a clean clone of commit 559386f with an empty HOME, read from
 `build/signoff/channel/spec/values.csv`. The run of 91af486 below gave the same
 values. The first run was stopped after the channel's rows, which it judged as SIGNOFF FAIL only because the straddle
@@ -144,7 +147,7 @@ These commands do all the set-up and checking on a machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem leaves into `build/cells/`, builds the sequencer's d_cosim library with `ngspice vlnggen`, and draws the core with Magic into `build/layout/fixed/` |
+| `make` | Netlists the xschem leaves into `build/cells/`, builds the sequencer's d_cosim library with `ngspice vlnggen`, and draws the core and the bias with Magic into `build/layout/fixed/` |
 | `make channel CORNER=tt_1v20_27` | Runs the event, pair and width benches at one corner in one `signoff sim` call and prints their figures |
 | `make core CORNER=tt_1v20_27` | Draws the core, renders `doc/core_layout.png`, runs `signoff run signoff/core.toml` (DRC, LVS, extraction, core noise) and the event benches on the extracted core |
 | `make sweep` | Runs `event_100fc` at both slow corners for S1 widths 2 to 7 and ShaperLag 2 and 3 and writes `doc/reset_sweep.rst`, outside CI |
@@ -169,7 +172,7 @@ plots with gnuplot from Debian's packages (`gnuplot-nox`).
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: `bias`, `csa_amp`, `csa_feedback`, `shaper_amp`, `shaper_network`, `discriminator`, `ladder` |
-| `layout/` | Magic script that draws the core (`csa_amp`, `csa_feedback`, `shaper_amp`, `shaper_network`), the GDS fix-up for the resistor layers, and the layout plot |
+| `layout/` | Magic script that draws the core (`csa_amp`, `csa_feedback`, `shaper_amp`, `shaper_network`) and the bias, the GDS fix-up for the resistor layers, and the layout plot |
 | `netlist/channel.spice` | The channel above the leaves, in SPICE |
 | `rtl/` | The reset sequencer and its d_cosim wrapper |
 | `model/` | The real-number model, its testbenches, the characterisation bench and its decks, and the rate record script |
@@ -179,6 +182,30 @@ plots with gnuplot from Debian's packages (`gnuplot-nox`).
 | `tests/` | tcltest suite, sequencer testbench, planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet and its generator, model notes, rate record, design review table, notes on design failures, the crossings record and the plots |
+
+## Channel ports
+
+The ports of `channel` in `netlist/channel.spice`, in their order:
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.08 to 1.32 V |
+| `in` | input | Detector anode, negative charge, 10 pF |
+| `vref` | input | 0.80 V reference of the threshold ladder, returned to the channel's vss |
+| `rst_amp` | input | Closes S1, from the sequencer |
+| `rst_shaper` | input | Closes S2 and S3, from the sequencer |
+| `mask` | input | Holds both hit outputs low, from the sequencer |
+| `hit_lower`, `hit_upper` | output | Discriminator outputs after the mask |
+| `cmp_upper` | output | Upper comparator before the mask, to the sequencer |
+| `ib_csa` | bias input | Reference current of the charge amplifier, 10 uA at tt sunk by the shared `bias` |
+| `ib_shaper` | bias input | Reference current of the shaper op-amp, as `ib_csa` |
+| `ib_lower` | bias input | Reference current of the lower discriminator, as `ib_csa` |
+| `ib_upper` | bias input | Reference current of the upper discriminator, as `ib_csa` |
+
+Each bias input is the diode of a PMOS mirror inside its block and sits
+about 0.6 V below vdd. One `bias` cell will serve the eight channels
+of the array, and the benches place it beside the channel with a 50 fF route
+estimate on each current.
 
 ## Sequencer pins
 

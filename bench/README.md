@@ -1,6 +1,6 @@
 # Benches
 
-Every deck here is plain ngspice and gets its models, corner, supply and cells from `signoff`. The channel decks instantiate `channel` from `netlist/channel.spice` through the fixture files, and the block decks wire the leaves from `cells/` themselves. Decks marked CI are benches of `signoff/channel.toml` or `signoff/core.toml` and run on every landing. Design-time decks are run by hand while a block is being sized, and no row depends on them.
+Every deck here is plain ngspice and gets its models, corner, supply and cells from `signoff`. The channel decks instantiate `channel` from `netlist/channel.spice` through the fixture files, with the shared `bias` beside it, and the block decks wire the leaves from `cells/` themselves. Decks marked CI are benches of `signoff/channel.toml` or `signoff/core.toml` and run on every landing. Design-time decks are run by hand while a block is being sized, and no row depends on them.
 
 | File | What it measures | Run |
 |---|---|---|
@@ -14,13 +14,14 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `straddle.spice` | A 10 fC event straddling the mask release after a 100 fC event: hits after its arrival, and the lower comparator's lead on the release (fails without one) | CI, `channel.toml` |
 | `noise.spice` | Noise charge from `.noise` at the quiescent point of the whole channel | CI, `channel.toml` |
 | `core_noise.spice` | Noise charge of the core with both discriminators as load | CI, `core.toml` |
+| `bias_ramp.spice` | The drawn bias alone from a 100 ns supply ramp with one channel's diode loads and route estimates, time until every output stays within 1% of its final current, and that current | CI, `core.toml` |
 | `thresholds.spice` | Both thresholds against 1.5 and 3.5 fC from a slow current ramp into the summing node, and the comparators that are high before the ramp; nominal at four corners and 30 mismatch samples at tt | CI, `channel.toml` |
 | `power.spice` | Supply power over 1 us with one 20 fC event | CI, `channel.toml` |
 | `csa_loop.spice` | CSA loop phase margin (Tian probe), open and in reset with S1's gate at its bootstrapped drive, biased from the bias cell, the open-loop gain at 1 MHz with the channel's loads, and the output sink's current and the margin to saturation of both sink devices | CI, `channel.toml` |
 | `supply_step.spice` | Idle channel with its sequencer: a 20 mV step on vdd up and then down, and a 20 mV step of the channel's ground with its supply riding on it against the bench's reference and clock, each with a 1 ns edge; hits after each step and the largest move of the shaper (against vbl for the ground step) and of the CSA output | CI, `channel.toml` |
 | `shaper_loop.spice` | Shaper op-amp loop phase margin (Tian probe), open and in reset, biased from the bias cell, and the distance of `reset_plate` from the output at the operating point | CI, `channel.toml` |
 | `disc_gain.spice` | The lower discriminator's first stage with its pair balanced on the lower tap: its low-frequency differential gain, bandwidth and the smallest margin to saturation of its devices | CI, `channel.toml` |
-| `bias_startup.spice` | Bias settling after a 10 us supply ramp, with a diode load on every output | CI, `channel.toml` |
+| `bias_startup.spice` | Bias settling after a 10 us supply ramp, with a diode load and a route estimate on every output | CI, `channel.toml` |
 | `power_up.spice` | The whole channel from a 10 us supply ramp, idle with the reset pins and the mask held low, time after the ramp until the shaper stays within 1 mV of its final baseline with both comparators low | CI, `channel.toml` |
 | `../model/front_end.spice` | CSA and shaper after 5 fC with every switch open, in the channel's wiring, for the model's CSA and shaper parameters | CI, through the `model` bench |
 | `../model/discriminators.spice` | Both discriminators with the bias and the ladder, trip levels from a slow ramp and delays at six input slopes (0.25 to 25 mV/ns) | CI, through the `model` bench |
