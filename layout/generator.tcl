@@ -212,8 +212,8 @@ proc draw_mos {name type drain gate source bulk w l nf x y} {
     if {$nf == 1} {
         lassign [label_of $found S] x1
         set ystub $yc
-        if {$finger < 0.43} {
-            # Contact metal of a finger under 0.43 um is under the M1 minimum
+        if {$finger < 0.45} {
+            # Contact metal of a finger under 0.45 um is under the M1 minimum
             # area (0.09 um2).
             rect metal1 [expr {$x0 - 0.15}] [expr {$yc - 0.18}] [expr {$x0 + 0.15}] [expr {$yc + 0.18}]
             rect metal1 [expr {$x1 - 0.15}] [expr {$yc - 0.18}] [expr {$x1 + 0.15}] [expr {$yc + 0.18}]
