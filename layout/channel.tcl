@@ -1,4 +1,3 @@
-# CHANNEL CELL
 # The leaves stand in two columns either side of a routing channel of
 # vertical metal4 tracks. The left column is mirrored, so that every leaf's
 # ports, which the generator brings to its left edge, face the channel.
@@ -20,11 +19,14 @@ set channel_leaves {
 
 # TRACKS
 # From left to right: the nets of the left column, those of both, those of
-# the right column. in and sum run between vss shields. Supplies are wider.
+# the right column. A shield is a vss track as long as its neighbours; one
+# stands between every sensitive net and every switching one, because two
+# tracks side by side over the channel's height couple by about 20 fF.
 set channel_tracks {
-    shield_in in shield_in csa rst_amp ib_csa
-    shield_sum sum shield_sum shaper rst_shaper vdd vss
-    vbl ib_shaper vtl vth ib_lower ib_upper cmp_lower mask cmp_upper hit_lower hit_upper vref
+    shield in shield csa shield ib_csa rst_amp shield
+    sum shield shaper shield rst_shaper vdd vss shield
+    vbl vtl vth shield ib_shaper ib_lower ib_upper vref shield
+    cmp_lower mask cmp_upper hit_lower hit_upper
 }
 set channel_top_pins {in}
 set channel_bottom_pins {rst_amp rst_shaper ib_csa ib_shaper ib_lower ib_upper mask cmp_upper hit_lower hit_upper vref}
@@ -138,11 +140,18 @@ proc build_channel {outdir} {
     set xs [dict create]
     set x [expr {[dict get $widths left] + $channel_margin}]
     set previous ""
+    set shields {}
+    set index 0
     foreach net $channel_tracks {
+        if {$net eq "shield"} {
+            set net shield_$index
+            lappend shields $index
+        }
         set width [expr {$net in {vdd vss} ? $supply_width : $track_width}]
         if {$previous ne ""} {set x [expr {$x + $track_pitch + ($width + $previous) / 2.0 - $track_width}]}
         dict lappend xs $net $x
         set previous $width
+        incr index
     }
     set right_edge [expr {$x + $channel_margin}]
     set width_all [expr {$right_edge + [dict get $widths right]}]
@@ -168,29 +177,12 @@ proc build_channel {outdir} {
     set top [dict get $plan top]
 
     load channel -silent
-    set rhigh_boxes {}
     foreach entry $channel_leaves placed [dict get $plan places] {
         lassign $entry instance leaf column
         lassign $placed x y mirrored
         lassign [dict get $boxes $leaf] x1 y1 x2 y2
         lassign [place_leaf $instance $leaf $x $y $mirrored] ox1 oy1 ox2 oy2
         if {abs($ox1 - $x) > 0.01 || abs($oy1 - $y) > 0.01} {error "$instance went to $ox1 $oy1, not $x $y"}
-
-        # Boxes of rhigh resistors, for the layers that Magic leaves out
-        set handle [open [file join $outdir $leaf.rhigh]]
-        foreach line [split [read $handle] \n] {
-            if {[llength $line] != 4} continue
-            lassign $line rx1 ry1 rx2 ry2
-            set ry1 [expr {$oy1 + $ry1 - $y1}]
-            set ry2 [expr {$oy1 + $ry2 - $y1}]
-            if {$mirrored} {
-                lassign [list [expr {$ox1 + $x2 - $rx2}] [expr {$ox1 + $x2 - $rx1}]] rx1 rx2
-            } else {
-                lassign [list [expr {$ox1 + $rx1 - $x1}] [expr {$ox1 + $rx2 - $x1}]] rx1 rx2
-            }
-            lappend rhigh_boxes [list $rx1 $ry1 $rx2 $ry2]
-        }
-        close $handle
     }
 
     # STUBS
@@ -208,9 +200,28 @@ proc build_channel {outdir} {
         }
     }
 
+    # PIN RUNS
+    dict for {net span} $spans {
+        lassign $span low high
+        if {$net in $channel_bottom_pins} {set low 0.0}
+        if {$net in $channel_top_pins} {set high $top}
+        dict set spans $net [list $low $high]
+    }
+
     # SHIELDS
-    foreach {shield net} {shield_in in shield_sum sum} {
-        dict set spans $shield [dict get $spans $net]
+    # As long as the longer of the two nets beside it
+    foreach index $shields {
+        set low inf
+        set high -inf
+        foreach side [list [expr {$index - 1}] [expr {$index + 1}]] {
+            set net [lindex $channel_tracks $side]
+            if {![dict exists $spans $net]} continue
+            lassign [dict get $spans $net] nlow nhigh
+            set low [expr {min($low, $nlow)}]
+            set high [expr {max($high, $nhigh)}]
+        }
+        if {$low == inf} continue
+        dict set spans shield_$index [list $low $high]
     }
 
     # RAILS
@@ -226,8 +237,6 @@ proc build_channel {outdir} {
         if {$net in {vdd vss} || [string match shield_* $net]} {
             set low [expr {$net eq "vdd" ? $vdd_rail : $vss_rail}]
         }
-        if {$net in $channel_bottom_pins} {set low 0.0}
-        if {$net in $channel_top_pins} {set high $top}
         foreach x [dict get $xs $net] {
             vwire metal4 $x [expr {$low - 0.2}] [expr {$high + 0.2}] $width
             if {$net in {vdd vss} || [string match shield_* $net]} {
@@ -262,8 +271,19 @@ proc build_channel {outdir} {
     select top cell
     gds write $outdir/channel.gds
     lef write $outdir/channel.lef -hide
-    set handle [open $outdir/channel.rhigh w]
-    foreach item $rhigh_boxes {puts $handle $item}
-    close $handle
     return [list $width_all [expr {$top}]]
 }
+
+# MAIN
+# The leaves are read as drawn and fixed, and written back unchanged: a
+# second GDS write of a cell in the session that drew it loses the PSD of
+# its rppd resistors.
+source [file join [file dirname [info script]] generator.tcl]
+gds readonly true
+gds rescale false
+set leaves [lsort -unique [lmap entry $channel_leaves {lindex $entry 1}]]
+foreach leaf $leaves {
+    gds read build/layout/fixed/$leaf.gds
+}
+build_channel build/layout/fixed
+quit -noprompt

@@ -5,7 +5,7 @@
 set -e
 out=build/layout
 mkdir -p $out/fixed
-rm -f $out/*.gds $out/*.rhigh
+rm -f $out/*.gds $out/*.rhigh $out/fixed/channel.*
 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
   layout/draw.tcl < /dev/null > $out/magic.log 2>&1 || { tail -20 $out/magic.log; exit 1; }
 
@@ -19,3 +19,12 @@ for boxes in $out/*.rhigh; do
   drawn=$((drawn + 1))
 done
 test $drawn -gt 0 || { echo "magic drew no cell"; exit 1; }
+
+# CHANNEL
+# Placed from the fixed leaves in a session of its own, when every leaf that
+# it uses was drawn.
+if [ -z "$CELLS" ]; then
+  magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+    layout/channel.tcl < /dev/null > $out/channel.log 2>&1 || { tail -20 $out/channel.log; exit 1; }
+  test -f $out/fixed/channel.gds || { tail -20 $out/channel.log; echo "magic wrote no channel.gds"; exit 1; }
+fi

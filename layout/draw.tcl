@@ -13,10 +13,4 @@ if {[info exists env(CELLS)]} {set cells $env(CELLS)}
 foreach cell $cells {
     build $cell $outdir
 }
-
-# The channel cell places the leaves drawn above.
-if {![info exists env(CELLS)]} {
-    source [file join [file dirname [info script]] channel.tcl]
-    build_channel $outdir
-}
 quit -noprompt
