@@ -13,10 +13,11 @@ COSIM := $(COSIM_DIR)/sequencer_cosim.so
 CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 DRAWN_CELLS := csa_feedback csa_amp shaper_network shaper_amp discriminator ladder bias
 LAYOUTS := $(DRAWN_CELLS:%=build/layout/fixed/%.gds)
+CHANNEL_LAYOUT := build/layout/fixed/channel.gds
 
 .PHONY: FORCE cosim all channel test tcltest rtltest signoff clean core model rate logic datasheet crossings sweep
 
-all: $(NETLISTS) build/cells/channel.spice $(COSIM) $(LAYOUTS)
+all: $(NETLISTS) build/cells/channel.spice $(COSIM) $(LAYOUTS) $(CHANNEL_LAYOUT)
 
 # LEAF NETLISTS
 # xschem wants its own folder under HOME, and starts cleanly in parallel only
@@ -97,13 +98,16 @@ sweep: all
 	tclsh bench/reset_sweep.tcl
 
 # DRAWN LEAVES
-# One Magic run draws every cell, then the resistor layers are added.
-$(LAYOUTS) &: $(wildcard layout/*.tcl) layout/fix_gds.py layout/draw.sh
+# One Magic run draws every leaf and the resistor layers are added, then a
+# second places them in the channel cell.
+$(LAYOUTS) $(CHANNEL_LAYOUT) &: $(wildcard layout/*.tcl) layout/fix_gds.py layout/draw.sh
 	sh layout/draw.sh
 
 core: all
 	$(PYTHON_EXE) layout/plot.py doc/core_layout.png $(LAYOUTS)
+	$(PYTHON_EXE) layout/plot.py doc/channel_layout.png $(CHANNEL_LAYOUT)
 	signoff run signoff/core.toml
+	signoff run signoff/channel_layout.toml
 	signoff sim signoff/channel.toml event_5fc event_100fc --corner $(CORNER)
 
 # MODEL AND LOGIC

@@ -132,8 +132,8 @@ proc datasheet::limit {row} {
     return "at most [dict get $row max]$unit"
 }
 
-# The channel benches simulate the drawn core and bias as extracted and the
-# ladder and discriminators from their schematics, which signoff calls schematic.
+# The channel benches simulate every drawn leaf as extracted; signoff calls a
+# run with any leaf from its schematic "schematic".
 proc datasheet::source {netlists row} {
     set figure [dict get $row figure]
     if {[string match model.* $figure]} {
@@ -146,8 +146,8 @@ proc datasheet::source {netlists row} {
     set words {}
     foreach netlist [lsort -unique $netlists] {
         switch -- $netlist {
-            schematic {lappend words "core and bias extracted, other blocks schematic"}
-            extracted - layout {lappend words "core and bias extracted"}
+            schematic {lappend words "some leaves from their schematics"}
+            extracted - layout {lappend words "every leaf extracted"}
             default {lappend words $netlist}
         }
     }
@@ -328,8 +328,8 @@ proc datasheet::main {} {
     lappend lines ""
     lappend lines "Every figure below comes from \`signoff run signoff/channel.toml\` (SIGNOFF $verdict(channel))"
     lappend lines "and \`signoff run signoff/core.toml\` (SIGNOFF $verdict(core)), and every input that the two runs"
-    lappend lines "hashed matches $revision. The charge amplifier, the shaper and the bias are simulated as"
-    lappend lines "extracted from their layout, and the ladder and discriminators from their schematics."
+    lappend lines "hashed matches $revision. Every leaf is simulated as extracted from its layout, joined"
+    lappend lines "by the route loads that the extraction of the channel cell gives."
     lappend lines "The source column says which, and noise is a .noise estimate at the quiescent point."
     lappend lines "The status is signoff's own word for the row."
     lappend lines ""

@@ -718,3 +718,25 @@ Fix: MN1 is drawn as one 4 um finger, as in the schematic, beside the outputs
 in the same orientation. R1 was first drawn as four 11 um segments, whose
 extra contact heads left the outputs 2.5% low, and is now two 22 um segments,
 0.45 to 0.85% below the schematic at the four corners.
+
+Switching tracks beside the CSA output in the channel cell
+----------------------------------------------------------
+
+The first channel cell recovered in 235 ns after 5 fC at tt, against
+106.8 ns for the same drawn leaves joined by the netlist, and gave a lower
+hit 20 ns after the mask fell. The shaper drifted 10.9 mV below vbl at
+160 ns and came back over 80 ns.
+
+Cause: the routing channel put every net on its own vertical metal4 track at
+1 um pitch, and rst_amp ran beside csa and rst_shaper beside shaper over the
+whole height of the cell. The extraction gave 20.6 fF from rst_amp to csa,
+23.8 fF from rst_shaper to shaper (3.2 fF of it inside the leaves) and
+0.5 fF from rst_amp to in. Each release of S1 kicked the CSA output, which
+C1 passed on to the shaper as a slow pulse.
+
+Fix: a vss shield track stands between every sensitive group of tracks (in,
+csa, sum, shaper, the taps) and every switching one, and runs as long as the
+longer of its neighbours. rst_amp to csa fell to 0.001 fF, rst_shaper to
+shaper to 3.8 fF and rst_amp to in to 0.04 fF, and the extracted channel
+recovers in 106.8 ns at tt with a release step of -0.35 mV
+(``channel_event_5fc``).

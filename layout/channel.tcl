@@ -11,10 +11,10 @@ set channel_leaves {
     {xfeedback csa_feedback left  {vdd vdd vss vss in in out csa rst_amp rst_amp}}
     {xamp      csa_amp      left  {vdd vdd vss vss in in out csa ib ib_csa}}
     {xnetwork  shaper_network left {vdd vdd vss vss csa csa sum sum out shaper rst_shaper rst_shaper}}
-    {xopamp    shaper_amp   right {vdd vdd vss vss inp vbl inn sum out shaper ib ib_shaper rst_shaper rst_shaper}}
-    {xlower    discriminator right {vdd vdd vss vss sig shaper thr vtl ib ib_lower mask mask clear cmp_lower cmp cmp_lower hit hit_lower}}
-    {xupper    discriminator right {vdd vdd vss vss sig shaper thr vth ib ib_upper mask mask clear cmp_lower cmp cmp_upper hit hit_upper}}
     {xladder   ladder       right {vref vref vss vss vbl vbl vtl vtl vth vth}}
+    {xupper    discriminator right {vdd vdd vss vss sig shaper thr vth ib ib_upper mask mask clear cmp_lower cmp cmp_upper hit hit_upper}}
+    {xlower    discriminator right {vdd vdd vss vss sig shaper thr vtl ib ib_lower mask mask clear cmp_lower cmp cmp_lower hit hit_lower}}
+    {xopamp    shaper_amp   right {vdd vdd vss vss inp vbl inn sum out shaper ib ib_shaper rst_shaper rst_shaper}}
 }
 
 # TRACKS
@@ -71,31 +71,28 @@ proc place_leaf {instance leaf x y mirrored} {
 
 # Where each leaf goes and where its stubs run, with the right column
 # lowered by 'drop' um
-proc plan_channel {boxes pins xs widths right_edge bottom top drop} {
+proc plan_channel {boxes pins xs widths right_edge bottom drop} {
     global channel_leaves leaf_gap
-    set cursor [dict create left $top right [expr {$top - $drop}]]
+    set cursor [dict create left $bottom right [expr {$bottom + $drop}]]
     set places {}
     set stubs {}
-    foreach entry $channel_leaves {
+    foreach entry [lreverse $channel_leaves] {
         lassign $entry instance leaf column map
         lassign [dict get $boxes $leaf] x1 y1 x2 y2
-        set y [expr {[dict get $cursor $column] - ($y2 - $y1)}]
-        dict set cursor $column [expr {$y - $leaf_gap}]
+        set y [snap [dict get $cursor $column]]
+        dict set cursor $column [expr {$y + ($y2 - $y1) + $leaf_gap}]
         set mirrored [expr {$column eq "left"}]
-        set x [expr {$mirrored ? [dict get $widths left] - ($x2 - $x1) : $right_edge}]
-        lappend places [list [snap $x] [snap $y] $mirrored]
+        set x [snap [expr {$mirrored ? [dict get $widths left] - ($x2 - $x1) : $right_edge}]]
+        set places [linsert $places 0 [list $x $y $mirrored]]
         foreach {port net} $map {
             lassign [dict get $pins $leaf $port] px py
-            set sy [expr {[snap $y] + $py - $y1}]
-            set sx [expr {$mirrored ? [snap $x] + $x2 - $px : [snap $x] + $px - $x1}]
+            set sy [expr {$y + $py - $y1}]
+            set sx [expr {$mirrored ? $x + $x2 - $px : $x + $px - $x1}]
             lappend stubs [list $net $column $sx $sy]
         }
     }
-    # Lifted so that the lowest leaf stands on 'bottom'
-    set lift [expr {$bottom - (min([dict get $cursor left], [dict get $cursor right]) + $leaf_gap)}]
-    set places [lmap place $places {lassign $place x y mirrored; list $x [snap [expr {$y + $lift}]] $mirrored}]
-    set stubs [lmap stub $stubs {lassign $stub net column sx sy; list $net $column $sx [expr {$sy + $lift}]}]
-    return [dict create places $places stubs $stubs top [expr {$top + $lift}]]
+    set top [expr {max([dict get $cursor left], [dict get $cursor right]) - $leaf_gap}]
+    return [dict create places $places stubs $stubs top $top]
 }
 
 # Pairs of stubs of different nets that would touch
@@ -129,12 +126,6 @@ proc build_channel {outdir} {
         dict set widths $column [expr {max([dict get $widths $column], $x2 - $x1)}]
     }
     set bottom [expr {2 * $rail_height + 3 * 2.0}]
-    set heights [dict create left 0 right 0]
-    foreach entry $channel_leaves {
-        lassign $entry instance leaf column
-        lassign [leaf_box $leaf] x1 y1 x2 y2
-        dict set heights $column [expr {[dict get $heights $column] + $y2 - $y1 + $leaf_gap}]
-    }
 
     # TRACK POSITIONS
     set xs [dict create]
@@ -155,12 +146,13 @@ proc build_channel {outdir} {
     }
     set right_edge [expr {$x + $channel_margin}]
     set width_all [expr {$right_edge + [dict get $widths right]}]
-    set top [expr {$bottom + max([dict get $heights left], [dict get $heights right])}]
 
     # PLACEMENT
-    # Each column is stacked from the top down in the order listed, so the
-    # left column's first leaves sit at the top edge beside in. The right
-    # column moves down in 0.5 um steps until no two stubs share a line.
+    # Each column is stacked from the bottom up, its leaves listed from the
+    # top down, so that shaper_network and shaper_amp sit side by side at the
+    # bottom and the left column's first leaves at the top edge beside in.
+    # The right column moves up in 0.5 um steps until no two stubs share a
+    # line.
     set boxes [dict create]
     set pins [dict create]
     foreach entry $channel_leaves {
@@ -169,7 +161,7 @@ proc build_channel {outdir} {
         dict set pins $leaf [leaf_ports $leaf]
     }
     for {set step 0} {$step <= 40} {incr step} {
-        set plan [plan_channel $boxes $pins $xs $widths $right_edge $bottom $top [expr {$step * 0.5}]]
+        set plan [plan_channel $boxes $pins $xs $widths $right_edge $bottom [expr {$step * 0.5}]]
         if {![llength [stub_clashes [dict get $plan stubs] $xs]]} break
     }
     set clashes [stub_clashes [dict get $plan stubs] $xs]

@@ -1,6 +1,6 @@
 # SIZES OF THE DISCRIMINATOR
-# Parts follow the signal from the bias and the pair to the hit gate, nmos
-# and pmos alternating, so that the slow high-impedance nodes (stage2, swing,
+# Parts follow the signal from the bias and the pair to the hit gate in two
+# rows, the first stage in the first, nmos and pmos alternating, so that the slow high-impedance nodes (stage2, swing,
 # mirror and cmp_n, which the 5 uA sink MI1N discharges) stay short. The long
 # load and level resistors R1 to R4 are drawn as four segments in series
 # each, so that the row and every drop to the channel stay short. The three
@@ -16,6 +16,7 @@ set sizes(discriminator) {
     {res R5    rppd 1 6 0 {stage1_cm load_gate 1}}
     {res Rcm   rppd 1 14.375 1 {stage1_cm stage1_sig 4} {stage1_cm stage1_thr 4}}
     {pair M3 M4 pmos stage1_sig load_gate stage1_thr load_gate vdd vdd 64 1 8}
+    {row}
     {mos M5    nmos stage2_sig stage1_sig tail2 vss 6 0.5 1}
     {mos MT2   nmos tail2 nbias vss vss 8 1 4}
     {mos M6    nmos stage2_thr stage1_thr tail2 vss 6 0.5 1}

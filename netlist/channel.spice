@@ -20,24 +20,26 @@ xopamp vdd vss vbl sum shaper ib_shaper rst_shaper shaper_amp
 xlower vdd vss shaper vtl ib_lower mask cmp_lower cmp_lower hit_lower discriminator
 xupper vdd vss shaper vth ib_upper mask cmp_lower cmp_upper hit_upper discriminator
 
-* WIRE LOAD ESTIMATES
+* ROUTE LOADS
 xwires in csa sum shaper ib_shaper vbl vtl vth cmp_lower vss channel_wires
 
 .ends channel
 
-* WIRE LOAD ESTIMATES
-* Routes between the blocks of one channel, about 200 um each at 0.1 fF/um.
-* The drawn core carries its own wiring, so these are only the routes between
-* its cells and to the blocks that are not drawn yet. The benches that wire the
-* leaves themselves place the same estimates.
+* ROUTE LOADS
+* Capacitance of the routes between the leaves in the drawn channel cell
+* (layout/channel.tcl): each net's total in `signoff extract
+* signoff/channel_layout.toml channel`, less its total in the extracted
+* leaves, on the commit that set these values. The channel cell's own
+* extraction carries them; for LVS the Makefile leaves xwires out. The benches
+* that wire the leaves themselves place the same loads.
 .subckt channel_wires in csa sum shaper ib_shaper vbl vtl vth cmp_lower vss
-xwire_in in vss cparasitic c=20f
-xwire_csa csa vss cparasitic c=20f
-xwire_sum sum vss cparasitic c=10f
-xwire_shaper shaper vss cparasitic c=30f
-xwire_ib_shaper ib_shaper vss cparasitic c=20f
-xwire_vbl vbl vss cparasitic c=20f
-xwire_vtl vtl vss cparasitic c=20f
+xwire_in in vss cparasitic c=34f
+xwire_csa csa vss cparasitic c=47f
+xwire_sum sum vss cparasitic c=8f
+xwire_shaper shaper vss cparasitic c=42f
+xwire_ib_shaper ib_shaper vss cparasitic c=18f
+xwire_vbl vbl vss cparasitic c=46f
+xwire_vtl vtl vss cparasitic c=31f
 xwire_vth vth vss cparasitic c=20f
-xwire_cmp cmp_lower vss cparasitic c=10f
+xwire_cmp cmp_lower vss cparasitic c=16f
 .ends channel_wires
