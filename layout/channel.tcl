@@ -184,12 +184,7 @@ proc build_channel {outdir} {
         set tx [lindex [dict get $xs $net] 0]
         hwire metal5 $sx $tx $sy 0.4
         via 4 $tx $sy
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] low high
-            dict set spans $net [list [expr {min($low, $sy)}] [expr {max($high, $sy)}]]
-        } else {
-            dict set spans $net [list $sy $sy]
-        }
+        widen spans $net $sy
     }
 
     # PIN RUNS

@@ -138,6 +138,17 @@ proc track_y {net} {
     return [expr {$base + [track_of $net] * $pitch}]
 }
 
+# Stretches the span {low high} of a net in the dict named spans to cover value
+proc widen {name net value} {
+    upvar 1 $name spans
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] low high
+        dict set spans $net [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+    } else {
+        dict set spans $net [list $value $value]
+    }
+}
+
 proc route_channel {} {
     global drops below locals
     foreach entry $drops {
@@ -152,12 +163,7 @@ proc route_channel {} {
         set ytrack [track_y $net]
         vwire metal4 $x $y $ytrack 0.3
         via 4 $x $ytrack
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] low high
-            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-        } else {
-            dict set spans $net [list $x $x]
-        }
+        widen spans $net $x
     }
     dict for {net span} $spans {
         lassign $span low high

@@ -148,9 +148,9 @@ These commands do all the set-up and checking on a machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem leaves into `build/cells/`, builds the sequencer's d_cosim library with `ngspice vlnggen`, and draws the core and the bias with Magic into `build/layout/fixed/` |
+| `make` | Netlists the xschem leaves into `build/cells/`, builds the sequencer's d_cosim library with `ngspice vlnggen`, draws every leaf with Magic into `build/layout/fixed/` and places them in the channel cell (`channel.gds`, `channel.lef`) |
 | `make channel CORNER=tt_1v20_27` | Runs the event, pair and width benches at one corner in one `signoff sim` call and prints their figures |
-| `make core CORNER=tt_1v20_27` | Draws the core, renders `doc/core_layout.png`, runs `signoff run signoff/core.toml` (DRC, LVS, extraction, core noise) and the event benches on the extracted core |
+| `make core CORNER=tt_1v20_27` | Draws every leaf and the channel cell, renders `doc/core_layout.png` and `doc/channel_layout.png`, runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core noise and each drawn block's own row) and `signoff run signoff/channel_layout.toml` (the channel cell with its LEF, and recovery after 5 fC on its extraction at four corners), then the event benches of `channel.toml` at one corner |
 | `make sweep` | Runs `event_100fc` at both slow corners for S1 widths 2 to 7 and ShaperLag 2 and 3 and writes `doc/reset_sweep.rst`, outside CI |
 | `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive corners, outside CI (`doc/crossings.rst`) |
 | `make model CORNER=tt_1v20_27` | Characterises the real-number model at one corner from block runs and prints its parameters and its widths at 5 to 100 fC against the transistors (`doc/model.rst`) |
@@ -173,7 +173,7 @@ plots with gnuplot from Debian's packages (`gnuplot-nox`).
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: `bias`, `csa_amp`, `csa_feedback`, `shaper_amp`, `shaper_network`, `discriminator`, `ladder` |
-| `layout/` | Magic script that draws the core (`csa_amp`, `csa_feedback`, `shaper_amp`, `shaper_network`) and the bias, the GDS fix-up for the resistor layers, and the layout plot |
+| `layout/` | The layout generator and the part list of every leaf, the channel cell's placement and routes, the GDS fix-up for the resistor layers, and the layout plot (`doc/layout.md`) |
 | `netlist/channel.spice` | The channel above the leaves, in SPICE |
 | `rtl/` | The reset sequencer and its d_cosim wrapper |
 | `model/` | The real-number model, its testbenches, the characterisation bench and its decks, and the rate record script |

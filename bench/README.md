@@ -27,6 +27,7 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `../model/discriminators.spice` | Both discriminators with the bias and the ladder, trip levels from a slow ramp and delays at six input slopes (0.25 to 25 mV/ns) | CI, through the `model` bench |
 | `../model/channel_widths.spice` | The whole channel with its sequencer at 5, 10, 20, 50 and 100 fC, the transistor widths that the model is held to and the discriminators' delays in the channel | CI, through the `model` bench |
 | `disc_delay.spice` | The discriminator alone, biased from the bias cell, with `sig` stepping in 1 ns from a 0.80 V baseline to 2 mV past a threshold 6 mV under it: delay from the crossing to `cmp` and to `hit` | CI, `core.toml` |
+| `channel_event_5fc.spice` | `event_5fc` on the whole channel cell as extracted (`channel` from the layout of `layout/channel.tcl`), recovery at the worse of two phases | CI, `channel_layout.toml` |
 | `ladder_taps.spice` | The ladder alone from an ideal 0.80 V reference: distances of `vtl` and `vth` from `vbl`, their ratio and the ladder current | CI, `core.toml` |
 | `csa_step.spice` | CSA step response, Rf*Cf decay and the charge left at `in` by the S1 release | Design time, by hand |
 | `shaper_step.spice` | Shaper step response and release step from a stand-in CSA source | Design time, by hand |
@@ -36,7 +37,7 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 
 The `model` bench (`model/characterise.tcl`) writes its three decks into its run folder with the corner's models and cells that `signoff` gives it, fits the model's parameters to their waveforms (`measure/fit.tcl`) and runs the model at 5 fC. The `logic` bench (`model/logic.tcl`) and the `flow` bench (`flow/run.tcl`) run no ngspice and have no corner.
 
-The files `fixture.spice`, `fixture_channel.spice`, `fixture_sequencer.spice` and `event_runs.spice` are included by the channel decks and are not run alone. The fixture injects the test charge through a cap_cmim from a step with a 1 ns edge, scaled by the corner's MIM capacitance so that the charge is exact, and co-simulates the sequencer through d_cosim with a 200 MHz clock whose first edge is at 2 ns. The reset pins are set once in `fixture_sequencer.spice` (delay 0, width 7), and the other counts of the sequencer are the defaults of `rtl/sequencer.sv` (ShaperLag 3, MaskHold 3), and a deck that runs without the reset sets its own width of 0.
+The files `fixture.spice`, `fixture_channel.spice`, `fixture_dut.spice`, `fixture_sequencer.spice` and `event_runs.spice` are included by the channel decks and are not run alone. `fixture_dut.spice` places the channel with its loads and the shared bias; `fixture_channel.spice` adds `netlist/channel.spice` to it, and `channel_event_5fc` takes `channel` from the extraction instead. The fixture injects the test charge through a cap_cmim from a step with a 1 ns edge, scaled by the corner's MIM capacitance so that the charge is exact, and co-simulates the sequencer through d_cosim with a 200 MHz clock whose first edge is at 2 ns. The reset pins are set once in `fixture_sequencer.spice` (delay 0, width 7), and the other counts of the sequencer are the defaults of `rtl/sequencer.sv` (ShaperLag 3, MaskHold 3), and a deck that runs without the reset sets its own width of 0.
 
 ## Notes
 

@@ -1,7 +1,9 @@
-# Core layout
+# Layout
 
-The four core leaves are drawn by `layout/generator.tcl` from the part lists in
-`layout/core.tcl`. A cell is a stack of rows. Each row has its metal1 rails at
+Every leaf is drawn by `layout/generator.tcl` from its part list
+(`layout/core.tcl` for the four core cells, `layout/discriminator.tcl`,
+`layout/ladder.tcl` and `layout/bias.tcl`), and `layout/channel.tcl` places
+the leaves of one channel in the channel cell. A cell is a stack of rows. Each row has its metal1 rails at
 the bottom, its kit devices above them and a channel of metal5 tracks above
 the devices, and every terminal reaches its net's track on a metal4 drop. Nets
 listed in `lower` get a channel of their own below the rails of each row in
@@ -16,9 +18,17 @@ before.
 | `csa_feedback` | 2 | 161.9 | 71.7 | 2.26 | 11,604 |
 | `shaper_amp` | 3 | 176.7 | 98.5 | 1.79 | 17,406 |
 | `shaper_network` | 3 | 102.5 | 73.7 | 1.39 | 7,551 |
+| `discriminator` | 2 | 211.2 | 79.0 | 2.68 | 16,674 |
+| `ladder` | 1 | 186.9 | 54.9 | 3.40 | 10,262 |
+| `bias` | 1 | 135.0 | 36.4 | 3.71 | 4,917 |
+| `channel` | | 547.3 | 347.6 | 1.57 | 190,211 |
 
-The four cells take 88,898 um2, against 99,346 um2 when each was one row
-(aspect ratios from 4.2 to 10.0).
+The four core cells take 88,898 um2, against 99,346 um2 when each was one
+row (aspect ratios from 4.2 to 10.0). The leaves of one channel take
+133,728 um2, so the channel's aim of 0.12 mm2 is missed by the leaves
+alone, and `csa_amp` with its filter capacitors C3 to C7 is the largest
+part. The ladder and the bias are one row each, at aspect ratios a little
+over 3. These figures are the GDS bounding boxes of the drawn cells.
 
 ## Rows of each cell
 
@@ -55,3 +65,37 @@ The four cells take 88,898 um2, against 99,346 um2 when each was one row
   `vss` track only at the pin. The detector return is joined at that pin, so
   that no rail or guard-ring current of the other devices flows in the input
   loop.
+
+## Channel cell
+
+The leaves stand in two columns either side of a routing channel of
+vertical metal4 tracks, and each leaf's ports, which the generator carries
+to the leaf's left edge, face the channel: the left column (`csa_feedback`,
+`csa_amp`, `shaper_network` from the top) is mirrored. The right column holds
+`ladder`, the upper and the lower `discriminator` and `shaper_amp`. Both
+columns are stacked from the bottom, so that `shaper_network` and
+`shaper_amp` sit side by side and `sum` runs 8 fF of route. A metal5 stub
+joins each port to its net's track, and the script refuses a placement in
+which two stubs of different nets would share a line.
+
+- `vdd` and `vss` run as 4 um metal5 rails along the bottom edge, with 2 um
+  tracks up the channel.
+- `in` leaves on the top edge. Every other pin (the reset and mask inputs,
+  the hits, `cmp_upper`, the four bias currents and `vref`) leaves on the
+  bottom edge, on metal4.
+- The tracks run from left to right as the left column's nets, those of
+  both columns, then the right column's. A vss shield track stands between
+  every group of sensitive nets (`in`, `csa`, `sum`, `shaper`, the taps) and
+  every switching one, as long as the longer of its neighbours. Without the
+  shields, `rst_amp` beside `csa` coupled 20.6 fF and the extracted channel
+  recovered in 235 ns (`doc/design_failures.rst`).
+- The route loads that `netlist/channel.spice` places for the benches
+  (`channel_wires`) come from this cell's extraction, less that of its
+  leaves.
+
+`signoff/channel_layout.toml` judges the cell: DRC, LVS against
+`netlist/channel.spice` without its route loads (the Makefile writes that
+netlist), extraction, the LEF that Magic writes, and recovery after 5 fC on
+the whole extracted cell at four corners. The planted fault
+`tests/faults/upper_threshold_on_lower_tap.patch` routes the upper
+discriminator's threshold to `vtl` and must fail LVS.
