@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=p7 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=p8 lab=nbias}
 C {lab_pin.sym} -20 0 0 0 {name=p9 lab=pbias}
 C {lab_pin.sym} 20 0 0 0 {name=p10 lab=vdd}
-T {20 uA each branch} 40 -50 0 0 0.2 0.2 {}
+T {21 uA each branch at tt} 40 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP2 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.12p ad=2.12p ps=13.06u pd=13.06u}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 20 170 0 0 {name=p25 lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=p26 lab=kick}
 C {lab_pin.sym} -20 200 0 0 {name=p27 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=p28 lab=vdd}
-T {weak pull-up, under 1 uA} 40 150 0 0 0.2 0.2 {}
+T {weak pull-up, 1.1 uA at tt} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MS2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -102,3 +102,9 @@ C {lab_pin.sym} 920 370 0 0 {name=p49 lab=ib_upper}
 C {lab_pin.sym} 920 430 0 0 {name=p50 lab=vss}
 C {lab_pin.sym} 880 400 0 0 {name=p51 lab=nbias}
 C {lab_pin.sym} 920 400 0 0 {name=p52 lab=vss}
+T {gm/Id 5.4, Vds-Vdsat 431 mV} 40 60 0 0 0.2 0.2 {}
+T {gm/Id 5.4, Vds-Vdsat 400 mV} 340 60 0 0 0.2 0.2 {}
+T {21 uA, gm/Id 7.6, Vds-Vdsat 236 mV} 640 60 0 0 0.2 0.2 {}
+T {21 uA, gm/Id 13.2, Vds-Vdsat 223 mV} 940 60 0 0 0.2 0.2 {}
+T {off once started, 8 pA} 640 260 0 0 0.2 0.2 {}
+T {10 uA, gm/Id 7.8, Vds-Vdsat 383 mV into a diode load} 40 460 0 0 0.2 0.2 {}
