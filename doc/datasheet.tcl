@@ -132,8 +132,8 @@ proc datasheet::limit {row} {
     return "at most [dict get $row max]$unit"
 }
 
-# The channel benches simulate the drawn core as extracted and the bias, ladder
-# and discriminators from their schematics, which signoff calls schematic.
+# The channel benches simulate every drawn leaf as extracted; signoff calls a
+# run with any leaf from its schematic "schematic".
 proc datasheet::source {netlists row} {
     set figure [dict get $row figure]
     if {[string match model.* $figure]} {
@@ -146,8 +146,8 @@ proc datasheet::source {netlists row} {
     set words {}
     foreach netlist [lsort -unique $netlists] {
         switch -- $netlist {
-            schematic {lappend words "core extracted, other blocks schematic"}
-            extracted - layout {lappend words "core extracted"}
+            schematic {lappend words "some leaves from their schematics"}
+            extracted - layout {lappend words "every leaf extracted"}
             default {lappend words $netlist}
         }
     }
@@ -322,13 +322,14 @@ proc datasheet::main {} {
     lappend lines "| width\[3:0\] | digital input | vdd/vss | [dict get $pins reset_width] cycles of S1; 0 disables the reset and the mask; see Reset settings |"
     lappend lines "| hit_lower, hit_upper | digital output | vdd/vss | discriminator outputs after the mask |"
     lappend lines "| cmp_upper | digital output | vdd/vss | upper comparator before the mask, to the sequencer |"
+    lappend lines "| ib_csa, ib_shaper, ib_lower, ib_upper | bias input | about 0.6 V below vdd | one reference current for each block, 10 uA at tt, sunk by the bias cell that the array shares |"
     lappend lines ""
     lappend lines "## Figures"
     lappend lines ""
     lappend lines "Every figure below comes from \`signoff run signoff/channel.toml\` (SIGNOFF $verdict(channel))"
     lappend lines "and \`signoff run signoff/core.toml\` (SIGNOFF $verdict(core)), and every input that the two runs"
-    lappend lines "hashed matches $revision. The charge amplifier and the shaper are simulated as"
-    lappend lines "extracted from their layout, and the bias, ladder and discriminators from their schematics."
+    lappend lines "hashed matches $revision. Every leaf is simulated as extracted from its layout, joined"
+    lappend lines "by the route loads that the extraction of the channel cell gives."
     lappend lines "The source column says which, and noise is a .noise estimate at the quiescent point."
     lappend lines "The status is signoff's own word for the row."
     lappend lines ""
@@ -389,6 +390,11 @@ proc datasheet::main {} {
     lappend lines "same step on vdd alone. With the reference's source returned to the channel's ground the"
     lappend lines "ground step moved the shaper 0.11 mV at ss_1v08_125 (a scratch copy of the deck on commit"
     lappend lines "9525487, recorded in \`doc/design_failures.rst\`)."
+    lappend lines ""
+    lappend lines "A step between the detector's return and vss reaches \`in\` through the 10 pF detector, so"
+    lappend lines "10 mV gives about 100 fC. Inside \`csa_amp\` the input device's source and its substrate ring"
+    lappend lines "reach the cell's vss pin on a strap of their own, and the detector's return should join vss"
+    lappend lines "at the channel's vss rail, not through a ground that carries the array's digital current."
     lappend lines ""
     lappend lines "## Reset settings"
     lappend lines ""
