@@ -8,7 +8,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model spice.tcl]
 
 namespace eval datasheet {
-    variable configs {channel core}
+    variable configs {channel core channel_layout}
     variable work [file join $::root build datasheet]
 }
 
@@ -147,7 +147,13 @@ proc datasheet::source {netlists row} {
     foreach netlist [lsort -unique $netlists] {
         switch -- $netlist {
             schematic {lappend words "some leaves from their schematics"}
-            extracted - layout {lappend words "every leaf extracted"}
+            extracted - layout {
+                if {[dict get $row config] eq "channel_layout"} {
+                    lappend words "channel cell extracted"
+                } else {
+                    lappend words "every leaf extracted"
+                }
+            }
             default {lappend words $netlist}
         }
     }
@@ -278,7 +284,7 @@ proc datasheet::main {} {
         set values($config) [values $config]
         set status($config) [statuses $config]
     }
-    foreach name {rate.md rate.png transfer.png core_layout.png} {
+    foreach name {rate.md rate.png transfer.png core_layout.png channel_layout.png} {
         if {![file exists [file join $::root doc $name]]} {
             error "doc/$name is missing: run make rate and make core first"
         }
@@ -326,10 +332,12 @@ proc datasheet::main {} {
     lappend lines ""
     lappend lines "## Figures"
     lappend lines ""
-    lappend lines "Every figure below comes from \`signoff run signoff/channel.toml\` (SIGNOFF $verdict(channel))"
-    lappend lines "and \`signoff run signoff/core.toml\` (SIGNOFF $verdict(core)), and every input that the two runs"
-    lappend lines "hashed matches $revision. Every leaf is simulated as extracted from its layout, joined"
-    lappend lines "by the route loads that the extraction of the channel cell gives."
+    lappend lines "Every figure below comes from \`signoff run signoff/channel.toml\` (SIGNOFF $verdict(channel)),"
+    lappend lines "\`signoff run signoff/core.toml\` (SIGNOFF $verdict(core)) and \`signoff run signoff/channel_layout.toml\`"
+    lappend lines "(SIGNOFF $verdict(channel_layout)), and every input that the three runs hashed matches $revision."
+    lappend lines "Every leaf is simulated as extracted from its layout, joined by the route loads that the"
+    lappend lines "extraction of the channel cell gives, and the channel_layout rows simulate the whole channel"
+    lappend lines "cell as extracted."
     lappend lines "The source column says which, and noise is a .noise estimate at the quiescent point."
     lappend lines "The status is signoff's own word for the row."
     lappend lines ""
@@ -426,9 +434,15 @@ proc datasheet::main {} {
     lappend lines ""
     lappend lines {![Rate curve](rate.png)}
     lappend lines ""
-    lappend lines "Layout of the drawn core (charge amplifier, feedback, shaper network and op-amp):"
+    lappend lines "Layout of the drawn leaves (charge amplifier, feedback, shaper network, op-amp,"
+    lappend lines "discriminator, ladder and bias):"
     lappend lines ""
-    lappend lines {![Core layout](core_layout.png)}
+    lappend lines {![Leaf layout](core_layout.png)}
+    lappend lines ""
+    lappend lines "The channel cell, 547.3 by 347.6 um, with \`in\` on the top edge and the supply rails and"
+    lappend lines "every other pin on the bottom edge (\`doc/layout.md\`):"
+    lappend lines ""
+    lappend lines {![Channel layout](channel_layout.png)}
 
     set channel [open [file join $::root doc datasheet.md] w]
     puts $channel [join $lines \n]
