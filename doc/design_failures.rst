@@ -740,3 +740,54 @@ longer of its neighbours. rst_amp to csa fell to 0.001 fF, rst_shaper to
 shaper to 3.8 fF and rst_amp to in to 0.04 fF, and the extracted channel
 recovers in 106.8 ns at tt with a release step of -0.35 mV
 (``channel_event_5fc``).
+
+Drawn discriminator slower than its schematic
+---------------------------------------------
+
+The first layout of the discriminator put every nmos before every pmos in
+one row. ``disc_delay`` gave 14 ns at tt against 5.1 ns on the schematic.
+
+Cause: the slow nodes after the first stage ran on long tracks across the
+cell. ``cmp_n``, which the 5 uA sink MI1N discharges, carried 63 fF.
+
+Fix: nmos and pmos alternate along the signal path (10.1 ns), R1 to R4 are
+cut into four segments each so that the drops stay short, and the slow nodes
+run on the channel below the rails with an empty track between the first
+stage's outputs (6.9 ns). The part in two rows gives 7.1 ns at tt and 9.8 ns
+at ss_1v08_m40 against the row's 12 ns. What is left is mostly inside the
+devices (6.8 fF from ``sig`` to ``stage1_sig``, multiplied by the stage's
+gain). With three segments each, R1 and R2 ended on metal3 1.2 um to the
+side, on the neighbouring chain, and LVS found the short; an even count ends
+at the top.
+
+Ladder and probes on the drawn cells
+------------------------------------
+
+- The ladder has no MOS, so its substrate was untied until the generator
+  gained a ``tap`` part; the first tap failed the Metal1 end-cap rule M1.c1
+  and is now covered in Metal1 whole.
+- ``disc_gain`` probed M1 by instance name, which the extracted netlist
+  renumbers, and failed there. It now reads probe copies of the devices, as
+  ``csa_loop`` does.
+
+Shaper switches below the capacitor rows
+----------------------------------------
+
+The first rows of ``shaper_network`` put the switches at the bottom, so the
+``sum`` and ``inner`` risers from the capacitor rows crossed the channel of
+``switch_gate`` and ``dummy_gate``. ``inner`` to ``dummy_gate`` rose from
+0.16 to 3.1 fF, and at tt the release step was -6.8 mV and the 5 fC recovery
+172 to 178 ns. With the switch row at the top the coupling is 0.16 fF again
+and both rows are met.
+
+Resistor implant lost in a second GDS write
+-------------------------------------------
+
+The first channel cell was written from the Magic session that had drawn the
+leaves. Its extraction found no resistor at all: the rppd cells had lost
+their pSD layer, which the cifin rule for ``pres`` needs, while the same
+cells written earlier in the session as part of the ladder had it. Writing
+the ladder a second time in that session lost it too.
+
+Fix: ``layout/channel.tcl`` runs in a Magic session of its own, reads the
+fixed leaf GDS with ``gds readonly true`` and writes them back unchanged.
