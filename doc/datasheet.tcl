@@ -146,7 +146,7 @@ proc datasheet::source {netlists row} {
     set words {}
     foreach netlist [lsort -unique $netlists] {
         switch -- $netlist {
-            schematic {lappend words "some leaves from their schematics"}
+            schematic {lappend words "leaves extracted, discriminator schematic"}
             extracted - layout {
                 if {[dict get $row config] eq "channel_layout"} {
                     lappend words "channel cell extracted"
@@ -335,9 +335,9 @@ proc datasheet::main {} {
     lappend lines "Every figure below comes from \`signoff run signoff/channel.toml\` (SIGNOFF $verdict(channel)),"
     lappend lines "\`signoff run signoff/core.toml\` (SIGNOFF $verdict(core)) and \`signoff run signoff/channel_layout.toml\`"
     lappend lines "(SIGNOFF $verdict(channel_layout)), and every input that the three runs hashed matches $revision."
-    lappend lines "Every leaf is simulated as extracted from its layout, joined by the route loads that the"
-    lappend lines "extraction of the channel cell gives, and the channel_layout rows simulate the whole channel"
-    lappend lines "cell as extracted."
+    lappend lines "The channel benches simulate every leaf but the discriminator as extracted from its layout,"
+    lappend lines "and the discriminator from its schematic, joined by the route loads that the extraction of"
+    lappend lines "the channel cell gives. The channel_layout rows simulate the whole channel cell as extracted."
     lappend lines "The source column says which, and noise is a .noise estimate at the quiescent point."
     lappend lines "The status is signoff's own word for the row."
     lappend lines ""

@@ -701,6 +701,18 @@ commit that made the change). With the planted upper-latch fault the row
 fails at tt (one hit). The lead at ss_1v08_m40 stays under 1 ns at every
 placement tried.
 
+The clean-clone run of commit fa02844, with the drawn discriminator and the
+route loads of the channel cell, failed the measure at ss_1v08_m40 and
+ss_1v08_125. At ss_1v08_m40 the 100 fC crossing was seen one clock later and
+the mask fell at 112.3 ns, 5 ns after the fixed event's placement assumed,
+and at ss_1v08_125 the slower discriminator rose 0.5 ns after the release.
+The deck now finds the release in a first run without the second event and
+places that event 17.8 ns before it, and the event is 15 fC, because 10 fC
+cannot straddle the release at the slow corners once the discriminator is
+slower. On the drawn discriminator 15 fC led the release by 0.68 ns at
+ss_1v08_m40 and 2.10 ns at ss_1v08_125, with the upper comparator still
+rising after the release, where the planted upper-latch fault shows.
+
 Drawn bias 16% above its schematic
 ----------------------------------
 

@@ -212,6 +212,9 @@ proc fit::shaper {samples csa step} {
 # DISCRIMINATOR DELAY
 # delay = fast + spread / sqrt(1 + slope / knee), least squares in fast and
 # spread for each knee on a log grid. Returns {fast spread knee worst_error}.
+# A fit whose fast delay would fall below zero is done again through zero: a
+# crossing near the peak can be slower than one of a smaller slope, which
+# tilts the free fit past the origin.
 proc fit::delay_law {slopes delays} {
     if {[llength $slopes] != [llength $delays] || [llength $slopes] < 3} {
         error "a delay law needs at least three slopes with a delay each"
@@ -237,6 +240,10 @@ proc fit::delay_law {slopes delays} {
         if {abs($determinant) < 1e-12} continue
         set spread [expr {($n * $sxy - $sx * $sy) / $determinant}]
         set fast [expr {($sy - $spread * $sx) / $n}]
+        if {$fast < 0} {
+            set fast 0.0
+            set spread [expr {$sxy / $sxx}]
+        }
         if {$spread < 0} continue
         set worst 0.0
         foreach x $xs y $delays {

@@ -110,6 +110,15 @@ test delay-order {the slopes may come in either order} -body {
     list [near $fast 1.2 0.02] [near $spread 2.4 0.02] [near $knee 3.0 0.03]
 } -result {1 1 1}
 
+# The upper discriminator's crossings in the channel at tt (model bench): the
+# 5 fC crossing sits near the peak and is faster than the 10 fC one.
+test delay-through-zero {a fit that would give a negative fast delay passes through zero} -body {
+    set slopes {1.03 2.113 4.652 9.255 13.857}
+    set delays {6.741 6.978 6.455 5.848 5.515}
+    lassign [fit::delay_law $slopes $delays] fast spread knee worst
+    list [expr {$fast >= 0}] [expr {$spread > 0}] [expr {$worst < 0.5}]
+} -result {1 1 1}
+
 test delay-rising {a delay that grows with the slope has no law} -body {
     fit::delay_law {0.5 1 2 4} {1.0 1.5 2.0 2.5}
 } -returnCodes error -result {no delay law with a delay that falls with the slope fits}

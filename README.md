@@ -111,9 +111,9 @@ at any corner and moves the shaper 2.90 to 4.16 mV. The row allows 4 mV and stay
 open in `signoff/pending` after four attempts, for 4.16 mV at ff_1v32_125:
 the op-amp's larger mirror, which holds the locked threshold rows, is slower
 than that of the first cut, which moved the shaper 2.6 to 3.2 mV
-(`doc/design_failures.rst`). The straddle bench places its 10 fC event so
-that the lower comparator is high when the mask falls at every corner (lead
-0.80 to 4.53 ns), and fails when it is not. `supply_step` also steps the
+(`doc/design_failures.rst`). The straddle bench finds the corner's mask
+release in a first run and places a 15 fC event to straddle it, and fails
+when the lower comparator is not high at the release. `supply_step` also steps the
 channel's ground by 20 mV with the supply riding on it, against a reference
 left on the bench's ground. The shaper then moves 50.9 to 57.5 mV and both
 discriminators fire, because vbl follows the reference, so the reference

@@ -11,7 +11,7 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 | `widths.spice` | Rising-edge widths at 5, 10, 20, 50 and 100 fC, encoded events, falling steps, and the upper tap's depth against the 5 fC peak (`upper_clearance_pct`) | CI, `channel.toml` |
 | `peaking.spice` | Peaking time of a 20 fC event with the reset disabled | CI, `channel.toml` |
 | `late_events.spice` | A 100 fC event placed 3 ns before S2 and S3 open, and the recovery after it | CI, `channel.toml` |
-| `straddle.spice` | A 10 fC event straddling the mask release after a 100 fC event: hits after its arrival, and the lower comparator's lead on the release (fails without one) | CI, `channel.toml` |
+| `straddle.spice` | A run that finds the mask release after a 100 fC event, then a 15 fC event placed to straddle it: hits after its arrival, and the lower comparator's lead on the release (fails without one) | CI, `channel.toml` |
 | `noise.spice` | Noise charge from `.noise` at the quiescent point of the whole channel | CI, `channel.toml` |
 | `core_noise.spice` | Noise charge of the core with both discriminators as load | CI, `core.toml` |
 | `bias_ramp.spice` | The drawn bias alone from a 100 ns supply ramp with one channel's diode loads and route estimates, time until every output stays within 1% of its final current, and that current | CI, `core.toml` |
