@@ -28,67 +28,75 @@ Detectors" (Sharifi et al., Electronics, 2021), Sections 3.1 and 3.2.
 
 ## Results
 
-The charge amplifier and the shaper (`csa_amp`, `csa_feedback`,
-`shaper_amp`, `shaper_network`) are simulated as extracted from their layout
-(`layout/core.tcl`, drawn by `layout/generator.tcl`). The bias, the ladder and
-the discriminators were not drawn yet and were simulated from their schematics
-with estimated wire loads, so `signoff` labels these figures "on the
-schematic". All three have since been drawn (`layout/bias.tcl`,
-`layout/discriminator.tcl`, `layout/ladder.tcl`), the bias has moved out of
-the channel, which takes one reference current for each block at its edge,
-and the figures in the table were taken before those changes. They come from
-`.ci/run` on a clean clone of commit 402f0df with an empty HOME, read from
+Every leaf is drawn by `layout/generator.tcl` from its part list
+(`layout/core.tcl`, `layout/discriminator.tcl`, `layout/ladder.tcl`,
+`layout/bias.tcl`), and `layout/channel.tcl` places one channel's leaves in
+the channel cell (`doc/layout.md`). The bias stands outside the channel,
+which takes one reference current for each block at its edge. The channel
+benches simulate the charge amplifier, the shaper, the ladder and the bias
+as extracted from their layout and the discriminator from its schematic
+(`signoff/pending`, drawn_discriminator_benches), joined by the route loads
+that the channel cell's extraction gives, so `signoff` labels these figures
+"on the schematic". `signoff/channel_layout.toml` simulates the whole
+channel cell as extracted: recovery after 5 fC is 101.8 to 119.3 ns at the
+four corners against 150 ns. The figures come from `.ci/run` on a clean
+clone of commit 889e918 with an empty HOME, read from
 `build/signoff/channel/spec/values.csv`. It exited 0 with SIGNOFF OPEN on
 channel (41 of 42 spec rows met, supply_step_move in `signoff/pending`, 4 of
-4 planted faults caught) and SIGNOFF PASS on core. It took 56.6 minutes on 8
-cores and 228 CPU minutes, beside three other workers' simulations (load
-about 11); the clean-clone run of 91af486 on a quieter machine took 31.3
-minutes and 191 CPU minutes. At 191 to 228 CPU minutes we expect 96 to 114
-minutes on 2 cores, inside CI's 120 but with little to spare. The datasheet (`doc/datasheet.md`), built by `make datasheet` from
-the run of 402f0df, gives every row with its least, typical and greatest figure.
+4 planted faults caught), SIGNOFF PASS on channel_layout and SIGNOFF PASS on
+core. It took 28.3 minutes on 8 cores and 168 CPU minutes, so we expect
+about 85 minutes on 2 cores, inside CI's 120. The datasheet
+(`doc/datasheet.md`), built by `make datasheet` from that run, gives every
+row with its least, typical and greatest figure.
+
+Areas from the same run (GDS bounding boxes, um2): `csa_amp` 52,337,
+`csa_feedback` 11,604, `shaper_amp` 17,406, `shaper_network` 7,551,
+`discriminator` 16,674, `ladder` 10,262, `bias` 4,917, and the channel cell
+190,210 (547.3 by 347.6 um), against an aim of 0.12 mm2 that stands in
+`signoff/pending`.
 
 | Figure | Limit | tt_1v20_27 | ss_1v08_m40 | ss_1v08_125 | ff_1v32_125 |
 |---|---|---|---|---|---|
-| Recovery after 5 fC, worse of two clock phases (ns) | at most 150 | 106.8 | 114.3 | 116.8 | 99.3 |
-| Recovery after 100 fC (ns) | at most 150 | 86.8 | 86.8 | 86.8 | 81.8 |
-| Pair width error, 20 fC 200 ns apart (%) | at most 5 | 0.22 | 0.79 | 0.12 | 0.31 |
-| Peaking time, 20 fC, no reset (ns) | 36 to 68 | 51.1 | 62.0 | 63.2 | 42.8 |
+| Recovery after 5 fC, worse of two clock phases (ns) | at most 150 | 106.8 | 116.8 | 116.8 | 99.3 |
+| Recovery after 100 fC (ns) | at most 150 | 86.8 | 86.8 | 86.8 | 86.8 |
+| Pair width error, 20 fC 200 ns apart (%) | at most 5 | 0.63 | 1.11 | 0.56 | 0.06 |
+| Peaking time, 20 fC, no reset (ns) | 36 to 68 | 51.6 | 62.5 | 63.7 | 43.2 |
 | Noise charge, .noise estimate (fC rms) | at most 0.25 | 0.162 | 0.141 | 0.198 | 0.202 |
-| Lower threshold error, 3 sigma about the mean of 30 samples (fC) | within 1 | -0.76 to 0.71 |  |  |  |
-| Upper threshold error, 3 sigma about the mean of 30 samples (fC) | within 1 | -0.73 to 0.51 |  |  |  |
+| Lower threshold error, 3 sigma about the mean of 30 samples (fC) | within 1 | -0.75 to 0.63 |  |  |  |
+| Upper threshold error, 3 sigma about the mean of 30 samples (fC) | within 1 | -0.75 to 0.62 |  |  |  |
 | Falling width steps, 5 to 50 fC | at least 3 | 3 | 3 | 3 | 3 |
-| Width at 5 fC (ns) | 11.25 to 13.75 | 11.98 |  |  |  |
+| Width at 5 fC (ns) | 11.25 to 13.75 | 11.90 |  |  |  |
 | Events encoded of 5 | 5 | 5 | 5 | 5 | 5 |
-| Supply power at 1.2 V (mW) | at most 1.8 | 1.66 |  |  |  |
-| CSA phase margin (deg) | at least 45 | 95.2 | 94.6 | 96.3 | 98.7 |
-| Shaper phase margin (deg) | at least 45 | 66.4 | 68.6 | 68.7 | 64.3 |
+| Supply power at 1.2 V (mW) | at most 1.8 | 1.65 |  |  |  |
+| CSA phase margin (deg) | at least 45 | 95.6 | 95.0 | 96.7 | 99.0 |
+| Shaper phase margin (deg) | at least 45 | 66.3 | 68.7 | 68.6 | 63.9 |
 | Bias settling after a 10 us ramp (us) | at most 10 | 0 | 0 | 0 | 0 |
-| Model 5 fC width against the transistors (%) | at most 5 | 0.93 | 0.78 | 1.21 | 1.73 |
+| Model 5 fC width against the transistors (%) | at most 5 | 0.67 | 0.44 | 1.08 | 2.29 |
 | Failures of the sequencer testbench around the model | 0 | 0 |  |  |  |
 | Unknown outputs after reset in Icarus | 0 | 0 |  |  |  |
 | Routing and antenna violations, stock flow | 0 | 0 |  |  |  |
 | Setup and hold slack, slow Liberty, 5% derate (ns) | at least 0 | 1.67 and 0.12 | | | |
 | Setup and hold slack, fast Liberty, 5% derate (ns) | at least 0 | 1.87 and 0.06 | | | |
-| Shaper phase margin with S2 and S3 closed (deg) | at least 45 (own row) | 61.5 | 58.8 | 67.1 | 53.4 |
-| CSA phase margin with S1 closed and boosted (deg) | at least 45 (own row) | 75.6 | 76.0 | 76.4 | 75.0 |
-| CSA sink and sink cascode, smaller margin to saturation (mV) | at least 10 (own row) | 37.1 | 46.6 | 27.3 | 23.0 |
-| CSA open-loop gain at 1 MHz with its loads | at least 300 (own row) | 627 | 705 | 409 | 424 |
-| Discriminator first-stage gain | at least 5 (own row) | 7.65 | 6.85 | 6.12 | 7.03 |
-| Nominal lower threshold error (fC) | within 0.5 (own row) | -0.06 | 0.09 | 0.13 | -0.23 |
-| Nominal upper threshold error (fC) | within 0.5 (own row) | -0.12 | 0.22 | 0.29 | -0.41 |
-| Model widths at 5 to 100 fC, worst charge (%) | at most 5 (own row) | 1.64 | 1.36 | 1.57 | 2.15 |
+| Shaper phase margin with S2 and S3 closed (deg) | at least 45 (own row) | 63.2 | 60.4 | 68.1 | 54.9 |
+| CSA phase margin with S1 closed and boosted (deg) | at least 45 (own row) | 75.8 | 76.0 | 76.4 | 75.2 |
+| CSA sink and sink cascode, smaller margin to saturation (mV) | at least 10 (own row) | 36.9 | 46.5 | 27.2 | 22.8 |
+| CSA open-loop gain at 1 MHz with its loads | at least 300 (own row) | 627 | 706 | 410 | 423 |
+| Discriminator first-stage gain | at least 5 (own row) | 7.62 | 6.82 | 6.11 | 7.03 |
+| Nominal lower threshold error (fC) | within 0.5 (own row) | -0.07 | 0.09 | 0.13 | -0.23 |
+| Nominal upper threshold error (fC) | within 0.5 (own row) | -0.14 | 0.20 | 0.28 | -0.43 |
+| Model widths at 5 to 100 fC, worst charge (%) | at most 5 (own row) | 1.28 | 0.76 | 1.38 | 2.68 |
 | Hits after a 20 mV supply step | 0 (own row) | 0 | 0 | 0 | 0 |
-| Shaper move after a 20 mV supply step (mV) | at most 4 (own row, OPEN) | 3.25 | 2.90 | 3.05 | 4.16 |
-| Baseline settled after a 10 us supply ramp (us) | at most 100 (own row) | 33.5 | 70.9 | 38.7 | 18.8 |
+| Shaper move after a 20 mV supply step (mV) | at most 4 (own row, OPEN) | 3.39 | 3.04 | 3.15 | 4.39 |
+| Baseline settled after a 10 us supply ramp (us) | at most 100 (own row) | 33.6 | 71.2 | 38.8 | 18.9 |
 | Sequencer idle power, gate level (uW) | at most 60 (own row) | 45.1 |  |  |  |
 | Misencoded events that the rejection rule accepts | 0 (own row) | 0 |  |  |  |
-| Recovery after a 100 fC event in the release (ns) | at most 150 (own row) | 92.8 | 92.8 | 92.8 | 82.8 |
+| Recovery after a 100 fC event in the release (ns) | at most 150 (own row) | 92.8 | 92.8 | 92.8 | 92.8 |
 | Hits from an event straddling the mask release | 0 (own row) | 0 | 0 | 0 | 0 |
-| 5 fC peak beyond the upper tap (%) | at least 10 (own row) | 33.0 | 26.5 | 24.9 | 38.8 |
-| Release step after 5 fC (mV) | within 5 (own row) | -0.71 | -0.63 | -1.13 | -1.07 |
-| Release step after 100 fC (mV) | within 5 (own row) | -1.10 | -0.80 | -1.39 | -1.54 |
-| Recovery after 5 fC, 10 mismatch samples (ns) | at most 150 each (own row) | 101.8 to 106.8 |  |  |  |
-| Supply power at every corner (mW) | 1.8 (stretch, printed) | 1.66 | 0.81 | 1.61 | 3.45 |
+| 5 fC peak beyond the upper tap (%) | at least 10 (own row) | 33.4 | 26.9 | 25.3 | 39.1 |
+| Release step after 5 fC (mV) | within 5 (own row) | -1.63 | -1.28 | -1.49 | -2.17 |
+| Release step after 100 fC (mV) | within 5 (own row) | -2.00 | -1.43 | -1.75 | -2.73 |
+| Recovery after 5 fC, 10 mismatch samples (ns) | at most 150 each (own row) | 101.8 to 111.8 |  |  |  |
+| Supply power at every corner (mW) | 1.8 (stretch, printed) | 1.65 | 0.80 | 1.60 | 3.43 |
 
 The threshold rows take 30 fixed-seed mismatch samples at tt_1v20_27, and
 no comparator is high at idle in any of them. Power and the 5 fC width are
@@ -107,8 +115,8 @@ The shaper op-amp folds its NMOS input pair at vbl into an NMOS mirror
 referred to vss and drives an NMOS common-source output stage, so its output
 no longer follows vdd near crossover, and the CSA's filtered bias gates sit
 on the top plates of their MIM capacitors. A 20 mV step on vdd gives no hit
-at any corner and moves the shaper 2.90 to 4.16 mV. The row allows 4 mV and stays
-open in `signoff/pending` after four attempts, for 4.16 mV at ff_1v32_125:
+at any corner and moves the shaper 3.04 to 4.39 mV. The row allows 4 mV and stays
+open in `signoff/pending` after four attempts, for 4.39 mV at ff_1v32_125:
 the op-amp's larger mirror, which holds the locked threshold rows, is slower
 than that of the first cut, which moved the shaper 2.6 to 3.2 mV
 (`doc/design_failures.rst`). The straddle bench finds the corner's mask
@@ -118,7 +126,7 @@ channel's ground by 20 mV with the supply riding on it, against a reference
 left on the bench's ground. The shaper then moves 50.9 to 57.5 mV and both
 discriminators fire, because vbl follows the reference, so the reference
 must be returned to the channel's vss (datasheet, Grounding). From a 10 us
-supply ramp the idle channel's baseline settles 18.8 to 70.9 us after the ramp,
+supply ramp the idle channel's baseline settles 18.9 to 71.2 us after the ramp,
 because the input charges through Rf from the 10 pF detector. The row
 allows 100 us, and the 20 us aim stands in `signoff/pending`.
 

@@ -34,33 +34,36 @@ ready for the next event long before the tail of a time-invariant shaper has dec
 | width[3:0] | digital input | vdd/vss | 7 cycles of S1; 0 disables the reset and the mask; see Reset settings |
 | hit_lower, hit_upper | digital output | vdd/vss | discriminator outputs after the mask |
 | cmp_upper | digital output | vdd/vss | upper comparator before the mask, to the sequencer |
+| ib_csa, ib_shaper, ib_lower, ib_upper | bias input | about 0.6 V below vdd | one reference current for each block, 10 uA at tt, sunk by the bias cell that the array shares |
 
 ## Figures
 
-Every figure below comes from `signoff run signoff/channel.toml` (SIGNOFF OPEN)
-and `signoff run signoff/core.toml` (SIGNOFF PASS), and every input that the two runs
-hashed matches commit 402f0df. The charge amplifier and the shaper are simulated as
-extracted from their layout, and the bias, ladder and discriminators from their schematics.
+Every figure below comes from `signoff run signoff/channel.toml` (SIGNOFF OPEN),
+`signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/channel_layout.toml`
+(SIGNOFF PASS), and every input that the three runs hashed matches commit 889e918.
+The channel benches simulate every leaf but the discriminator as extracted from its layout,
+and the discriminator from its schematic, joined by the route loads that the extraction of
+the channel cell gives. The channel_layout rows simulate the whole channel cell as extracted.
 The source column says which, and noise is a .noise estimate at the quiescent point.
 The status is signoff's own word for the row.
 
 | Row | Limit | tt_1v20_27 | ss_1v08_m40 | ss_1v08_125 | ff_1v32_125 | Min | Typ | Max | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| recovery_5fc | at most 150 ns | 106.8 | 114.3 | 116.8 | 99.28 | 99.28 | 106.8 | 116.8 | core extracted, other blocks schematic | met on the schematic |
-| recovery_100fc | at most 150 ns | 86.77 | 86.77 | 86.77 | 81.77 | 81.77 | 86.77 | 86.77 | core extracted, other blocks schematic | met on the schematic |
-| pair_width | at most 5 % | 0.218 | 0.787 | 0.123 | 0.308 | 0.123 | 0.218 | 0.787 | core extracted, other blocks schematic | met on the schematic |
-| peaking_time | 36 to 68 ns | 51.11 | 61.96 | 63.18 | 42.84 | 42.84 | 51.11 | 63.18 | core extracted, other blocks schematic | met on the schematic |
-| noise | at most 0.25 fC | 0.162 | 0.141 | 0.198 | 0.202 | 0.141 | 0.162 | 0.202 | core extracted, other blocks schematic, .noise estimate at the quiescent point | met on the schematic |
-| threshold_lower | -1 to 1 fC | -0.759 to 0.708 |  |  |  | -0.759 | -0.759 to 0.708 | 0.708 | core extracted, other blocks schematic | met on the schematic |
-| threshold_upper | -1 to 1 fC | -0.73 to 0.508 |  |  |  | -0.73 | -0.73 to 0.508 | 0.508 | core extracted, other blocks schematic | met on the schematic |
-| width_falling | at least 3 | 3.00 | 3.00 | 3.00 | 3.00 | 3.00 | 3.00 | 3.00 | core extracted, other blocks schematic | met on the schematic |
-| power | at most 1.8 mW | 1.66 |  |  |  | 1.66 | 1.66 | 1.66 | core extracted, other blocks schematic | met on the schematic |
-| width_5fc_typical | 11.25 to 13.75 ns | 11.98 |  |  |  | 11.98 | 11.98 | 11.98 | core extracted, other blocks schematic | met on the schematic |
-| events_encoded | at least 5 | 5.00 | 5.00 | 5.00 | 5.00 | 5.00 | 5.00 | 5.00 | core extracted, other blocks schematic | met on the schematic |
-| csa_phase_margin | at least 45 deg | 95.19 | 94.63 | 96.35 | 98.74 | 94.63 | 95.19 | 98.74 | core extracted, other blocks schematic | met on the schematic |
-| shaper_phase_margin | at least 45 deg | 66.41 | 68.62 | 68.74 | 64.26 | 64.26 | 66.41 | 68.74 | core extracted, other blocks schematic | met on the schematic |
-| bias_startup | at most 10 us | 0 | 0 | 0 | 0 | 0 | 0 | 0 | core extracted, other blocks schematic | met on the schematic |
-| model_agreement | at most 5 % | 0.93 | 0.781 | 1.21 | 1.73 | 0.781 | 0.93 | 1.73 | model against the transistors | met on the schematic |
+| recovery_5fc | at most 150 ns | 106.8 | 116.8 | 116.8 | 99.31 | 99.31 | 106.8 | 116.8 | leaves extracted, discriminator schematic | met on the schematic |
+| recovery_100fc | at most 150 ns | 86.77 | 86.81 | 86.80 | 86.80 | 86.77 | 86.77 | 86.81 | leaves extracted, discriminator schematic | met on the schematic |
+| pair_width | at most 5 % | 0.631 | 1.11 | 0.555 | 0.0629 | 0.0629 | 0.631 | 1.11 | leaves extracted, discriminator schematic | met on the schematic |
+| peaking_time | 36 to 68 ns | 51.55 | 62.48 | 63.69 | 43.22 | 43.22 | 51.55 | 63.69 | leaves extracted, discriminator schematic | met on the schematic |
+| noise | at most 0.25 fC | 0.162 | 0.141 | 0.198 | 0.202 | 0.141 | 0.162 | 0.202 | leaves extracted, discriminator schematic, .noise estimate at the quiescent point | met on the schematic |
+| threshold_lower | -1 to 1 fC | -0.752 to 0.625 |  |  |  | -0.752 | -0.752 to 0.625 | 0.625 | leaves extracted, discriminator schematic | met on the schematic |
+| threshold_upper | -1 to 1 fC | -0.748 to 0.619 |  |  |  | -0.748 | -0.748 to 0.619 | 0.619 | leaves extracted, discriminator schematic | met on the schematic |
+| width_falling | at least 3 | 3.00 | 3.00 | 3.00 | 3.00 | 3.00 | 3.00 | 3.00 | leaves extracted, discriminator schematic | met on the schematic |
+| power | at most 1.8 mW | 1.65 |  |  |  | 1.65 | 1.65 | 1.65 | leaves extracted, discriminator schematic | met on the schematic |
+| width_5fc_typical | 11.25 to 13.75 ns | 11.90 |  |  |  | 11.90 | 11.90 | 11.90 | leaves extracted, discriminator schematic | met on the schematic |
+| events_encoded | at least 5 | 5.00 | 5.00 | 5.00 | 5.00 | 5.00 | 5.00 | 5.00 | leaves extracted, discriminator schematic | met on the schematic |
+| csa_phase_margin | at least 45 deg | 95.56 | 95.05 | 96.70 | 99.01 | 95.05 | 95.56 | 99.01 | leaves extracted, discriminator schematic | met on the schematic |
+| shaper_phase_margin | at least 45 deg | 66.29 | 68.71 | 68.55 | 63.95 | 63.95 | 66.29 | 68.71 | leaves extracted, discriminator schematic | met on the schematic |
+| bias_startup | at most 10 us | 0 | 0 | 0 | 0 | 0 | 0 | 0 | configured | met |
+| model_agreement | at most 5 % | 0.666 | 0.441 | 1.08 | 2.29 | 0.441 | 0.666 | 2.29 | model against the transistors | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  |  | 0 | 0 | 0 | model and RTL in Icarus | met |
 | logic_reset | at most 0 | 0 |  |  |  | 0 | 0 | 0 | model and RTL in Icarus | met |
 | flow_violations | at most 0 | 0 |  |  |  | 0 | 0 | 0 | routed sequencer, stock flow | met |
@@ -68,45 +71,49 @@ The status is signoff's own word for the row.
 | flow_hold_slow | at least 0 ns | 0.124 |  |  |  | 0.124 | 0.124 | 0.124 | routed sequencer, stock flow | met |
 | flow_setup_fast | at least 0 ns | 1.87 |  |  |  | 1.87 | 1.87 | 1.87 | routed sequencer, stock flow | met |
 | flow_hold_fast | at least 0 ns | 0.055 |  |  |  | 0.055 | 0.055 | 0.055 | routed sequencer, stock flow | met |
-| width_monotonic_mismatch (stretch) | at least 4 | 4.00 to 4.00 |  |  |  | 4.00 | 4.00 to 4.00 | 4.00 | core extracted, other blocks schematic | met on the schematic (stretch) |
-| recovery_5fc_stretch (stretch) | at most 100 ns | 106.8 | 114.3 | 116.8 | 99.28 | 99.28 | 106.8 | 116.8 | core extracted, other blocks schematic | missed on the schematic (stretch) |
-| recovery_100fc_stretch (stretch) | at most 100 ns | 86.77 | 86.77 | 86.77 | 81.77 | 81.77 | 86.77 | 86.77 | core extracted, other blocks schematic | met on the schematic (stretch) |
-| late_event_recovery | at most 150 ns | 92.77 | 92.77 | 92.78 | 82.81 | 82.81 | 92.77 | 92.78 | core extracted, other blocks schematic | met on the schematic |
-| straddle_hits | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | core extracted, other blocks schematic | met on the schematic |
-| upper_clearance | at least 10 % | 33.02 | 26.55 | 24.93 | 38.84 | 24.93 | 33.02 | 38.84 | core extracted, other blocks schematic | met on the schematic |
-| release_step_5fc | -5 to 5 mV | -0.705 | -0.632 | -1.13 | -1.07 | -1.13 | -0.705 | -0.632 | core extracted, other blocks schematic | met on the schematic |
-| release_step_100fc | -5 to 5 mV | -1.10 | -0.805 | -1.39 | -1.54 | -1.54 | -1.10 | -0.805 | core extracted, other blocks schematic | met on the schematic |
-| shaper_reset_margin | at least 45 deg | 61.55 | 58.75 | 67.09 | 53.41 | 53.41 | 61.55 | 67.09 | core extracted, other blocks schematic | met on the schematic |
-| release_mismatch | at most 150 ns | 101.8 to 106.8 |  |  |  | 101.8 | 101.8 to 106.8 | 106.8 | core extracted, other blocks schematic | met on the schematic |
-| threshold_lower_nominal | -0.5 to 0.5 fC | -0.0642 | 0.0916 | 0.13 | -0.228 | -0.228 | -0.0642 | 0.13 | core extracted, other blocks schematic | met on the schematic |
-| threshold_upper_nominal | -0.5 to 0.5 fC | -0.118 | 0.216 | 0.294 | -0.414 | -0.414 | -0.118 | 0.294 | core extracted, other blocks schematic | met on the schematic |
-| comparators_idle | at most 0 | 0 to 0 |  |  |  | 0 | 0 to 0 | 0 | core extracted, other blocks schematic | met on the schematic |
-| model_widths | at most 5 % | 1.64 | 1.36 | 1.57 | 2.15 | 1.36 | 1.64 | 2.15 | model against the transistors | met on the schematic |
-| power_every_corner (stretch) | at most 1.8 mW | 1.66 | 0.808 | 1.61 | 3.45 | 0.808 | 1.66 | 3.45 | core extracted, other blocks schematic | missed on the schematic (stretch) |
+| width_monotonic_mismatch (stretch) | at least 4 | 4.00 to 4.00 |  |  |  | 4.00 | 4.00 to 4.00 | 4.00 | leaves extracted, discriminator schematic | met on the schematic (stretch) |
+| recovery_5fc_stretch (stretch) | at most 100 ns | 106.8 | 116.8 | 116.8 | 99.31 | 99.31 | 106.8 | 116.8 | leaves extracted, discriminator schematic | missed on the schematic (stretch) |
+| recovery_100fc_stretch (stretch) | at most 100 ns | 86.77 | 86.81 | 86.80 | 86.80 | 86.77 | 86.77 | 86.81 | leaves extracted, discriminator schematic | met on the schematic (stretch) |
+| late_event_recovery | at most 150 ns | 92.81 | 92.81 | 92.78 | 92.80 | 92.78 | 92.81 | 92.81 | leaves extracted, discriminator schematic | met on the schematic |
+| straddle_hits | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | leaves extracted, discriminator schematic | met on the schematic |
+| upper_clearance | at least 10 % | 33.39 | 26.93 | 25.27 | 39.14 | 25.27 | 33.39 | 39.14 | leaves extracted, discriminator schematic | met on the schematic |
+| release_step_5fc | -5 to 5 mV | -1.63 | -1.28 | -1.49 | -2.17 | -2.17 | -1.63 | -1.28 | leaves extracted, discriminator schematic | met on the schematic |
+| release_step_100fc | -5 to 5 mV | -2.00 | -1.43 | -1.75 | -2.73 | -2.73 | -2.00 | -1.43 | leaves extracted, discriminator schematic | met on the schematic |
+| shaper_reset_margin | at least 45 deg | 63.17 | 60.39 | 68.09 | 54.86 | 54.86 | 63.17 | 68.09 | leaves extracted, discriminator schematic | met on the schematic |
+| release_mismatch | at most 150 ns | 101.8 to 111.8 |  |  |  | 101.8 | 101.8 to 111.8 | 111.8 | leaves extracted, discriminator schematic | met on the schematic |
+| threshold_lower_nominal | -0.5 to 0.5 fC | -0.0705 | 0.0857 | 0.125 | -0.232 | -0.232 | -0.0705 | 0.125 | leaves extracted, discriminator schematic | met on the schematic |
+| threshold_upper_nominal | -0.5 to 0.5 fC | -0.136 | 0.197 | 0.277 | -0.429 | -0.429 | -0.136 | 0.277 | leaves extracted, discriminator schematic | met on the schematic |
+| comparators_idle | at most 0 | 0 to 0 |  |  |  | 0 | 0 to 0 | 0 | leaves extracted, discriminator schematic | met on the schematic |
+| model_widths | at most 5 % | 1.28 | 0.763 | 1.38 | 2.68 | 0.763 | 1.28 | 2.68 | model against the transistors | met on the schematic |
+| power_every_corner (stretch) | at most 1.8 mW | 1.65 | 0.801 | 1.60 | 3.43 | 0.801 | 1.65 | 3.43 | leaves extracted, discriminator schematic | missed on the schematic (stretch) |
 | flow_idle_power | at most 60 uW | 45.10 |  |  |  | 45.10 | 45.10 | 45.10 | routed sequencer, stock flow | met |
 | logic_misencoded | at most 0 | 0 |  |  |  | 0 | 0 | 0 | model and RTL in Icarus | met |
-| csa_reset_margin | at least 45 deg | 75.62 | 75.96 | 76.36 | 75.05 | 75.05 | 75.62 | 76.36 | core extracted, other blocks schematic | met on the schematic |
-| csa_sink_saturation | at least 10 mV | 37.09 | 46.57 | 27.33 | 23.00 | 23.00 | 37.09 | 46.57 | core extracted, other blocks schematic | met on the schematic |
-| csa_open_gain | at least 300 | 626.8 | 705.4 | 409.0 | 424.0 | 409.0 | 626.8 | 705.4 | core extracted, other blocks schematic | met on the schematic |
-| supply_step_hits | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | core extracted, other blocks schematic | met on the schematic |
-| supply_step_move | at most 4 mV | 3.25 | 2.90 | 3.05 | 4.16 | 2.90 | 3.25 | 4.16 | core extracted, other blocks schematic | missed on the schematic |
-| power_up_settle | at most 100 us | 33.45 | 70.92 | 38.69 | 18.83 | 18.83 | 33.45 | 70.92 | core extracted, other blocks schematic | met on the schematic |
-| discriminator_first_gain | at least 5 | 7.65 | 6.85 | 6.12 | 7.03 | 6.12 | 7.65 | 7.65 | core extracted, other blocks schematic | met on the schematic |
-| core_noise | at most 0.25 fC | 0.162 | 0.141 | 0.198 | 0.202 | 0.141 | 0.162 | 0.202 | core extracted, .noise estimate at the quiescent point | met |
+| csa_reset_margin | at least 45 deg | 75.76 | 76.04 | 76.37 | 75.15 | 75.15 | 75.76 | 76.37 | leaves extracted, discriminator schematic | met on the schematic |
+| csa_sink_saturation | at least 10 mV | 36.95 | 46.46 | 27.23 | 22.77 | 22.77 | 36.95 | 46.46 | leaves extracted, discriminator schematic | met on the schematic |
+| csa_open_gain | at least 300 | 626.6 | 706.2 | 409.8 | 423.0 | 409.8 | 626.6 | 706.2 | leaves extracted, discriminator schematic | met on the schematic |
+| supply_step_hits | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | leaves extracted, discriminator schematic | met on the schematic |
+| supply_step_move | at most 4 mV | 3.39 | 3.04 | 3.15 | 4.39 | 3.04 | 3.39 | 4.39 | leaves extracted, discriminator schematic | missed on the schematic |
+| power_up_settle | at most 100 us | 33.59 | 71.23 | 38.77 | 18.86 | 18.86 | 33.59 | 71.23 | leaves extracted, discriminator schematic | met on the schematic |
+| discriminator_first_gain | at least 5 | 7.62 | 6.82 | 6.11 | 7.03 | 6.11 | 7.62 | 7.62 | leaves extracted, discriminator schematic | met on the schematic |
+| core_noise | at most 0.25 fC | 0.162 | 0.14 | 0.197 | 0.202 | 0.14 | 0.162 | 0.202 | every leaf extracted, .noise estimate at the quiescent point | met |
+| bias_fast_start | at most 1 us | 0.0556 | 0.0815 | 0.0807 | 0.0326 | 0.0326 | 0.0556 | 0.0815 | every leaf extracted | met |
+| discriminator_delay | at most 12 ns | 7.11 | 9.78 | 7.91 | 5.69 | 5.69 | 7.11 | 9.78 | every leaf extracted | met |
+| ladder_upper_tap | 15.5 to 16.5 mV | 15.89 | 15.89 | 15.84 | 15.89 | 15.84 | 15.89 | 15.89 | every leaf extracted | met |
+| channel_recovery_5fc | at most 150 ns | 106.9 | 119.3 | 119.3 | 101.8 | 101.8 | 106.9 | 119.3 | channel cell extracted | met |
 
 ## Power
 
-The channel draws 1.66 mW at 1.2 V and tt_1v20_27 in the `power` bench, over 1 us with
+The channel draws 1.65 mW at 1.2 V and tt_1v20_27 in the `power` bench, over 1 us with
 one 20 fC event, in which the sequencer is co-simulated and draws no supply current.
 The routed sequencer, simulated at gate level in Icarus and read by OpenSTA at typical
 Liberty, draws 45.1 uW idle (armed, no crossing, clock gated) and 59.0 uW with an event
-every microsecond. With its sequencer the channel draws 1.71 mW idle and 1.72 mW at
+every microsecond. With its sequencer the channel draws 1.69 mW idle and 1.71 mW at
 1 MHz, against the specification's 1.8 mW, which the `power` row judges on the transistors
 of the channel alone. OpenSTA's default activity gives 403 uW, far more switching than
 a channel sees.
 
 The bias current follows the fast process and the low rppd, so the supply must be sized for
-3.45 mW a channel, the greatest of the four corners (ff_1v32_125), as the row
+3.43 mW a channel, the greatest of the four corners (ff_1v32_125), as the row
 power_every_corner shows. It is printed only, because the specification sets power at
 typical.
 
@@ -117,10 +124,15 @@ The detector and the source of `vref` must both return to the channel's vss. vbl
 the shaper network's C1 as a step of the CSA output would, about 2.5 times larger at the
 shaper. The `supply_step` bench steps the channel's ground by 20 mV with the supply riding on
 it and the reference left on the bench's ground: the shaper then moves
-51 to 57 mV and the discriminators fire (8 hits in all), against 2.9 to 4.2 mV for the
+51 to 55 mV and the discriminators fire (8 hits in all), against 3.0 to 4.4 mV for the
 same step on vdd alone. With the reference's source returned to the channel's ground the
 ground step moved the shaper 0.11 mV at ss_1v08_125 (a scratch copy of the deck on commit
 9525487, recorded in `doc/design_failures.rst`).
+
+A step between the detector's return and vss reaches `in` through the 10 pF detector, so
+10 mV gives about 100 fC. Inside `csa_amp` the input device's source and its substrate ring
+reach the cell's vss pin on a strap of their own, and the detector's return should join vss
+at the channel's vss rail, not through a ground that carries the array's digital current.
 
 ## Reset settings
 
@@ -152,6 +164,12 @@ the share of good and lost events against the event rate, with the reset and wit
 
 ![Rate curve](rate.png)
 
-Layout of the drawn core (charge amplifier, feedback, shaper network and op-amp):
+Layout of the drawn leaves (charge amplifier, feedback, shaper network, op-amp,
+discriminator, ladder and bias):
 
-![Core layout](core_layout.png)
+![Leaf layout](core_layout.png)
+
+The channel cell, 547.3 by 347.6 um, with `in` on the top edge and the supply rails and
+every other pin on the bottom edge (`doc/layout.md`):
+
+![Channel layout](channel_layout.png)
