@@ -6,10 +6,8 @@ vsupply vdd 0 pwl(0 0 100n {vdd})
 xbias vdd 0 csa shaper lower upper bias
 
 * BIAS ROUTES
-xroute_csa csa 0 cparasitic c=50f
-xroute_shaper shaper 0 cparasitic c=50f
-xroute_lower lower 0 cparasitic c=50f
-xroute_upper upper 0 cparasitic c=50f
+.include $ROOT/bench/bias_routes.spice
+xroutes csa shaper lower upper 0 bias_routes
 
 * RECEIVING DIODES
 vcsa vdd csa_diode 0

@@ -7,10 +7,8 @@ rsupply supply vdd 1
 vcore vdd vdd_core 0
 xbias vdd_core 0 csa shaper lower upper bias
 * bias routes, the fixture's estimates
-xroute_csa csa 0 cparasitic c=50f
-xroute_shaper shaper 0 cparasitic c=50f
-xroute_lower lower 0 cparasitic c=50f
-xroute_upper upper 0 cparasitic c=50f
+.include $ROOT/bench/bias_routes.spice
+xroutes csa shaper lower upper 0 bias_routes
 
 * RECEIVING DIODES
 vcsa vdd csa_diode 0

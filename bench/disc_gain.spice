@@ -15,10 +15,8 @@ vsig sig vtl dc 0 ac 1
 xlower vdd 0 sig vtl ib_lower mask cmp cmp hit discriminator
 vmask mask 0 0
 * bias routes, the fixture's estimates
-xroute_csa ib_csa 0 cparasitic c=50f
-xroute_shaper ib_shaper 0 cparasitic c=50f
-xroute_lower ib_lower 0 cparasitic c=50f
-xroute_upper ib_upper 0 cparasitic c=50f
+.include $ROOT/bench/bias_routes.spice
+xroutes ib_csa ib_shaper ib_lower ib_upper 0 bias_routes
 
 * DEVICE PROBES
 * Extracted devices are renumbered, so the saturation margins and the tail current are

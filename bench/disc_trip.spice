@@ -14,10 +14,8 @@ xbias vdd 0 csa shaper ib_lower ib_upper bias
 xcsa csa csa vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xshaper shaper shaper vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * bias routes, the fixture's estimates
-xroute_csa csa 0 cparasitic c=50f
-xroute_shaper shaper 0 cparasitic c=50f
-xroute_lower ib_lower 0 cparasitic c=50f
-xroute_upper ib_upper 0 cparasitic c=50f
+.include $ROOT/bench/bias_routes.spice
+xroutes csa shaper ib_lower ib_upper 0 bias_routes
 
 * DISCRIMINATORS
 xlower vdd 0 sig vtl ib_lower mask cmp_lower cmp_lower hit_lower discriminator

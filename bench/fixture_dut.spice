@@ -11,9 +11,5 @@ ccmp_upper cmp_upper 0 5f
 xbias vdd 0 ib_csa ib_shaper ib_lower ib_upper bias
 
 * BIAS ROUTES
-* Estimates of the routes from the array's bias to the channel's edge, about
-* 500 um each at 0.1 fF/um, until the array is drawn.
-xroute_csa ib_csa 0 cparasitic c=50f
-xroute_shaper ib_shaper 0 cparasitic c=50f
-xroute_lower ib_lower 0 cparasitic c=50f
-xroute_upper ib_upper 0 cparasitic c=50f
+.include $ROOT/bench/bias_routes.spice
+xroutes ib_csa ib_shaper ib_lower ib_upper 0 bias_routes

@@ -25,10 +25,8 @@ ccmp_upper cmp_upper 0 5f
 * The bias steps with the channel's supply and ground, as on the chip. The
 * route loads are the fixture's estimates.
 xbias vdd vss_chip ib_csa ib_shaper ib_lower ib_upper bias
-xroute_csa ib_csa vss_chip cparasitic c=50f
-xroute_shaper ib_shaper vss_chip cparasitic c=50f
-xroute_lower ib_lower vss_chip cparasitic c=50f
-xroute_upper ib_upper vss_chip cparasitic c=50f
+.include $ROOT/bench/bias_routes.spice
+xroutes ib_csa ib_shaper ib_lower ib_upper vss_chip bias_routes
 
 .include $ROOT/bench/fixture_sequencer.spice
 .param width={reset_width}

@@ -13,10 +13,8 @@ xopamp vdd 0 vbl sum shaper ib_shaper rst_shaper shaper_amp
 xlower vdd 0 shaper vtl ib_lower mask cmp_lower cmp_lower hit_lower discriminator
 xupper vdd 0 shaper vth ib_upper mask cmp_lower cmp_upper hit_upper discriminator
 * bias routes, the fixture's estimates
-xroute_csa ib_csa 0 cparasitic c=50f
-xroute_shaper ib_shaper 0 cparasitic c=50f
-xroute_lower ib_lower 0 cparasitic c=50f
-xroute_upper ib_upper 0 cparasitic c=50f
+.include $ROOT/bench/bias_routes.spice
+xroutes ib_csa ib_shaper ib_lower ib_upper 0 bias_routes
 .include $ROOT/netlist/channel.spice
 xwires in csa sum shaper ib_shaper vbl vtl vth cmp_lower 0 channel_wires
 chit_lower hit_lower 0 10f

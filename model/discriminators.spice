@@ -12,10 +12,8 @@ xcsa_load ib_csa ib_csa vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72
 xshaper_load ib_shaper ib_shaper vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xladder vref 0 vbl vtl vth ladder
 * bias routes, the fixture's estimates
-xroute_csa ib_csa 0 cparasitic c=50f
-xroute_shaper ib_shaper 0 cparasitic c=50f
-xroute_lower ib_lower 0 cparasitic c=50f
-xroute_upper ib_upper 0 cparasitic c=50f
+.include $ROOT/bench/bias_routes.spice
+xroutes ib_csa ib_shaper ib_lower ib_upper 0 bias_routes
 
 * SHAPER STAND-IN
 * The signal leaves vbl by a slow ramp of 20 mV/us.

@@ -37,7 +37,7 @@ Every deck here is plain ngspice and gets its models, corner, supply and cells f
 
 The `model` bench (`model/characterise.tcl`) writes its three decks into its run folder with the corner's models and cells that `signoff` gives it, fits the model's parameters to their waveforms (`measure/fit.tcl`) and runs the model at 5 fC. The `logic` bench (`model/logic.tcl`) and the `flow` bench (`flow/run.tcl`) run no ngspice and have no corner.
 
-The files `fixture.spice`, `fixture_channel.spice`, `fixture_dut.spice`, `fixture_sequencer.spice` and `event_runs.spice` are included by the channel decks and are not run alone. `fixture_dut.spice` places the channel with its loads and the shared bias; `fixture_channel.spice` adds `netlist/channel.spice` to it, and `channel_event_5fc` takes `channel` from the extraction instead. The fixture injects the test charge through a cap_cmim from a step with a 1 ns edge, scaled by the corner's MIM capacitance so that the charge is exact, and co-simulates the sequencer through d_cosim with a 200 MHz clock whose first edge is at 2 ns. The reset pins are set once in `fixture_sequencer.spice` (delay 0, width 7), and the other counts of the sequencer are the defaults of `rtl/sequencer.sv` (ShaperLag 3, MaskHold 3), and a deck that runs without the reset sets its own width of 0.
+The files `fixture.spice`, `fixture_channel.spice`, `fixture_dut.spice`, `fixture_sequencer.spice`, `bias_routes.spice` and `event_runs.spice` are included by the channel decks and are not run alone. `fixture_dut.spice` places the channel with its loads and the shared bias; `fixture_channel.spice` adds `netlist/channel.spice` to it, and `channel_event_5fc` takes `channel` from the extraction instead. `bias_routes.spice` holds the estimated routes from the shared bias to the channel's edge, which every deck with a bias cell places. The fixture injects the test charge through a cap_cmim from a step with a 1 ns edge, scaled by the corner's MIM capacitance so that the charge is exact, and co-simulates the sequencer through d_cosim with a 200 MHz clock whose first edge is at 2 ns. The reset pins are set once in `fixture_sequencer.spice` (delay 0, width 7), and the other counts of the sequencer are the defaults of `rtl/sequencer.sv` (ShaperLag 3, MaskHold 3), and a deck that runs without the reset sets its own width of 0.
 
 ## Notes
 
