@@ -70,7 +70,7 @@ proc place_leaf {instance leaf x y mirrored} {
 }
 
 # Where each leaf goes and where its stubs run, with the right column
-# lowered by 'drop' um
+# raised by 'drop' um
 proc plan_channel {boxes pins xs widths right_edge bottom drop} {
     global channel_leaves leaf_gap
     set cursor [dict create left $bottom right [expr {$bottom + $drop}]]
@@ -100,11 +100,11 @@ proc stub_clashes {stubs xs} {
     set clashes {}
     foreach stub $stubs {
         lassign $stub net column sx sy
-        set tx [lindex [dict get $xs $net] 0]
+        set tx [dict get $xs $net]
         foreach other $stubs {
             lassign $other onet ocolumn ox oy
             if {$onet eq $net || abs($oy - $sy) > 0.7} continue
-            set otx [lindex [dict get $xs $onet] 0]
+            set otx [dict get $xs $onet]
             if {min($sx, $tx) <= max($ox, $otx) + 0.5 && min($ox, $otx) <= max($sx, $tx) + 0.5} {
                 lappend clashes [list $net $onet $sy]
             }
@@ -119,10 +119,16 @@ proc build_channel {outdir} {
     set pending_vias {}
 
     # COLUMNS
+    set boxes [dict create]
+    set pins [dict create]
     set widths [dict create left 0 right 0]
     foreach entry $channel_leaves {
         lassign $entry instance leaf column
-        lassign [leaf_box $leaf] x1 y1 x2 y2
+        if {![dict exists $boxes $leaf]} {
+            dict set boxes $leaf [leaf_box $leaf]
+            dict set pins $leaf [leaf_ports $leaf]
+        }
+        lassign [dict get $boxes $leaf] x1 y1 x2 y2
         dict set widths $column [expr {max([dict get $widths $column], $x2 - $x1)}]
     }
     set bottom [expr {2 * $rail_height + 3 * 2.0}]
@@ -140,7 +146,7 @@ proc build_channel {outdir} {
         }
         set width [expr {$net in {vdd vss} ? $supply_width : $track_width}]
         if {$previous ne ""} {set x [expr {$x + $track_pitch + ($width + $previous) / 2.0 - $track_width}]}
-        dict lappend xs $net $x
+        dict set xs $net $x
         set previous $width
         incr index
     }
@@ -153,18 +159,11 @@ proc build_channel {outdir} {
     # bottom and the left column's first leaves at the top edge beside in.
     # The right column moves up in 0.5 um steps until no two stubs share a
     # line.
-    set boxes [dict create]
-    set pins [dict create]
-    foreach entry $channel_leaves {
-        set leaf [lindex $entry 1]
-        dict set boxes $leaf [leaf_box $leaf]
-        dict set pins $leaf [leaf_ports $leaf]
-    }
     for {set step 0} {$step <= 40} {incr step} {
         set plan [plan_channel $boxes $pins $xs $widths $right_edge $bottom [expr {$step * 0.5}]]
-        if {![llength [stub_clashes [dict get $plan stubs] $xs]]} break
+        set clashes [stub_clashes [dict get $plan stubs] $xs]
+        if {![llength $clashes]} break
     }
-    set clashes [stub_clashes [dict get $plan stubs] $xs]
     if {[llength $clashes]} {error "stubs still meet: $clashes"}
     set top [dict get $plan top]
 
@@ -181,7 +180,7 @@ proc build_channel {outdir} {
     set spans [dict create]
     foreach stub [dict get $plan stubs] {
         lassign $stub net column sx sy
-        set tx [lindex [dict get $xs $net] 0]
+        set tx [dict get $xs $net]
         hwire metal5 $sx $tx $sy 0.4
         via 4 $tx $sy
         widen spans $net $sy
@@ -221,16 +220,15 @@ proc build_channel {outdir} {
     dict for {net span} $spans {
         lassign $span low high
         set width [expr {$net in {vdd vss} ? $supply_width : $track_width}]
-        if {$net in {vdd vss} || [string match shield_* $net]} {
+        set x [dict get $xs $net]
+        set railed [expr {$net in {vdd vss} || [string match shield_* $net]}]
+        if {$railed} {
             set low [expr {$net eq "vdd" ? $vdd_rail : $vss_rail}]
         }
-        foreach x [dict get $xs $net] {
-            vwire metal4 $x [expr {$low - 0.2}] [expr {$high + 0.2}] $width
-            if {$net in {vdd vss} || [string match shield_* $net]} {
-                set rail [expr {$net eq "vdd" ? $vdd_rail : $vss_rail}]
-                foreach dx {-0.5 0 0.5} {
-                    if {$width > 1.0 || $dx == 0} {via 4 [expr {$x + $dx}] $rail}
-                }
+        vwire metal4 $x [expr {$low - 0.2}] [expr {$high + 0.2}] $width
+        if {$railed} {
+            foreach dx {-0.5 0 0.5} {
+                if {$width > 1.0 || $dx == 0} {via 4 [expr {$x + $dx}] $low}
             }
         }
     }
@@ -238,13 +236,13 @@ proc build_channel {outdir} {
 
     # PINS
     foreach net $channel_bottom_pins {
-        set x [lindex [dict get $xs $net] 0]
+        set x [dict get $xs $net]
         box [snap [expr {$x - 0.15}]]um 0um [snap [expr {$x + 0.15}]]um 0.5um
         label $net s metal4
         port make
     }
     foreach net $channel_top_pins {
-        set x [lindex [dict get $xs $net] 0]
+        set x [dict get $xs $net]
         box [snap [expr {$x - 0.15}]]um [snap [expr {$top - 0.3}]]um [snap [expr {$x + 0.15}]]um [snap [expr {$top + 0.2}]]um
         label $net n metal4
         port make
@@ -258,7 +256,6 @@ proc build_channel {outdir} {
     select top cell
     gds write $outdir/channel.gds
     lef write $outdir/channel.lef -hide
-    return [list $width_all [expr {$top}]]
 }
 
 # MAIN
