@@ -29,7 +29,8 @@ xwires in csa sum shaper ib_shaper vbl vtl vth cmp_lower vss channel_wires
 * Capacitance of the routes between the leaves in the drawn channel cell
 * (layout/channel.tcl): each net's total in `signoff extract
 * signoff/channel_layout.toml channel`, less its total in the extracted
-* leaves, on the commit that set these values. The channel cell's own
+* leaves, on the layout of commit 9244950, whose GDS later commits left
+* unchanged. The channel cell's own
 * extraction carries them; for LVS the Makefile leaves xwires out. The benches
 * that wire the leaves themselves place the same loads.
 .subckt channel_wires in csa sum shaper ib_shaper vbl vtl vth cmp_lower vss
