@@ -734,8 +734,9 @@ extra contact heads left the outputs 2.5% low, and is now two 22 um segments,
 Switching tracks beside the CSA output in the channel cell
 ----------------------------------------------------------
 
-The first channel cell recovered in 235 ns after 5 fC at tt, against
-106.8 ns for the same drawn leaves joined by the netlist, and gave a lower
+The first channel cell (commit 6e42a0d) recovered in 235 ns after 5 fC at tt
+(``signoff sim`` of ``channel_event_5fc``), against 106.8 ns for the same
+drawn leaves joined by the netlist (``event_5fc``), and gave a lower
 hit 20 ns after the mask fell. The shaper drifted 10.9 mV below vbl at
 160 ns and came back over 80 ns.
 
@@ -751,7 +752,8 @@ csa, sum, shaper, the taps) and every switching one, and runs as long as the
 longer of its neighbours. rst_amp to csa fell to 0.001 fF, rst_shaper to
 shaper to 3.8 fF and rst_amp to in to 0.04 fF, and the extracted channel
 recovers in 106.8 ns at tt with a release step of -0.35 mV
-(``channel_event_5fc``).
+(``signoff sim`` of ``channel_event_5fc`` on the layout of b6d800b, before
+the columns were stacked from the bottom).
 
 Drawn discriminator slower than its schematic
 ---------------------------------------------

@@ -28,7 +28,10 @@ row (aspect ratios from 4.2 to 10.0). The leaves of one channel take
 133,728 um2, so the channel's aim of 0.12 mm2 is missed by the leaves
 alone, and `csa_amp` with its filter capacitors C3 to C7 is the largest
 part. The ladder and the bias are one row each, at aspect ratios a little
-over 3. These figures are the GDS bounding boxes of the drawn cells.
+over 3. These figures are the GDS bounding boxes of the drawn cells, read
+with KLayout on commit 9244950; the areas equal those that signoff printed
+(CELL.area_um2) in the `.ci/run` of 889e918. The one-row figures were read the
+same way on commit 0e06409.
 
 ## Rows of each cell
 
@@ -74,7 +77,8 @@ to the leaf's left edge, face the channel: the left column (`csa_feedback`,
 `csa_amp`, `shaper_network` from the top) is mirrored. The right column holds
 `ladder`, the upper and the lower `discriminator` and `shaper_amp`. Both
 columns are stacked from the bottom, so that `shaper_network` and
-`shaper_amp` sit side by side and `sum` runs 8 fF of route. A metal5 stub
+`shaper_amp` sit side by side and `sum` runs 8 fF of route (the extraction
+of the channel cell on commit 9244950, less that of its leaves). A metal5 stub
 joins each port to its net's track, and the script refuses a placement in
 which two stubs of different nets would share a line.
 
