@@ -500,11 +500,13 @@ proc join_lines {net lower upper} {
         set high [expr {max($low1, $low2)}]
     }
     set middle [expr {($low + $high) / 2.0}]
+    set free 0
     for {set step 0} {$step < 4000} {incr step} {
         set offset [expr {($step + 1) / 2 * 0.5 * ($step % 2 ? 1 : -1)}]
         set x [snap [expr {$middle + $offset}]]
-        if {[riser_free $x $y1 $y2]} break
+        if {[set free [riser_free $x $y1 $y2]]} break
     }
+    if {!$free} {error "no free x for the riser of $net between $y1 and $y2"}
     vwire metal4 $x $y1 $y2 0.3
     via 4 $x $y1
     via 4 $x $y2
