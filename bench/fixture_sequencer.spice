@@ -2,9 +2,8 @@
 
 * RESET PINS
 * Delay 0 starts the reset on the clock edge after the synchronised crossing.
-* Width 6 is the shortest that settles after 100 fC at ss_1v08_m40
-* (doc/reset_sweep.rst), so 7 keeps one cycle of margin. A deck that runs
-* without the reset sets its own width of 0.
+* Width 7; the README's reset paragraph says why no shorter width is used.
+* A deck that runs without the reset sets its own width of 0.
 .param delay=0
 .param reset_width=7
 .csparam reset_cycles={reset_width}

@@ -397,12 +397,12 @@ in rows R1 to R10 and S1, S2 come from the schematic of the first channel.
    * - R41
      - Recovery after 5 fC is 104 to 117 ns against the 100 ns aim.
      - Misses the stretch row
-     - The folded op-amp recharges C1 within S1: after 100 fC a width of 4
-       settles at both slow corners with ShaperLag 3 (``doc/reset_sweep.rst``),
-       so 5 would keep one cycle of margin and recover 10 ns sooner. The
-       benches still use 7, because the event placement of ``late_events``
-       and ``straddle``, the model's record and the rate record are tied to
-       that count. Two synchroniser stages are kept, because no run of the
-       kit's flip-flop was made.
-     - ``event_5fc``, stretch row recovery_5fc_stretch at four corners; the
-       reset sweep
+     - No shorter S1 width is offered (R42). Two synchroniser stages are
+       kept, because no run of the kit's flip-flop was made.
+     - ``event_5fc``, stretch row recovery_5fc_stretch at four corners
+   * - R42
+     - Width 4, 100 fC, ss_1v08_m40, extracted channel: recovery misses
+       150 ns at some arrival phases; the documents called width 4 settled.
+     - Documentation
+     - Width 4 and 5 claims withdrawn; only 7 given.
+     - ``event_100fc`` at width 7, four corners

@@ -131,18 +131,16 @@ supply ramp the idle channel's baseline settles 18.9 to 71.2 us after the ramp,
 because the input charges through Rf from the 10 pF detector. The row
 allows 100 us, and the 20 us aim stands in `signoff/pending`.
 
-The reset runs S1 for the width pins' count of 5 ns cycles (7 in the
-benches), S2 and S3 3 cycles longer and the mask 3 cycles after them. After
-100 fC a width of 4 is the shortest that settles at both slow corners
-(`doc/reset_sweep.rst`, made by `make sweep` outside CI, on commit a965df9),
-because the folded op-amp recharges C1 within S1. A width of 5 would keep
-one cycle of margin and recover 10 ns sooner, but the benches keep 7, since
-the event placement of `late_events` and `straddle`, the model's record and
-the rate record are tied to that count. A width of 3 or less opens S1 too
-early: at ss_1v08_m40 width 3 recovers in about 297 ns. tt_1v20_27 and
-ff_1v32_125 were not swept. A time-to-digital converter behind the channel
-must reject a lower hit with no upper hit and a pair wider than 20.9 ns;
-charges that arrive just before S2 and S3 open come out as such events.
+The reset runs S1 for the width pins' count of 5 ns cycles, S2 and S3 3
+cycles longer and the mask 3 cycles after them. The benches use a width of
+7, the only width verified at every corner on this design. A shorter S1 can
+open before the shaper op-amp has recharged C1 and leave the CSA stepped:
+width 4 fails recovery after 100 fC at ss_1v08_m40 at some arrival phases.
+The reset sweep record (`doc/reset_sweep.rst`, made by `make sweep` outside
+CI) was made on an earlier design (commit a965df9). A time-to-digital
+converter behind the channel must reject a lower hit with no upper hit and a
+pair wider than 20.9 ns; charges that arrive just before S2 and S3 open come
+out as such events.
 
 The amplifiers' share of the peaking time is the peak less the RC product of
 the passive network alone. The RC products come from a scratch deck that
@@ -224,7 +222,7 @@ estimate on each current.
 | `rst_n` | input | Asynchronous reset, active low |
 | `cmp_upper` | input | Raw upper comparator, synchronised in two stages |
 | `delay[3:0]` | input | Cycles from the synchronised edge to the reset. The benches use 0 |
-| `width[3:0]` | input | Cycles for which S1 is closed. 0 disables reset and mask. The benches use 7, one above the shortest that settles at ss_1v08_m40 |
+| `width[3:0]` | input | Cycles for which S1 is closed. 0 disables reset and mask. The benches use 7 |
 | `rst_amp` | output | Closes S1 |
 | `rst_shaper` | output | Closes S2 and S3, three cycles longer than `rst_amp` |
 | `mask` | output | Holds both hit outputs low, three cycles longer than `rst_shaper` |

@@ -137,12 +137,11 @@ at the channel's vss rail, not through a ground that carries the array's digital
 ## Reset settings
 
 The sequencer holds S1 for the width pins' count of 5 ns cycles, S2 and S3 3 cycles
-longer and the mask 3 cycles after that. After 100 fC a width of 4 is the shortest that
-settles at both slow corners ([reset_sweep.rst](reset_sweep.rst), made outside CI), where the
-shaper op-amp has recharged C1 before S1 opens. A width of 3 or less opens S1 too early and
-leaves the CSA stepped: at ss_1v08_m40 width 3 recovers in about 297 ns with a 17 mV step
-toward the thresholds at the mask release. The benches use 7. A width of 5 would keep one
-cycle of margin and recover 10 ns sooner. tt_1v20_27 and ff_1v32_125 were not swept.
+longer and the mask 3 cycles after that. The benches use a width of 7, the only width
+verified at every corner on this design. A shorter S1 can open before the shaper op-amp has
+recharged C1 and leave the CSA stepped: width 4 fails recovery after 100 fC at ss_1v08_m40
+at some arrival phases. The reset sweep record ([reset_sweep.rst](reset_sweep.rst), made
+outside CI) was made on an earlier design (commit a965df9).
 
 A time-to-digital converter behind the channel must reject a lower hit with no upper
 hit and a pair wider than 20.9 ns (the longest 5 fC width at the four corners with
