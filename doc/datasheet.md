@@ -40,7 +40,7 @@ ready for the next event long before the tail of a time-invariant shaper has dec
 
 Every figure below comes from `signoff run signoff/channel.toml` (SIGNOFF OPEN),
 `signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/channel_layout.toml`
-(SIGNOFF PASS), and every input that the three runs hashed matches commit 342c257.
+(SIGNOFF PASS), and every input that the three runs hashed matches commit 2e4fb19.
 The channel benches simulate every leaf but the discriminator as extracted from its layout,
 and the discriminator from its schematic, joined by the route loads that the extraction of
 the channel cell gives. The channel_layout rows simulate the whole channel cell as extracted.
