@@ -40,15 +40,16 @@ that the channel cell's extraction gives, so `signoff` labels these figures
 "on the schematic". `signoff/channel_layout.toml` simulates the whole
 channel cell as extracted: recovery after 5 fC is 101.8 to 119.3 ns at the
 four corners against 150 ns. The figures come from `.ci/run` on a clean
-clone of commit 2e4fb19 with an empty HOME, read from
-`build/signoff/channel/spec/values.csv`; the runs of 342c257 and 889e918
-gave the same values. It exited 0 with SIGNOFF OPEN on channel (41 of 42
-spec rows met, supply_step_move in `signoff/pending`, 4 of 4 planted faults
-caught), SIGNOFF PASS on channel_layout and SIGNOFF PASS on core. It took
-33.0 minutes on 8 cores and 197 CPU minutes (342c257: 34.4 and 205;
-889e918: 28.3 and 168), so we expect 85 to 103 minutes on 2 cores, inside
-CI's 120. The datasheet (`doc/datasheet.md`), built by `make datasheet`
-from the run of 2e4fb19,
+clone of commit df34bb3 with `../shared` beside it and an empty HOME,
+read from `build/signoff/channel/spec/values.csv`; the runs of 2e4fb19,
+342c257 and 889e918 gave the same values. It exited 0 with SIGNOFF OPEN on
+channel (41 of 42 spec rows met, supply_step_move in `signoff/pending`, 4 of
+4 planted faults caught, both limits files equal to the lock), SIGNOFF PASS
+on channel_layout and SIGNOFF PASS on core. It took 31.4 minutes on 8 cores
+and 186 CPU minutes (2e4fb19: 33.0 and 197; 342c257: 34.4 and 205; 889e918:
+28.3 and 168), so we expect 85 to 103 minutes on 2 cores, inside CI's 120.
+The datasheet (`doc/datasheet.md`), built by `make datasheet` from the run
+of 2e4fb19, whose values.csv files are identical to those of df34bb3,
 gives every row with its least, typical and greatest figure.
 
 Areas from the same runs (signoff's CELL.area_um2, GDS bounding boxes, um2): `csa_amp` 52,337,
